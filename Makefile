@@ -5,7 +5,9 @@ KITLIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 CELLS := vi_stage mirror_array cg_stage sf_buffer bias_gm
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists clean
+.PHONY: all netlists deps test typical signoff check clean
+
+BENCHES := steps trim supply startup servo tran sparam p1db
 
 all: netlists
 
@@ -24,6 +26,23 @@ block-%: build/netlist/%.spice
 	echo ".lib $(KITLIB) $(CORNER)" > build/blocks/$*/models.spice
 	cd build/blocks/$* && ngspice -b $(CURDIR)/benches/blocks/$*.sp > run.log 2>&1; \
 	  status=$$?; grep -E '^[a-z_0-9]+ = ' run.log; exit $$status
+
+deps:
+	@python3 -c 'import pytest' 2>/dev/null || python3 -m pip install --no-cache-dir -q pytest
+
+test: deps
+	python3 -m pytest -q tests
+
+# every bench once at the typical corner, with its figures
+typical: netlists
+	@for bench in $(BENCHES); do signoff sim signoff/bukas.toml $$bench --corner tt || exit 1; done
+
+signoff: netlists
+	signoff run signoff/bukas.toml
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+check: test signoff
 
 clean:
 	rm -rf build

@@ -1,0 +1,118 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who saw
+only the specification and the plan. Each finding below was worked as a
+concrete failing case. The table gives the fix that the design carries and
+the testbench or run that covers it. Findings from a second reading of the
+plan follow in their own table.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - One PMOS unit into one NMOS diode biased all 191 sink units open
+       loop. The sink error is common to every selected sink, so 0.3 to
+       0.6 mA of residue came out of M5 at the top code and M5's current,
+       gm and the division at node a moved with the code.
+     - serious
+     - A slow servo compares node b with vrb and drives the shared sink
+       gate line, with its unity-gain frequency under 1 MHz at every code.
+     - ``steps`` prints V(b) - vrb and I(M5) at every code;
+       step_error_3sigma over 30 samples; ``servo`` at codes 0 and 7 at
+       every corner.
+   * - DR2
+     - With the steering switch gates at vss, branch and diode drains sat
+       at different voltages, and DIBL moved the copy ratio from -5 dB to
+       +1.3 dB across the corners.
+     - fatal
+     - Low-voltage cascode mirror. An on switch has its gate at vcasp, and
+       the diode leg holds an always-on copy of the switch with the mirror
+       gate taken from its drain.
+     - ``steps`` prints the top-code copy ratio at every corner;
+       gain_top_trimmed at every corner.
+   * - DR3
+     - The gain chain left out the coil losses, the switch-node and node b
+       poles, the loss of Lo and the follower's body effect, and came to
+       6.8 to 7.6 dB at typical.
+     - serious
+     - Ls 0.7 nH, Lg at most 6 nH, RB about 130 ohm, every loss budgeted,
+       and the follower a low-threshold NMOS with its body on its source.
+     - ``trim`` prints the gain before trim at every corner; ``sparam``.
+   * - DR4
+     - gm follows 1/R while the ladder is linear in R, and RB in another
+       material than the bias resistor moved the untrimmed gain by -1.8
+       to +2.0 dB.
+     - serious
+     - RB is res_high_po like the bias resistor, so their spread cancels
+       to R to the power -0.2, and the ladder spans -20 to +27 percent of
+       gm.
+     - ``trim`` at all five corners prints the gain before and after trim
+       and the code.
+   * - DR5
+     - At 100 uA for code 8 the reference fell to 30 to 36 uA at code 0
+       at ss_cold, under the 40 uA of bias_startup, on a working cell.
+     - serious
+     - The reference is 160 uA at code 8.
+     - ``startup`` at every corner, trim codes 0, 8 and 15, 1 us and 1 ms
+       ramps.
+   * - DR6
+     - A source resistor with temp= gives the noise of 317 K in ngspice 45,
+       so a 9.34 dB noise figure read 9.00 dB.
+     - serious
+     - Noiseless source and load (noisy=0), F = 1 + inoise^2 / (4 k 290 Rs).
+     - The matched 6.02 dB pad reads 6.13 dB at 27 C and 6.91 dB at 105 C
+       through the trim procedure's own noise code (unit tests), and the
+       noise-factor arithmetic has its own known answers.
+   * - DR7
+     - At -15 dBm output M5 swung about 1 mA peak on a 1 mA bias.
+     - minor
+     - The common-gate stage runs at 2.5 mA.
+     - ``p1db`` at typical.
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR1
+     - A trim search repeated at each corner picks a new code at each
+       temperature, so a part trimmed once in production can drift out of
+       8.5 to 9.5 dB with every row still met.
+     - serious
+     - The trim procedure searches once at 27 C and 1.8 V on the corner's
+       own process and mismatch sample, freezes the code, and measures
+       every trimmed figure at the corner's temperature and supply with
+       that code. It prints the drift.
+     - ``trim`` prints trim_code, production_gain_after_db,
+       gain_after_db and gain_drift_db at every corner.
+   * - SR2
+     - No bench runs the amplifier with the extracted mirror array, so a
+       layout coupling into node a would leave every schematic row met.
+     - serious
+     - A configuration of kind analog for mirror_array, in which steps,
+       trim and supply run the whole amplifier with the extracted array.
+     - Not built yet; listed as open.
+   * - SR3
+     - A model with no trim input returns the same gain at all 16 codes,
+       so the model cannot hold the trim search.
+     - serious
+     - The model takes trim[3:0], with block parameters taken at several
+       trim codes, and the trim procedure runs on it at every corner.
+     - Not built yet; listed as open.

@@ -1,0 +1,35 @@
+* bukas: 2.44 GHz stepped-gain amplifier, top level
+* needs the leaf cells, the kit models and coil.spice
+
+* core with the sink servo's loop brought out at bf and sense, so that a
+* testbench can break it there; the product joins them in bukas below
+.subckt bukas_core rfin rfout gain0 gain1 gain2 gain3 gain4 gain5 gain6
++ trim0 trim1 trim2 trim3 bf sense vdd vss
+
+* input match
+XCin rfin nin sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+XLg nin g coil l=5n
+XLs s vss coil l=0.7n
+
+* signal path
+Xvi g s d vbn1 vcas vss vi_stage
+Xmirror d a b vrb vcasp vbn4 bf sense gain0 gain1 gain2 gain3 gain4 gain5 gain6
++ vdd vss mirror_array
+Xcg a b vcg vbn4 vbp6 vrb vdd vss cg_stage
+Xsf b out vbn8 vdd vss sf_buffer
+
+* output pi match and dc block
+XC1 out vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XLo out pi coil l=1.5n
+XC2 pi vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+XCout pi rfout sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+
+* bias
+Xbias trim0 trim1 trim2 trim3 vbn1 vcas vcasp vbn4 vcg vbp6 vrb vbn8 vdd vss bias_gm
+.ends bukas_core
+
+.subckt bukas rfin rfout gain0 gain1 gain2 gain3 gain4 gain5 gain6
++ trim0 trim1 trim2 trim3 vdd vss
+Xcore rfin rfout gain0 gain1 gain2 gain3 gain4 gain5 gain6
++ trim0 trim1 trim2 trim3 servo servo vdd vss bukas_core
+.ends bukas

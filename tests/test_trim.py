@@ -1,0 +1,57 @@
+import pytest
+
+from bukas import trim
+from bukas.rf import MeasurementError
+
+
+def gain_curve(offset_db):
+    # about 0.3 dB a code, the slope of the bias trim
+    return {code: 9.0 + offset_db + 0.3 * (code - 8) for code in range(16)}
+
+
+def test_known_gain_curve_picks_the_code_nearest_9_db():
+    assert trim.choose_code(gain_curve(0.0)) == 8
+    # 1.0 dB high: code 8 - 3.33 -> code 5 gives 9.1 dB
+    assert trim.choose_code(gain_curve(1.0)) == 5
+    # 1.6 dB low: 9.0 dB lies between codes 13 (8.9) and 14 (9.2)
+    assert trim.choose_code(gain_curve(-1.6)) == 13
+
+
+def test_a_curve_out_of_range_picks_the_end_code():
+    assert trim.choose_code(gain_curve(-5.0)) == 15
+    assert trim.choose_code(gain_curve(5.0)) == 0
+
+
+def test_reversed_step_order_fails_with_a_clear_message():
+    curve = gain_curve(0.0)
+    reversed_curve = {code: curve[15 - code] for code in range(16)}
+    with pytest.raises(MeasurementError, match="gain falls as the trim code rises"):
+        trim.choose_code(reversed_curve)
+
+
+def test_missing_measurement_fails_with_a_clear_message():
+    curve = gain_curve(0.0)
+    del curve[11]
+    with pytest.raises(MeasurementError, match=r"no top-step gain for trim codes \[11\]"):
+        trim.choose_code(curve)
+    curve = gain_curve(0.0)
+    curve[4] = float("nan")
+    with pytest.raises(MeasurementError, match="trim code 4"):
+        trim.choose_code(curve)
+
+
+def test_set_point_drives_the_pins():
+    lines = trim.set_point(-40, 1.7, 3, 9)
+    assert "option temp = -40" in lines
+    assert "alter vsupply dc = 1.7" in lines
+    gains = [line for line in lines if line.startswith("alter vgain")]
+    assert gains[:3] == [f"alter vgain{bit} dc = 1.7" for bit in range(3)]
+    assert gains[3:] == [f"alter vgain{bit} dc = 0" for bit in range(3, 7)]
+    trims = [line.split()[-1] for line in lines if line.startswith("alter vtrim")]
+    assert trims == ["1.7", "0", "0", "1.7"]
+
+
+def test_missing_environment_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    with pytest.raises(MeasurementError):
+        trim.corner_conditions()
