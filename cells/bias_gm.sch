@@ -128,7 +128,7 @@ C {devices/lab_pin.sym} 1180 600 0 0 {name=l57 lab=su}
 C {devices/lab_pin.sym} 1220 630 0 0 {name=l58 lab=nb}
 C {devices/lab_pin.sym} 1220 600 0 0 {name=l59 lab=vss}
 T {kick from pb into nb} 1260 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 600 0 0 {name=MCvbn1 L=1 W=36.0 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 600 0 0 {name=MCvbn1 L=1 W=30.0 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -291,7 +291,7 @@ C {devices/lab_pin.sym} 1580 1500 0 0 {name=l131 lab=nl}
 C {devices/lab_pin.sym} 1620 1530 0 0 {name=l132 lab=vss}
 C {devices/lab_pin.sym} 1620 1500 0 0 {name=l133 lab=vss}
 T {40 ua sink} 1660 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 1500 0 0 {name=MRvcasp L=0.5 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1500 0 0 {name=MRvcasp L=0.5 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -299,7 +299,7 @@ C {devices/lab_pin.sym} 2020 1530 0 0 {name=l134 lab=vcasp}
 C {devices/lab_pin.sym} 1980 1500 0 0 {name=l135 lab=vcasp}
 C {devices/lab_pin.sym} 2020 1470 0 0 {name=l136 lab=vdd}
 C {devices/lab_pin.sym} 2020 1500 0 0 {name=l137 lab=vdd}
-T {vsg about 1.2 v} 2060 1540 0 0 0.2 0.2 {}
+T {vsg about 1.5 v, leaves 0.4 v across the mirror units} 2060 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 1800 0 0 {name=RDT W=0.69 L=15.42 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1770 0 0 {name=l138 lab=vdd}
 C {devices/lab_pin.sym} 0 1830 0 0 {name=l139 lab=vrb}
@@ -396,3 +396,16 @@ C {devices/iopin.sym} -400 400 0 0 {name=p11 lab=vrb}
 C {devices/iopin.sym} -400 440 0 0 {name=p12 lab=vbn8}
 C {devices/iopin.sym} -400 480 0 0 {name=p13 lab=vdd}
 C {devices/iopin.sym} -400 520 0 0 {name=p14 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 0 2800 0 0 {name=RST W=0.69 L=15.42 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 2770 0 0 {name=l300 lab=vdd}
+C {devices/lab_pin.sym} 0 2830 0 0 {name=l301 lab=vrs}
+C {devices/lab_pin.sym} -20 2800 0 0 {name=l302 lab=vss}
+T {twin of the vrb divider, carries no load, so the servo reference stays put when rb draws current} 60 2840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 2800 0 0 {name=RSB W=0.69 L=45.95 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 2770 0 0 {name=l303 lab=vrs}
+C {devices/lab_pin.sym} 400 2830 0 0 {name=l304 lab=vss}
+C {devices/lab_pin.sym} 380 2800 0 0 {name=l305 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 2800 0 0 {name=Cvrs W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 2770 0 0 {name=l306 lab=vrs}
+C {devices/lab_pin.sym} 800 2830 0 0 {name=l307 lab=vss}
+C {devices/iopin.sym} -400 560 0 0 {name=p15 lab=vrs}

@@ -25,6 +25,7 @@ B 5 97.5 57.5 102.5 62.5 {name=vrb dir=inout}
 B 5 97.5 77.5 102.5 82.5 {name=vbn8 dir=inout}
 B 5 97.5 97.5 102.5 102.5 {name=vdd dir=inout}
 B 5 97.5 117.5 102.5 122.5 {name=vss dir=inout}
+B 5 -102.5 137.5 -97.5 142.5 {name=vrs dir=inout}
 L 4 -100 0 -80 0 {}
 T {trim0} -75 -6 0 0 0.15 0.15 {}
 L 4 -100 20 -80 20 {}
@@ -55,3 +56,5 @@ L 4 100 120 80 120 {}
 T {vss} 35 114 0 0 0.15 0.15 {}
 T {@symname} -40 -40 0 0 0.2 0.2 {}
 T {@name} -40 150 0 0 0.2 0.2 {}
+L 4 -100 140 -80 140 {}
+T {vrs} -75 134 0 0 0.15 0.15 {}

@@ -7,13 +7,13 @@
 + trim0 trim1 trim2 trim3 bf sense vdd vss
 
 * input match
-XCin rfin nin sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-XLg nin g coil l=5n
+XCin rfin nin sky130_fd_pr__cap_mim_m3_1 w=80 l=80
+XLg nin g coil l=6n
 XLs s vss coil l=0.7n
 
 * signal path
 Xvi g s d vbn1 vcas vss vi_stage
-Xmirror d a b vrb vcasp vbn4 bf sense gain0 gain1 gain2 gain3 gain4 gain5 gain6
+Xmirror d a b vrs vcasp vbn4 bf sense gain0 gain1 gain2 gain3 gain4 gain5 gain6
 + vdd vss mirror_array
 Xcg a b vcg vbn4 vbp6 vrb vdd vss cg_stage
 Xsf b out vbn8 vdd vss sf_buffer
@@ -25,7 +25,8 @@ XC2 pi vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 XCout pi rfout sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 
 * bias
-Xbias trim0 trim1 trim2 trim3 vbn1 vcas vcasp vbn4 vcg vbp6 vrb vbn8 vdd vss bias_gm
+Xbias trim0 trim1 trim2 trim3 vbn1 vcas vcasp vbn4 vcg vbp6 vrb vbn8 vdd vss vrs
++ bias_gm
 .ends bukas_core
 
 .subckt bukas rfin rfout gain0 gain1 gain2 gain3 gain4 gain5 gain6
