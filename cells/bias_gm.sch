@@ -236,11 +236,11 @@ C {devices/lab_pin.sym} 1180 1200 0 0 {name=l105 lab=vbn8}
 C {devices/lab_pin.sym} 1220 1230 0 0 {name=l106 lab=vss}
 C {devices/lab_pin.sym} 1220 1200 0 0 {name=l107 lab=vss}
 T {m8 density 25 ua/um} 1260 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 1200 0 0 {name=RCAS W=0.69 L=13.73 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 1200 0 0 {name=RCAS W=0.69 L=10.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 1170 0 0 {name=l108 lab=cs}
 C {devices/lab_pin.sym} 1600 1230 0 0 {name=l109 lab=vss}
 C {devices/lab_pin.sym} 1580 1200 0 0 {name=l110 lab=vss}
-T {m1 vds about 0.42 v} 1660 1240 0 0 0.2 0.2 {}
+T {m1 vds about 0.3 v, so m2 keeps its margin at trim code 15} 1660 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2000 1200 0 0 {name=RCG W=0.69 L=24.33 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 1170 0 0 {name=l111 lab=gs}
 C {devices/lab_pin.sym} 2000 1230 0 0 {name=l112 lab=vss}
@@ -273,7 +273,7 @@ C {devices/lab_pin.sym} 780 1500 0 0 {name=l123 lab=nl}
 C {devices/lab_pin.sym} 820 1530 0 0 {name=l124 lab=vss}
 C {devices/lab_pin.sym} 820 1500 0 0 {name=l125 lab=vss}
 T {50 ua sink} 860 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1500 0 0 {name=MRvbp6 L=0.5 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1500 0 0 {name=MRvbp6 L=0.5 W=6 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -281,7 +281,7 @@ C {devices/lab_pin.sym} 1220 1530 0 0 {name=l126 lab=vbp6}
 C {devices/lab_pin.sym} 1180 1500 0 0 {name=l127 lab=vbp6}
 C {devices/lab_pin.sym} 1220 1470 0 0 {name=l128 lab=vdd}
 C {devices/lab_pin.sym} 1220 1500 0 0 {name=l129 lab=vdd}
-T {m6 density 16.7 ua/um} 1260 1540 0 0 0.2 0.2 {}
+T {m6 density 8.3 ua/um} 1260 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1500 0 0 {name=MCvcasp L=1 W=8 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} 320 30 0 0 {name=l6 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l7 sig_type=std_logic lab=vcg}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {gm 30 mS at 2.5 mA} 340 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M6 L=0.5 W=150 nf=30 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M6 L=0.5 W=300 nf=60 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l10 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l11 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {2.5 mA, long for low noise current} 640 40 0 0 0.2 0.2 {}
+T {2.5 mA, wide so that it stays saturated at trim code 15} 640 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 900 0 0 0 {name=RB W=9 L=1 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 -30 0 0 {name=l13 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 900 30 0 0 {name=l14 sig_type=std_logic lab=vrb}
