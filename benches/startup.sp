@@ -38,6 +38,7 @@ set wr_vecnames
 op
 let level = v(level)
 set level = "$&level"
+save @m.xdut.xcore.xbias.xm3.msky130_fd_pr__nfet_01v8[id]
 
 * trim code 0, 1us ramp
 alter @vsupply[pwl] = [ 0 0 1e-6 $level ]
@@ -47,7 +48,8 @@ alter @vtrim1[pwl] = [ 0 0 1e-6 0 ]
 alter @vtrim2[pwl] = [ 0 0 1e-6 0 ]
 alter @vtrim3[pwl] = [ 0 0 1e-6 0 ]
 tran 10n 10u
-wrdata startup_0_1u.txt IREF_PROBE
+let iref = @m.xdut.xcore.xbias.xm3.msky130_fd_pr__nfet_01v8[id]
+wrdata startup_0_1u.txt iref
 
 * trim code 8, 1us ramp
 alter @vsupply[pwl] = [ 0 0 1e-6 $level ]
@@ -57,7 +59,8 @@ alter @vtrim1[pwl] = [ 0 0 1e-6 0 ]
 alter @vtrim2[pwl] = [ 0 0 1e-6 0 ]
 alter @vtrim3[pwl] = [ 0 0 1e-6 $level ]
 tran 10n 10u
-wrdata startup_8_1u.txt IREF_PROBE
+let iref = @m.xdut.xcore.xbias.xm3.msky130_fd_pr__nfet_01v8[id]
+wrdata startup_8_1u.txt iref
 
 * trim code 15, 1us ramp
 alter @vsupply[pwl] = [ 0 0 1e-6 $level ]
@@ -67,7 +70,8 @@ alter @vtrim1[pwl] = [ 0 0 1e-6 $level ]
 alter @vtrim2[pwl] = [ 0 0 1e-6 $level ]
 alter @vtrim3[pwl] = [ 0 0 1e-6 $level ]
 tran 10n 10u
-wrdata startup_15_1u.txt IREF_PROBE
+let iref = @m.xdut.xcore.xbias.xm3.msky130_fd_pr__nfet_01v8[id]
+wrdata startup_15_1u.txt iref
 
 * trim code 0, 1ms ramp
 alter @vsupply[pwl] = [ 0 0 1e-3 $level ]
@@ -77,7 +81,8 @@ alter @vtrim1[pwl] = [ 0 0 1e-3 0 ]
 alter @vtrim2[pwl] = [ 0 0 1e-3 0 ]
 alter @vtrim3[pwl] = [ 0 0 1e-3 0 ]
 tran 1u 1.1m
-wrdata startup_0_1m.txt IREF_PROBE
+let iref = @m.xdut.xcore.xbias.xm3.msky130_fd_pr__nfet_01v8[id]
+wrdata startup_0_1m.txt iref
 
 * trim code 8, 1ms ramp
 alter @vsupply[pwl] = [ 0 0 1e-3 $level ]
@@ -87,7 +92,8 @@ alter @vtrim1[pwl] = [ 0 0 1e-3 0 ]
 alter @vtrim2[pwl] = [ 0 0 1e-3 0 ]
 alter @vtrim3[pwl] = [ 0 0 1e-3 $level ]
 tran 1u 1.1m
-wrdata startup_8_1m.txt IREF_PROBE
+let iref = @m.xdut.xcore.xbias.xm3.msky130_fd_pr__nfet_01v8[id]
+wrdata startup_8_1m.txt iref
 
 * trim code 15, 1ms ramp
 alter @vsupply[pwl] = [ 0 0 1e-3 $level ]
@@ -97,6 +103,7 @@ alter @vtrim1[pwl] = [ 0 0 1e-3 $level ]
 alter @vtrim2[pwl] = [ 0 0 1e-3 $level ]
 alter @vtrim3[pwl] = [ 0 0 1e-3 $level ]
 tran 1u 1.1m
-wrdata startup_15_1m.txt IREF_PROBE
+let iref = @m.xdut.xcore.xbias.xm3.msky130_fd_pr__nfet_01v8[id]
+wrdata startup_15_1m.txt iref
 .endc
 .end
