@@ -1,7 +1,7 @@
 bukas tran
 .include ../spice/coil.spice
 .include ../spice/bukas.spice
-.param tsettle=8u dwell=300n
+.param tsettle=25u dwell=300n
 .param emf=6.3246m
 
 * power-up, then the gain code steps from 7 down to 0, one pin a dwell
@@ -44,7 +44,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save emf rfout gain0 gain1 gain2 gain3 gain4 gain5 gain6 supply
-tran 1n 10.1u 7.65u
+option trtol=1
+tran 1n 27.1u 24.65u
 wrdata tran.txt v(emf) v(rfout) v(supply) v(gain0) v(gain1) v(gain2) v(gain3) v(gain4) v(gain5) v(gain6)
 .endc
 .end
