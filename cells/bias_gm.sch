@@ -40,17 +40,17 @@ C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=nb}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l15 lab=ns}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l16 lab=vss}
 T {4x m3 at 1/4 current} 1260 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 0 0 0 {name=R1 W=5.73 L=58.44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 0 0 0 {name=R1 W=5.73 L=66.14 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 -30 0 0 {name=l17 lab=ns}
 C {devices/lab_pin.sym} 1600 30 0 0 {name=l18 lab=n3}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l19 lab=vss}
-T {fixed 3388 ohm} 1660 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 0 0 0 {name=RT3 W=5.73 L=21.42 model=res_high_po spiceprefix=X mult=1}
+T {fixed 3826 ohm, code 15 is +18 percent gm} 1660 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 0 0 0 {name=RT3 W=5.73 L=12.59 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 -30 0 0 {name=l20 lab=n3}
 C {devices/lab_pin.sym} 2000 30 0 0 {name=l21 lab=n2}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l22 lab=vss}
-T {section 1288 ohm} 2060 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MT3 L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {section 787 ohm} 2060 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MT3 L=0.15 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -59,12 +59,12 @@ C {devices/lab_pin.sym} -20 300 0 0 {name=l24 lab=trim3}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l25 lab=n2}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l26 lab=vss}
 T {ron under 1/10 of section} 60 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 300 0 0 {name=RT2 W=5.73 L=10.07 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 300 0 0 {name=RT2 W=5.73 L=5.67 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 270 0 0 {name=l27 lab=n2}
 C {devices/lab_pin.sym} 400 330 0 0 {name=l28 lab=n1}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l29 lab=vss}
-T {section 644 ohm} 460 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MT2 L=0.15 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+T {section 394 ohm} 460 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MT2 L=0.15 W=15 nf=3 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -73,12 +73,12 @@ C {devices/lab_pin.sym} 780 300 0 0 {name=l31 lab=trim2}
 C {devices/lab_pin.sym} 820 330 0 0 {name=l32 lab=n1}
 C {devices/lab_pin.sym} 820 300 0 0 {name=l33 lab=vss}
 T {ron under 1/10 of section} 860 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 300 0 0 {name=RT1 W=5.73 L=4.39 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 300 0 0 {name=RT1 W=5.73 L=2.19 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 270 0 0 {name=l34 lab=n1}
 C {devices/lab_pin.sym} 1200 330 0 0 {name=l35 lab=n0}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l36 lab=vss}
-T {section 322 ohm} 1260 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=MT1 L=0.15 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+T {section 197 ohm} 1260 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=MT1 L=0.15 W=30 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -87,12 +87,12 @@ C {devices/lab_pin.sym} 1580 300 0 0 {name=l38 lab=trim1}
 C {devices/lab_pin.sym} 1620 330 0 0 {name=l39 lab=n0}
 C {devices/lab_pin.sym} 1620 300 0 0 {name=l40 lab=vss}
 T {ron under 1/10 of section} 1660 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 300 0 0 {name=RT0 W=5.73 L=1.56 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2000 300 0 0 {name=RT0 W=5.73 L=2.19 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 270 0 0 {name=l41 lab=n0}
 C {devices/lab_pin.sym} 2000 330 0 0 {name=l42 lab=vss}
 C {devices/lab_pin.sym} 1980 300 0 0 {name=l43 lab=vss}
-T {section 161 ohm} 2060 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MT0 L=0.15 W=40 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
+T {section 98 ohm with rt0b, as two 197 ohm halves so that the contacts keep the ratio} 2060 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MT0 L=0.15 W=60 nf=12 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -291,7 +291,7 @@ C {devices/lab_pin.sym} 1580 1500 0 0 {name=l131 lab=nl}
 C {devices/lab_pin.sym} 1620 1530 0 0 {name=l132 lab=vss}
 C {devices/lab_pin.sym} 1620 1500 0 0 {name=l133 lab=vss}
 T {40 ua sink} 1660 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 1500 0 0 {name=MRvcasp L=0.5 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1500 0 0 {name=MRvcasp L=0.5 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -299,7 +299,7 @@ C {devices/lab_pin.sym} 2020 1530 0 0 {name=l134 lab=vcasp}
 C {devices/lab_pin.sym} 1980 1500 0 0 {name=l135 lab=vcasp}
 C {devices/lab_pin.sym} 2020 1470 0 0 {name=l136 lab=vdd}
 C {devices/lab_pin.sym} 2020 1500 0 0 {name=l137 lab=vdd}
-T {vsg about 1.5 v, leaves 0.4 v across the mirror units} 2060 1540 0 0 0.2 0.2 {}
+T {vsg about 1.55 v, leaves the mirror units 0.1 v beyond vdsat at trim code 15} 2060 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 1800 0 0 {name=RDT W=0.69 L=15.42 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1770 0 0 {name=l138 lab=vdd}
 C {devices/lab_pin.sym} 0 1830 0 0 {name=l139 lab=vrb}
@@ -409,3 +409,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 800 2800 0 0 {name=Cvrs W=20 L=20 MF=1 model=c
 C {devices/lab_pin.sym} 800 2770 0 0 {name=l306 lab=vrs}
 C {devices/lab_pin.sym} 800 2830 0 0 {name=l307 lab=vss}
 C {devices/iopin.sym} -400 560 0 0 {name=p15 lab=vrs}
+C {sky130_fd_pr/res_high_po.sym} 2400 300 0 0 {name=RT0b W=5.73 L=2.19 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2400 270 0 0 {name=l941 lab=n0}
+C {devices/lab_pin.sym} 2400 330 0 0 {name=l942 lab=vss}
+C {devices/lab_pin.sym} 2380 300 0 0 {name=l943 lab=vss}
+T {other half of the lsb section} 2460 340 0 0 0.2 0.2 {}

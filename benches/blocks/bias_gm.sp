@@ -30,7 +30,7 @@ XM5 d5 vcg a 0 sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=6 ad=1.74 as=2.32 pd=13.74
 XM4 a vbn4 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 nrd=0.0242 nrs=0.0242
 
 Vam6 vdd s6 0
-XM6 0 vbp6 s6 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=15 nf=5 ad=2.61 as=2.61 pd=19.74 ps=19.74 nrd=0.0193 nrs=0.0193
+XM6 0 vbp6 s6 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=30 nf=6 ad=5.075 as=5.8 pd=37.48 ps=42.84 nrd=0.00967 nrs=0.00967
 
 Vam8 vdd d8 0
 XM8 d8 vbn8 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 nrd=0.0181 nrs=0.0181

@@ -1,0 +1,79 @@
+# Design failures
+
+Each entry is a failure met while the amplifier was brought up at the typical
+corner, with its cause and the fix that the schematics now carry. Figures are
+from ngspice runs of the schematic at tt unless a corner is named.
+
+## Sink servo starved
+
+The servo's NMOS input pair sat in triode and node b ran far from vrb. The
+diode loads were pfet_01v8 devices needing about 1.18 V of Vsg, which left the
+pair no drain headroom under a 1.34 V common mode. The loads are now
+pfet_01v8_lvt at L = 2 um and the tail current was cut.
+
+## vrb dragged by the common-gate resistor
+
+With the servo reference taken from the vrb line, the residual current through
+RB pulled the vrb divider (about 5.7 kohm Thevenin), vrb moved to 1.65 V and M6 went into triode.
+The servo now compares node b with vrs, an unloaded twin of the vrb divider
+with its own MIM decoupling, so the reference does not depend on the current
+through RB.
+
+## Sinks unable to trim
+
+M4 carried more current than M6 supplied, so node a needed current from the
+sinks in the wrong direction and the servo railed. M4 is now 2.2 mA against
+2.5 mA from M6, and the sinks always have current to absorb.
+
+## Mirror units in triode
+
+vcasp sat at 0.58 V and left the mirror units about 0.2 V of Vsd. The copy
+ratio moved with the code and the gain was about 4 dB low. The vcasp reference
+device was narrowed (W = 2 um) so that vcasp is about 0.31 V and the units see
+about 0.42 V.
+
+## Top steps compressed by the sink gates
+
+With gate-switched sinks, each switched gate coupled into node a through its
+Cgd and the load at node a changed with the code. The top steps came out
+0.26 dB short. Every sink gate now sits on the servo line at all times and the
+sink is switched in its source (MW1 to MW7, with an always-on MW0 for branch 0),
+so the load on node a is the same at every code. The step error at tt fell to
+0.04 dB.
+
+## Gain 3 dB above the plan
+
+With RB at about 130 ohm as planned, the chain gave 12.3 dB at tt (input Gm
+36.7 mS, copy and division 0.85, node b 111 ohm, follower 0.52, pi network 1.15).
+RB was cut to 83 ohm (res_high_po, W = 9 um, L = 1 um), which brings the top
+step to 9.05 dB at mid trim.
+
+## Negative mobility in a narrow finger
+
+XMSN3 at W = 1.96 um per finger stopped the run with "u0 not positive" where
+the model check was on. The switch is now W = 6 um in three fingers.
+
+## Gain falling at the top trim codes
+
+At trim codes 13 to 15 the top-step gain fell as the code rose (9.63 dB at code
+13, 9.24 dB at code 15), and the trim procedure stopped, as it must. M6 was in
+triode (Vsd 0.44 V against Vdsat 0.50 V at code 15) and M2 had 20 mV of margin.
+M6 is now twice as wide at the same current, and the cascode bias resistor
+RCAS was shortened so that M1 keeps about 0.3 V and M2 the rest. The gain now
+rises from 7.30 dB at code 0 to 10.15 dB at code 15.
+
+## Servo too slow at power-up
+
+With a 0.5 uA tail the servo output slewed at 0.026 V/us, so the sinks took
+about 40 us to reach their level after power-up and the transient bench saw
+almost no gain in its first codes. The pair now runs at 3 uA with 110 kohm of
+res_high_po in each source, which keeps the unity-gain frequency under 1 MHz
+at code 7, and the loop settles within 20 us of the supply ramp.
+
+## Transient gain 0.8 dB low
+
+The transient bench at the default truncation-error tolerance took about 7
+points per carrier cycle, and the matching networks were detuned by the
+integration, so the top code read 8.24 dB against 9.06 dB from the
+S-parameter run. With trtol = 1 the run takes 18 points per cycle and reads
+8.94 dB.
