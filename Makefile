@@ -38,9 +38,8 @@ typical: netlists
 	@for bench in $(BENCHES); do signoff sim signoff/bukas.toml $$bench --corner tt || exit 1; done
 
 signoff: netlists
-	signoff run signoff/bukas.toml
-	@echo "open items (signoff/pending):"
-	@cat signoff/pending
+	@signoff run signoff/bukas.toml; status=$$?; \
+	  echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 check: test signoff
 

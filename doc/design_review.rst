@@ -107,12 +107,78 @@ Second reading
        layout coupling into node a would leave every schematic row met.
      - serious
      - A configuration of kind analog for mirror_array, in which steps,
-       trim and supply run the whole amplifier with the extracted array.
-     - Not built yet; listed as open.
+       trim and supply run the whole amplifier with the extracted array,
+       holding all seven figures of the specification and the mismatch run.
+     - Not built yet: the array has no layout. Listed as open under
+       extracted_array_configuration.
    * - SR3
      - A model with no trim input returns the same gain at all 16 codes,
        so the model cannot hold the trim search.
      - serious
      - The model takes trim[3:0], with block parameters taken at several
-       trim codes, and the trim procedure runs on it at every corner.
-     - Not built yet; listed as open.
+       trim codes, and the trim procedure runs on it at every corner and
+       is compared with the code and gain that the transistors give.
+     - Not built yet: there is no model. Listed as open under
+       verilog_a_model and model_trim_search.
+
+Changes after the plan
+----------------------
+
+Bringing the amplifier up at the typical corner changed the plan in the
+places below. Each change is given with the case that led to it and the
+risk that it brings; the design failures log tells each failure in full.
+The corners have been run once on these changes, and the cases of the
+first review have not yet been worked through again at the worst corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Change and the case it answers
+     - Severity
+     - Risk that it brings
+     - Covered by
+   * - CH1
+     - RB is 83 ohm, not about 130 ohm. At 130 ohm the chain gave 12.3 dB
+       at tt, 3.3 dB over the top step.
+     - serious
+     - Node b has less swing for the same output, so op1db moves. The
+       noise of RB referred to the input rises.
+     - ``steps`` and ``trim`` (gain before trim), ``p1db``, ``trim``
+       (noise figure).
+   * - CH2
+     - The servo takes its reference from vrs, a twin of the vrb divider
+       that carries no load. The residue through RB had pulled vrb, and
+       with it node b, up to 1.65 V.
+     - serious
+     - The two dividers mismatch, so node b sits a few millivolts off the
+       vrb line; the servo still holds it to vrs.
+     - ``steps`` prints V(b) - vrb at every code and its spread over 30
+       mismatch samples.
+   * - CH3
+     - Every sink gate stays on the servo line and each sink is switched
+       in its source. Gate-switched sinks coupled into node a through Cgd
+       and compressed the top steps by 0.26 dB.
+     - serious
+     - The source switches add their on-resistance under each sink, which
+       the servo absorbs.
+     - ``steps`` (step_error, step_error_3sigma), ``servo`` at codes 0
+       and 7.
+   * - CH4
+     - The trim ladder spans -15 to +18 percent of the reference gm, not
+       -20 to +27 percent. Above about +20 percent the top-step gain fell
+       as the code rose at ff, because M6 and the mirror units leave
+       saturation, and the trim procedure rightly refused the curve.
+     - serious
+     - A die whose untrimmed gain lies more than about 0.9 dB from 9 dB
+       cannot be trimmed to it.
+     - ``trim`` at every corner prints the code and the gain before and
+       after trim.
+   * - CH5
+     - The servo OTA runs at 3 uA with 110 kohm in each source of its
+       pair, so that the sinks reach their level within 20 us of power-up
+       while the unity-gain frequency stays under 1 MHz.
+     - minor
+     - The source resistors add offset through their mismatch.
+     - ``servo`` at codes 0 and 7; ``tran`` from power-up.
