@@ -182,3 +182,36 @@ first review have not yet been worked through again at the worst corner.
      - minor
      - The source resistors add offset through their mismatch.
      - ``servo`` at codes 0 and 7; ``tran`` from power-up.
+
+Recorded runs
+-------------
+
+The runs that cover the serious findings, from one ``signoff run`` of the
+schematic view at the five corners. Figures are rounded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Run
+     - Result
+   * - ``steps`` at tt
+     - V(b) - vrb is 0.19 to 0.20 mV at every code, I(M5) is 2.264 mA at
+       every code within 1 uA, the top-code copy ratio is 1.015, and the
+       worst step is 0.040 dB from 3 dB. Over 30 mismatch samples V(b) - vrb
+       stays within -0.85 to +1.09 mV.
+   * - ``steps`` at ss_cold and ff_hot
+     - worst step 0.074 dB and 0.096 dB; top step 8.76 dB and 7.43 dB
+       untrimmed.
+   * - ``trim`` at tt
+     - 9.21 dB before trim at code 8; code 6 gives 8.95 dB.
+   * - ``startup`` at tt
+     - 134, 163 and 202 uA at trim codes 0, 8 and 15, the same to 0.01 uA
+       after the 1 us and the 1 ms ramps; 89 uA at code 0 at ss_cold.
+   * - ``servo`` at tt
+     - phase margin 89 degrees at code 0 (unity gain 0.10 MHz) and 71
+       degrees at code 7 (0.94 MHz).
+   * - matched 6 dB pad
+     - the trim procedure's noise code reads the pad at 6.13 dB at 27 C
+       and 6.91 dB at 105 C, the noise figure of a 290 K reference taken
+       at the run temperature (unit tests).
