@@ -7,8 +7,11 @@
 + trim0 trim1 trim2 trim3 bf sense vdd vss
 
 * input match
+* cin: 12.8 pf, a dc block with under 6 ohm of reactance at 2.44 ghz
 XCin rfin nin sky130_fd_pr__cap_mim_m3_1 w=80 l=80
+* lg: tunes out the gate capacitance of m1
 XLg nin g coil l=6n
+* ls: sets the real part of the input, about 50 ohm at m1's ft
 XLs s vss coil l=0.7n
 
 * signal path
@@ -18,10 +21,13 @@ Xmirror d a b vrs vcasp vbn4 bf sense gain0 gain1 gain2 gain3 gain4 gain5 gain6
 Xcg a b vcg vbn4 vbp6 vrb vdd vss cg_stage
 Xsf b out vbn8 vdd vss sf_buffer
 
-* output pi match and dc block
+* output pi match and dc block, from the follower's output resistance to 50 ohm
+* c1: 0.2 pf, with the follower's own source capacitance
 XC1 out vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XLo out pi coil l=1.5n
+* c2: 0.65 pf on the 50 ohm side
 XC2 pi vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+* cout: 7.2 pf, a dc block with under 10 ohm of reactance
 XCout pi rfout sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 
 * bias
