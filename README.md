@@ -43,6 +43,7 @@ named. Nothing has been drawn or extracted yet, and there is no model.
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | top-step gain after trim | 8.5 to 9.5 dB | 8.95 dB at code 6 (9.21 dB untrimmed) at tt; missed at ss_hot (7.96), ff_cold (9.79), ff_hot (7.64) | trim, all five corners |
+| gain drift at the frozen code (a row of this project) | -0.3 to +0.3 dB | -1.39 dB worst (ff_hot), +0.76 dB at ff_cold | trim, all five corners |
 | 3 dB step error, untrimmed | 0.4 dB | 0.040 dB at tt, 0.116 dB worst (ss_hot) | steps, all five corners |
 | 3-sigma step error, 30 mismatch samples | 0.7 dB | 0.092 dB | steps, tt mismatch |
 | S11, 2.40 to 2.4835 GHz, all codes | -10 dB | -17.1 dB at tt, -14.1 dB worst (ff_cold) | trim, all five corners |
@@ -60,9 +61,10 @@ named. Nothing has been drawn or extracted yet, and there is no model.
 | output 1 dB compression (stretch) | -15 dBm | -13.6 dBm | p1db, tt |
 
 The rows still open, with their figures, and the parts not built yet are
-listed in signoff/pending, which CI prints. The top-step gain falls by 1.8 to
-2.1 dB from -40 C to 105 C at a fixed trim code, so a code frozen at 27 C
-does not hold 9 dB at the hot and fast-cold corners yet.
+listed in signoff/pending, which CI prints. At a fixed trim code the top-step
+gain falls from -40 C to 105 C by 0.8 dB at the slow corners and by 2.1 dB at
+the fast ones, so a code frozen at 27 C and 1.8 V does not yet hold 9 dB at
+ss_hot, ff_cold and ff_hot.
 
 ## Building and checking
 
