@@ -20,7 +20,7 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {2.2 mA, 0.3 mA under m6 so the sinks always have current to trim} 40 40 0 0 0.2 0.2 {}
+T {2.2 mA, under m6 so that the sinks always carry current} 40 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M5 L=0.15 W=120 nf=40 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l6 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l7 sig_type=std_logic lab=vcg}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {gm 30 mS at 2.5 mA} 340 40 0 0 0.2 0.2 {}
+T {gm 26 mS at 2.3 mA} 340 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M6 L=0.5 W=300 nf=60 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l10 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l11 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {2.5 mA, wide so that it stays saturated at trim code 15} 640 40 0 0 0.2 0.2 {}
+T {2.3 mA, wide so that it stays saturated at trim code 15} 640 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 900 0 0 0 {name=RB W=9 L=1 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 -30 0 0 {name=l13 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 900 30 0 0 {name=l14 sig_type=std_logic lab=vrb}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {gm 42 mS at 3 mA, 10 uA/um} 60 80 0 0 0.2 0.2 {}
+T {gm 49 mS at 3.7 mA, 12 uA/um} 60 80 0 0 0.2 0.2 {}
 T {as m1, shares its diffusion} 60 -120 0 0 0.2 0.2 {}
 T {20 kohm, adds 0.01 to F} -390 -20 0 0 0.2 0.2 {}
 T {cgs top-up for lg 6 nH} -170 290 0 0 0.2 0.2 {}
