@@ -281,7 +281,7 @@ C {devices/lab_pin.sym} 1220 1530 0 0 {name=l126 lab=vbp6}
 C {devices/lab_pin.sym} 1180 1500 0 0 {name=l127 lab=vbp6}
 C {devices/lab_pin.sym} 1220 1470 0 0 {name=l128 lab=vdd}
 C {devices/lab_pin.sym} 1220 1500 0 0 {name=l129 lab=vdd}
-T {m6 density 8.3 ua/um} 1260 1540 0 0 0.2 0.2 {}
+T {m6 density, 7.6 ua/um at tt} 1260 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1500 0 0 {name=MCvcasp L=1 W=8 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
