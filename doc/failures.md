@@ -1,8 +1,11 @@
 # Design failures
 
 Each entry is a failure met while the amplifier was brought up at the typical
-corner, with its cause and the fix that the schematics now carry. Figures are
-from ngspice runs of the schematic at tt unless a corner is named.
+corner, with its cause and the fix that the schematics now carry. Figures come
+from the schematic at tt, unless a corner is named, as it stood when the
+failure was found. They were read from `signoff sim` runs of the bench named
+in the entry or from operating-point and AC decks run by hand on the same
+netlists; those runs are not kept.
 
 ## Sink servo starved
 
