@@ -16,6 +16,7 @@ XLs s vss coil l=0.7n
 
 * signal path
 Xvi g s d vbn1 vcas vss vi_stage
+* servo reference from vrs, the unloaded twin of the vrb divider
 Xmirror d a b vrs vcasp vbn4 bf sense gain0 gain1 gain2 gain3 gain4 gain5 gain6
 + vdd vss mirror_array
 Xcg a b vcg vbn4 vbp6 vrb vdd vss cg_stage
