@@ -5,7 +5,7 @@ KITLIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 CELLS := vi_stage mirror_array cg_stage sf_buffer bias_gm
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists deps test typical signoff check clean
+.PHONY: all netlists deps test typical signoff check clean crossings mismatch
 
 BENCHES := steps trim supply startup servo tran sparam p1db
 
@@ -36,6 +36,24 @@ test: deps
 # every bench once at the typical corner, with its figures
 typical: netlists
 	@for bench in $(BENCHES); do signoff sim signoff/bukas.toml $$bench --corner tt || exit 1; done
+
+# block benches and the trim at the crossings, outside CI; a failing bench
+# is recorded and the run goes on
+CROSSINGS := ss_cold_hv ff_hot_lv ss_cold_rlow ss_hot_rlow ff_cold_rhigh ff_hot_rhigh
+CROSSING_BENCHES := steps startup supply servo trim
+crossings: netlists
+	@mkdir -p build/crossings
+	@status=0; for corner in $(CROSSINGS); do \
+	  signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 1 \
+	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 || status=1; \
+	  grep -E '^(row|[a-z]+ [a-z_]+:)' build/crossings/$$corner.log; done; exit $$status
+
+# steps over 300 fixed-seed mismatch samples at tt, outside CI
+mismatch: netlists
+	@mkdir -p build/mismatch
+	signoff sim signoff/bukas.toml steps --corner tt --samples 300 -j 2 \
+	  --out build/mismatch > build/mismatch/steps.log 2>&1; status=$$?; \
+	  python3 -m bukas.spread build/mismatch 300 || status=1; exit $$status
 
 signoff: netlists
 	@signoff run signoff/bukas.toml; status=$$?; \

@@ -23,11 +23,20 @@ foreach code 0 1 2 3 4 5 6 7
   sp lin 1 2.44e9 2.44e9
   wrdata steps_{$code}.txt s_2_1
   op
-  let offset = v(xdut.xcore.b) - v(xdut.xcore.vrb)
+  let offset = v(xdut.xcore.b) - v(xdut.xcore.vrs)
   let im5 = @m.xdut.xcore.xcg.xm5.msky130_fd_pr__nfet_01v8[id]
-  let idiode = @m.xdut.xcore.xmirror.xmd.msky130_fd_pr__pfet_01v8[id]
-  let ibranches = @m.xdut.xcore.xmirror.xmb0.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xmirror.xmb1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xmirror.xmb2.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xmirror.xmb3.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xmirror.xmb4.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xmirror.xmb5.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xmirror.xmb6.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xmirror.xmb7.msky130_fd_pr__pfet_01v8[id]
-  wrdata steps_dc_{$code}.txt offset im5 ibranches idiode
+  wrdata steps_dc_{$code}.txt offset im5
 end
+
+* the array's signal currents at its ports, from the devices on either side
+let gm5 = @m.xdut.xcore.xcg.xm5.msky130_fd_pr__nfet_01v8[gm]
+let gmbs5 = @m.xdut.xcore.xcg.xm5.msky130_fd_pr__nfet_01v8[gmbs]
+let gds5 = @m.xdut.xcore.xcg.xm5.msky130_fd_pr__nfet_01v8[gds]
+let gm2 = @m.xdut.xcore.xvi.xm2.msky130_fd_pr__nfet_01v8[gm]
+let gmbs2 = @m.xdut.xcore.xvi.xm2.msky130_fd_pr__nfet_01v8[gmbs]
+let gds2 = @m.xdut.xcore.xvi.xm2.msky130_fd_pr__nfet_01v8[gds]
+wrdata steps_devices.txt gm5 gmbs5 gds5 gm2 gmbs2 gds2
+ac lin 1 2.44e9 2.44e9
+wrdata steps_ports.txt v(xdut.xcore.a) v(xdut.xcore.b) v(xdut.xcore.d) v(xdut.xcore.xvi.x)
 .endc
 .end

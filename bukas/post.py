@@ -37,18 +37,30 @@ def steps(folder):
         figures[f"gain_code{code}_db"] = gains[-1]
         figures[f"offset_code{code}_mv"] = 1e3 * offset
         figures[f"im5_code{code}_ma"] = 1e3 * rf.finite(single(dc, "im5", f"steps_dc_{code}.txt"), "I(M5)")
-        if code == 7:
-            branches = rf.finite(single(dc, "ibranches", "steps_dc_7.txt"), "branch current")
-            diode = rf.finite(single(dc, "idiode", "steps_dc_7.txt"), "input current")
-            if diode == 0:
-                raise MeasurementError("no input current at the top code")
-            figures["copy_ratio_top"] = branches / diode
     errors = rf.step_errors(gains)
     for index, error in enumerate(errors, start=1):
         figures[f"step{index}_error_db"] = error
     figures["step_error_max_db"] = abs(rf.worst_abs(errors, "step errors"))
     figures["offset_max_mv"] = abs(1e3 * rf.worst_abs(offsets, "offsets"))
+    figures["copy_ratio_top"] = port_copy_ratio(folder)
     return figures
+
+
+def port_copy_ratio(folder):
+    """Signal current into M5 over the signal current that M2 draws from
+    the array's input, at the top code and 2.44 GHz."""
+    _, devices = table(folder, "steps_devices.txt")
+    path = "steps_devices.txt"
+    m5 = [single(devices, f"{name}5", path) for name in ("gm", "gmbs", "gds")]
+    m2 = [single(devices, f"{name}2", path) for name in ("gm", "gmbs", "gds")]
+    names = ["v(xdut.xcore.a)", "v(xdut.xcore.b)", "v(xdut.xcore.d)", "v(xdut.xcore.xvi.x)"]
+    _, ports = table(folder, "steps_ports.txt", names)
+    node_a, node_b, node_d, node_x = (single(ports, name, "steps_ports.txt") for name in names)
+    into_m5 = rf.channel_current(*m5, source=node_a, drain=node_b)
+    from_input = rf.channel_current(*m2, source=node_x, drain=node_d)
+    if from_input == 0:
+        raise MeasurementError("steps_ports.txt: no signal current at the array's input")
+    return abs(into_m5) / abs(from_input)
 
 
 def sparam(folder):

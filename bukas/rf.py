@@ -119,6 +119,17 @@ def phase_margin(frequencies, loop_gain):
     raise MeasurementError("loop gain never falls to unity")
 
 
+def channel_current(gm, gmbs, gds, source, drain):
+    """Small-signal drain current of a MOS whose gate and body are at AC
+    ground, from its conductances and the complex source and drain voltages."""
+    for value, name in ((gm, "gm"), (gmbs, "gmbs"), (gds, "gds")):
+        if finite(value, name) < 0:
+            raise MeasurementError(f"{name} is negative: {value!r}")
+    source = finite_complex(source, "source voltage")
+    drain = finite_complex(drain, "drain voltage")
+    return -(gm + gmbs) * source + gds * (drain - source)
+
+
 def finite_complex(value, name):
     if not isinstance(value, complex):
         value = complex(finite(value, name))

@@ -23,6 +23,7 @@ F0 = 2.44e9
 BAND = (2.40e9, 2.4835e9, 9)
 STABILITY = (0.1e9, 10e9, 20)
 PRODUCTION = (27.0, 1.8)
+DRIFT_CODES = (0, 8, 15)
 SOURCE_OHM = 50.0
 
 
@@ -39,6 +40,31 @@ def choose_code(gains):
                 f"gain falls as the trim code rises: {values[code - 1]:.3f} dB at code {code - 1}, "
                 f"{values[code]:.3f} dB at code {code}")
     return min(TRIM_CODES, key=lambda code: (abs(values[code] - TARGET_DB), code))
+
+
+def drift_figures(production, here, code):
+    """Gain at the corner minus the gain at 27 C and 1.8 V, at the frozen
+    code and at trim codes 0, 8 and 15; both map trim codes to dB.
+    gain_drift_db is the drift of largest magnitude among those codes, and
+    gain_rise_min_db the smallest rise of the corner's gain from one code
+    to the next."""
+    codes = sorted({code, *DRIFT_CODES})
+    drifts = {}
+    for each in codes:
+        for name, gains in (("production", production), ("corner", here)):
+            if each not in gains:
+                raise MeasurementError(f"no {name} top-step gain for trim code {each}")
+        drifts[each] = (rf.finite(here[each], f"gain at trim code {each}")
+                        - rf.finite(production[each], f"production gain at trim code {each}"))
+    missing = [each for each in TRIM_CODES if each not in here]
+    if missing:
+        raise MeasurementError(f"no top-step gain at the corner for trim codes {missing}")
+    rises = [rf.finite(here[each], f"gain at trim code {each}") - here[each - 1]
+             for each in list(TRIM_CODES)[1:]]
+    figures = {f"gain_drift_code{each}_db": drifts[each] for each in DRIFT_CODES}
+    figures["gain_drift_db"] = rf.worst_abs([drifts[each] for each in codes], "gain drifts")
+    figures["gain_rise_min_db"] = min(rises)
+    return figures
 
 
 def pin_levels(prefix, count, ones, vdd):
@@ -159,15 +185,16 @@ def procedure(folder):
     temp, vdd = corner_conditions()
     production = top_gains(folder, *PRODUCTION, TRIM_CODES)
     code = choose_code(production)
-    here = top_gains(folder, temp, vdd, sorted({MID_TRIM, code}))
+    here = top_gains(folder, temp, vdd, TRIM_CODES)
     figures = {
         "production_gain_before_db": production[MID_TRIM],
         "trim_code": code,
         "production_gain_after_db": production[code],
         "gain_before_db": here[MID_TRIM],
         "gain_after_db": here[code],
-        "gain_drift_db": here[code] - production[code],
     }
+    figures.update({f"gain_code{each}_db": here[each] for each in DRIFT_CODES})
+    figures.update(drift_figures(production, here, code))
     figures.update(trimmed_figures(folder, temp, vdd, code))
     return figures
 

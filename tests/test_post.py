@@ -14,14 +14,24 @@ def write(path, header, rows):
             handle.write(" " + " ".join(f"{value:.12e}" for value in row) + "\n")
 
 
-def write_steps(folder, gains_db, offsets_mv, ratio=0.98):
+def write_steps(folder, gains_db, offsets_mv, ratio=0.75):
     for code, gain in enumerate(gains_db):
         magnitude = 10 ** (gain / 20)
         s21 = cmath.rect(magnitude, 0.3 * code)
         write(folder / f"steps_{code}.txt", ["frequency", "s_2_1", "s_2_1"],
               [[2.44e9, s21.real, s21.imag]])
-        write(folder / f"steps_dc_{code}.txt", ["v-sweep", "offset", "im5", "ibranches", "idiode"],
-              [[0, offsets_mv[code] * 1e-3, 2.5e-3, ratio * 3e-3, 3e-3]])
+        write(folder / f"steps_dc_{code}.txt", ["v-sweep", "offset", "im5"],
+              [[0, offsets_mv[code] * 1e-3, 2.5e-3]])
+    # m5 takes 28 ms x -v(a) plus 2 ms x (v(b) - v(a)); m2 takes 40 ms x -v(x)
+    write(folder / "steps_devices.txt", ["v-sweep", "gm5", "gmbs5", "gds5", "gm2", "gmbs2", "gds2"],
+          [[0, 25e-3, 3e-3, 2e-3, 40e-3, 0.0, 0.0]])
+    node_a = cmath.rect(-0.1 * ratio / 0.75, 0.4)
+    node_x = cmath.rect(-0.1, 0.4)
+    names = ["v(xdut.xcore.a)", "v(xdut.xcore.b)", "v(xdut.xcore.d)", "v(xdut.xcore.xvi.x)"]
+    header = ["frequency"] + [name for name in names for _ in range(2)]
+    values = [node_a, 0j, 0j, node_x]
+    write(folder / "steps_ports.txt", header,
+          [[2.44e9] + [part for value in values for part in (value.real, value.imag)]])
 
 
 LADDER = [-12.0, -9.0, -6.0, -3.0, 0.0, 3.0, 6.0, 9.0]
@@ -35,8 +45,21 @@ def test_steps_known_answer(tmp_path):
     assert figures["step_error_max_db"] == pytest.approx(0.25, abs=1e-9)
     assert figures["step5_error_db"] == pytest.approx(0.25, abs=1e-9)
     assert figures["offset_max_mv"] == pytest.approx(4.0)
-    assert figures["copy_ratio_top"] == pytest.approx(0.98)
+    assert figures["copy_ratio_top"] == pytest.approx(0.75)
     assert figures["gain_code7_db"] == pytest.approx(9.25)
+    write_steps(tmp_path, gains, offsets, ratio=0.9)
+    assert post.steps(str(tmp_path))["copy_ratio_top"] == pytest.approx(0.9)
+
+
+def test_steps_fails_without_the_port_signals(tmp_path):
+    write_steps(tmp_path, LADDER, [0.0] * 8)
+    (tmp_path / "steps_ports.txt").unlink()
+    with pytest.raises(MeasurementError, match="steps_ports.txt"):
+        post.steps(str(tmp_path))
+    write_steps(tmp_path, LADDER, [0.0] * 8)
+    (tmp_path / "steps_devices.txt").write_text(" v-sweep gm5 gmbs5\n 0 0.025 0.003\n")
+    with pytest.raises(MeasurementError, match="gds5"):
+        post.steps(str(tmp_path))
 
 
 def test_steps_fails_on_a_missing_code(tmp_path):

@@ -153,3 +153,18 @@ def test_tone_amplitude_fails_outside_the_waveform():
         rf.tone_amplitude(times, values, 2.44e9, 0.5e-9, 5e-9)
     with pytest.raises(MeasurementError):
         rf.tone_amplitude(times, values[:-1], 2.44e9, 0, 0.5e-9)
+
+
+def test_channel_current_signs():
+    # source pulled down 0.1 V: the channel draws (gm + gmbs) x 0.1 plus gds x 0.1
+    assert rf.channel_current(0.025, 0.003, 0.002, -0.1, 0.0) == pytest.approx(0.003)
+    # drain swing alone
+    assert rf.channel_current(0.025, 0.003, 0.002, 0.0, 0.5) == pytest.approx(0.001)
+    assert rf.channel_current(0.025, 0.0, 0.0, 0.1j, 0.0) == pytest.approx(-0.0025j)
+
+
+def test_channel_current_refuses_bad_conductances():
+    with pytest.raises(MeasurementError):
+        rf.channel_current(-0.025, 0.0, 0.0, 0.1, 0.0)
+    with pytest.raises(MeasurementError):
+        rf.channel_current(float("nan"), 0.0, 0.0, 0.1, 0.0)

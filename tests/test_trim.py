@@ -55,3 +55,43 @@ def test_missing_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
     with pytest.raises(MeasurementError):
         trim.corner_conditions()
+
+
+def test_drift_is_taken_at_the_frozen_code_and_the_ends():
+    production = gain_curve(0.0)
+    here = {code: gain + 0.01 * code for code, gain in production.items()}
+    here[8] -= 0.5
+    figures = trim.drift_figures(production, here, 8)
+    assert figures["gain_drift_code0_db"] == pytest.approx(0.0)
+    assert figures["gain_drift_code15_db"] == pytest.approx(0.15)
+    assert figures["gain_drift_db"] == pytest.approx(0.08 - 0.5)
+    # 0.3 dB a code, less the 0.5 dB dip at code 8
+    assert figures["gain_rise_min_db"] == pytest.approx(0.31 - 0.5)
+
+
+def test_drift_picks_the_largest_magnitude_in_either_order():
+    production = gain_curve(0.0)
+    low = dict(production)
+    low[0] -= 0.4
+    low[15] += 0.2
+    assert trim.drift_figures(production, low, 8)["gain_drift_db"] == pytest.approx(-0.4)
+    high = dict(production)
+    high[0] += 0.2
+    high[15] -= 0.4
+    assert trim.drift_figures(production, high, 8)["gain_drift_db"] == pytest.approx(-0.4)
+    high[15] += 0.9
+    assert trim.drift_figures(production, high, 8)["gain_drift_db"] == pytest.approx(0.5)
+
+
+def test_drift_fails_on_a_missing_or_garbled_gain():
+    production = gain_curve(0.0)
+    here = dict(production)
+    del here[15]
+    with pytest.raises(MeasurementError, match="trim code 15"):
+        trim.drift_figures(production, here, 8)
+    here = dict(production)
+    here[3] = float("nan")
+    with pytest.raises(MeasurementError, match="trim code 3"):
+        trim.drift_figures(production, here, 8)
+    with pytest.raises(MeasurementError, match="production"):
+        trim.drift_figures({}, dict(production), 8)
