@@ -37,14 +37,14 @@ test: deps
 typical: netlists
 	@for bench in $(BENCHES); do signoff sim signoff/bukas.toml $$bench --corner tt || exit 1; done
 
-# block benches and the trim at the crossings, outside CI; a failing bench
+# block benches and the trim at the crossings kept as corners; a failing bench
 # is recorded and the run goes on
 CROSSINGS := ss_cold_hv ff_hot_lv ss_cold_rlow ss_hot_rlow ff_cold_rhigh ff_hot_rhigh
 CROSSING_BENCHES := steps startup supply servo trim
 crossings: netlists
 	@mkdir -p build/crossings
 	@status=0; for corner in $(CROSSINGS); do \
-	  signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 1 \
+	  signoff sim signoff/bukas.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 1 \
 	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 || status=1; \
 	  grep -E '^(row|[a-z]+ [a-z_]+:)' build/crossings/$$corner.log; done; exit $$status
 

@@ -183,6 +183,122 @@ first review have not yet been worked through again at the worst corner.
      - The source resistors add offset through their mismatch.
      - ``servo`` at codes 0 and 7; ``tran`` from power-up.
 
+Review of the first build
+-------------------------
+
+The first build met every row at tt on the schematic. It was then run at
+its five corners and at crossings of the specification's ranges, and its
+netlists and benches were read (RB1 to RB6). The plan's revision for those
+findings was read by one more reviewer, who saw only the specification and
+the revised plan and worked its cases by hand (RV1 to RV5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RB1
+     - At 1.7 V and 105 C with slow transistors and low-resistance passives
+       the top-step gain was 7.04 dB at trim codes 0 and 4, 4.93 dB at 12
+       and 2.89 dB at 15, and the supply current 24.8 mA at code 15. The
+       mirror diode needed 1.2 V of Vsg, node d sat at 0.50 V and M2 kept
+       0.12 V of Vds.
+     - fatal
+     - Headroom budgeted at the worst crossings, at the trim code that
+       draws the most current there.
+     - ``make crossings`` at trim codes 0, 8 and 15; ``headroom`` and its
+       row at every corner; ss_hot_rlow kept as a corner.
+   * - RB2
+     - With the code frozen at 27 C and 1.8 V, gain_top_trimmed read
+       7.96 dB at ss_hot, 9.79 dB at ff_cold and 7.64 dB at ff_hot, and the
+       gain drifted by -1.05, +0.76 and -1.39 dB.
+     - serious
+     - The copy loss at ff_hot removed, and the remaining slope cancelled
+       by design.
+     - ``trim`` at every corner, rows gain_top_trimmed and gain_drift.
+   * - RB3
+     - RB was res_high_po of W 9 um and L 1 um, about 45 ohm of body and
+       38 ohm of contact head. The head has no temperature coefficient and
+       no corner spread in the kit's model, so only half of RB tracked the
+       bias resistor.
+     - serious
+     - RB drawn from the bias resistor's own unit, body-dominated.
+     - ``trim`` at the resistor-skewed crossings, with the gain before
+       trim printed at each.
+   * - RB4
+     - M6 minus M4 was 0.05 mA at tt and 0.43 mA at ff_hot. The sink line
+       moved 0.16 V between codes 7 and 0, code 0 read 0.78 dB low after
+       the 300 ns dwell, and the function row stood at 0.896 dB against
+       1.0 dB.
+     - serious
+     - M4 copied from M6's leg, with a designed residue taken by one
+       always-on residue sink.
+     - ``tran`` at every corner with the gain error 100 ns after each edge
+       as a row; ``servo`` at codes 0 and 7.
+   * - RB5
+     - ``steps`` read devices inside mirror_array by name, which the
+       extraction renumbers.
+     - serious
+     - ``steps`` reads I(M5), V(b) minus vrs and the signal currents at
+       the array's ports, from the devices on either side of it.
+     - ``steps`` on the extracted array in CI.
+   * - RB6
+     - Every schematic was a grid of devices with a label on each pin, so
+       a signal path could be followed only by matching names.
+     - minor
+     - Signal paths drawn with wires; labels kept for bias lines, the gain
+       bus and the supplies.
+     - Reading the redrawn schematics.
+   * - RV1
+     - A one-unit replica biasing the switched sinks would carry its own
+       mismatch into every selected sink, about 0.45 mA at code 7 against
+       a residue of 0.05 mA. In about half the samples the residue sink
+       would cut off and the servo rail.
+     - serious
+     - No replica. The residue is designed at 3 to 5 percent of the
+       mirror's current and taken by an always-on sink on the servo's own
+       line.
+     - ``steps`` over 30 and 300 mismatch samples, V(b) minus vrs at every
+       code; ``tran`` at every corner.
+   * - RV2
+     - A PTAT share of the reference lowers the gm coefficient and has the
+       wrong sign (-0.55 dB at 105 C at a 0.3 share), and RB wholly in
+       res_generic_po adds about +376 ppm/K of gain, which leaves about
+       -0.16 dB at 105 C.
+     - serious
+     - Neither is used alone. The revision names a reference gm that
+       follows the signal devices and a resistor-ratio coefficient.
+     - ``trim`` at every corner and crossing at trim codes 0, 8 and 15.
+   * - RV3
+     - At fast transistors, 105 C, 1.7 V, low-resistance passives and trim
+       code 15, \|Vtp\| is lowest and the current highest, so the diode
+       leg's unit and cascode cannot both keep 50 mV.
+     - serious
+     - That crossing and the condition that \|Vtp\| exceed the cascode's
+       overdrive by 0.1 V are in the headroom budget; the steering
+       cascodes widen with the units.
+     - ``headroom`` at ff_hot_lv, kept as a corner.
+   * - RV4
+     - Widening the mirror units by 25 to 33 percent at L 0.15 um moves
+       the mirror pole from about 5 to 3.5 GHz and costs 0.6 to 1.0 dB.
+     - serious
+     - Units and cascodes widen together at the constant-gm law, and RB
+       recovers the loss.
+     - ``trim`` at every corner prints the gain before trim and the code.
+   * - RV5
+     - Four trim switches each a tenth of their section made 5.9 percent
+       of the bias resistor at code 15, with an on-resistance rising 3000
+       to 4000 ppm/K, so code 15 would drift 0.14 dB more than code 0 at
+       105 C.
+     - minor
+     - Each switch under 2 percent of its section at slow, 105 C and
+       1.7 V.
+     - ``trim`` prints the drift at trim codes 0 and 15 at every corner.
+
 Recorded runs
 -------------
 

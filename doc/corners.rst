@@ -1,0 +1,154 @@
+Corners, crossings and mismatch
+===============================
+
+The five corners of the specification pair slow transistors with the low
+supply and high-resistance passives, and fast transistors with the high
+supply and low-resistance passives. The ranges allow other pairings, and
+these crossings are where the design is most likely to fail:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 10 10 14 36
+
+   * - Crossing
+     - Transistors
+     - Supply
+     - Temperature
+     - Passives
+     - Why it is run
+   * - ss_cold_hv
+     - ss
+     - 1.9 V
+     - -40 C
+     - high
+     - slow and cold at the high supply
+   * - ff_hot_lv
+     - ff
+     - 1.7 V
+     - 105 C
+     - low
+     - lowest \|Vtp\| with the least supply, where the low-voltage cascode
+       is tightest
+   * - ss_cold_rlow
+     - ss
+     - 1.7 V
+     - -40 C
+     - low
+     - slow transistors with low-resistance passives, cold
+   * - ss_hot_rlow
+     - ss
+     - 1.7 V
+     - 105 C
+     - low
+     - slow transistors with low-resistance passives, hot: the most
+       reference current against the least headroom
+   * - ff_cold_rhigh
+     - ff
+     - 1.9 V
+     - -40 C
+     - high
+     - fast transistors with high-resistance passives, cold
+   * - ff_hot_rhigh
+     - ff
+     - 1.9 V
+     - 105 C
+     - high
+     - fast transistors with high-resistance passives, hot
+
+``make crossings`` runs the block benches ``steps``, ``startup``,
+``supply`` and ``servo`` and the production trim (``trim``) at each
+crossing, one corner after another, and keeps going when a bench fails.
+The trim bench takes the top-step gain at all 16 trim codes, both at 27 C
+and 1.8 V (where the code is chosen) and at the crossing itself, so the
+gain drift is printed at trim codes 0, 8 and 15 and at the chosen code.
+``startup`` runs trim codes 0, 8 and 15. ``steps``, ``supply`` and
+``servo`` run at the mid trim code 8.
+
+First run, on the landed design
+-------------------------------
+
+``make crossings`` on the schematic view of the design as it stood before
+the revision for the corners (commit "Steps reads the array from its
+ports; trim prints drift at codes 0, 8 and 15; crossing and mismatch
+targets"). Gains are the top step at the crossing's own temperature and
+supply. Drift is the gain at the crossing minus the gain at 27 C and
+1.8 V, at the same code, and the worst of codes 0, 8, 15 and the chosen
+code is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 10 14 12 10 10 14
+
+   * - Crossing
+     - Gain at code 8
+     - Code
+     - Worst drift
+     - Supply
+     - Iref, code 0
+     - Servo PM
+     - Worst step
+   * - ss_cold_hv
+     - 9.61 dB
+     - 8
+     - +0.67 dB
+     - 11.0 mA
+     - 95 uA
+     - 61 deg
+     - 0.043 dB
+   * - ff_hot_lv
+     - 6.62 dB
+     - 11
+     - -2.58 dB
+     - 19.7 mA
+     - 196 uA
+     - 84 deg
+     - 0.067 dB
+   * - ss_cold_rlow
+     - 8.68 dB
+     - none
+     - not measured
+     - 14.8 mA
+     - 133 uA
+     - 70 deg
+     - 0.057 dB
+   * - ss_hot_rlow
+     - 6.53 dB
+     - none
+     - not measured
+     - 20.6 mA
+     - 193 uA
+     - 86 deg
+     - 0.049 dB
+   * - ff_cold_rhigh
+     - 9.59 dB
+     - 10
+     - +0.98 dB
+     - 11.6 mA
+     - 98 uA
+     - 57 deg
+     - 0.075 dB
+   * - ff_hot_rhigh
+     - 7.36 dB
+     - 10
+     - -1.37 dB
+     - 14.2 mA
+     - 135 uA
+     - 73 deg
+     - 0.123 dB
+
+Every crossing missed a row, so every crossing is kept as a corner of
+signoff/bukas.toml:
+
+- At ss_cold_rlow and ss_hot_rlow the trim procedure refused the die,
+  because at 27 C and 1.8 V the top-step gain fell from 8.972 dB at code 10
+  to 8.962 dB at code 11. No code was chosen, so none of the trimmed rows
+  has a figure there. At ss_hot_rlow the supply current was 20.6 mA.
+- At ff_hot_lv the gain fell from one code to the next at the crossing
+  (by 0.052 dB at worst), the chosen code 11 gave 6.74 dB, and the supply
+  current was 19.7 mA.
+- At the other three the gain at the frozen code drifted by +0.67 dB
+  (ss_cold_hv), +0.98 dB (ff_cold_rhigh) and -1.37 dB (ff_hot_rhigh)
+  against the +/- 0.3 dB of the gain_drift row, and gain_top_trimmed was
+  missed.
+
+The steps, start-up and servo rows held at every crossing.
