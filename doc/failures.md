@@ -80,3 +80,29 @@ points per carrier cycle, and the matching networks were detuned by the
 integration, so the top code read 8.24 dB against 9.06 dB from the
 S-parameter run. With trtol = 1 the run takes 18 points per cycle and reads
 8.94 dB.
+
+## Trim refused at slow transistors with low-resistance passives
+
+At ss with res and cap low, the production search at 27 C and 1.8 V found
+the top-step gain falling from 8.972 dB at trim code 10 to 8.962 dB at code
+11, so the trim procedure refused the die and no trimmed row had a figure
+at ss_cold_rlow or ss_hot_rlow (``make crossings``, schematic). At 105 C
+and 1.7 V the supply current was 20.6 mA at code 8. Low resistance raises
+the constant-gm current as 1/R^2 while slow devices need more Vgs for it,
+so the mirror diode and the input cascode run out of headroom.
+
+## Gain falling with the trim code at fast transistors and low supply
+
+At ff_hot_lv (ff, 1.7 V, 105 C, passives low) the top-step gain fell by
+0.052 dB from one trim code to the next, the code chosen at 27 C gave
+6.74 dB, and the supply current was 19.7 mA (``make crossings``,
+schematic). The top-step gain had drifted by -2.58 dB from 27 C and 1.8 V
+at code 15, most of it in the mirror's copy.
+
+## Drift at the frozen code at the crossings
+
+At ss_cold_hv, ff_cold_rhigh and ff_hot_rhigh the frozen code's gain moved
+by +0.67, +0.98 and -1.37 dB (``make crossings``, schematic), against
++/- 0.3 dB. The gain's temperature slope is about -1 dB over -40 to 105 C
+at tt and twice that at ff, and RB's contact head does not follow the bias
+resistor over the resistor corners.
