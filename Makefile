@@ -42,7 +42,7 @@ typical: netlists
 CROSSINGS := ss_cold_hv ff_hot_lv ss_cold_rlow ss_hot_rlow ff_cold_rhigh ff_hot_rhigh
 CROSSING_BENCHES := steps startup supply servo trim
 crossings: netlists
-	@mkdir -p build/crossings
+	@rm -rf build/crossings; mkdir -p build/crossings
 	@status=0; for corner in $(CROSSINGS); do \
 	  signoff sim signoff/bukas.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 1 \
 	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 || status=1; \
@@ -50,9 +50,9 @@ crossings: netlists
 
 # steps over 300 fixed-seed mismatch samples at tt, outside CI
 mismatch: netlists
-	@mkdir -p build/mismatch
+	@rm -rf build/mismatch
 	signoff sim signoff/bukas.toml steps --corner tt --samples 300 -j 2 \
-	  --out build/mismatch > build/mismatch/steps.log 2>&1; status=$$?; \
+	  --out build/mismatch > build/mismatch.log 2>&1; status=$$?; \
 	  python3 -m bukas.spread build/mismatch 300 || status=1; exit $$status
 
 signoff: netlists

@@ -152,3 +152,25 @@ signoff/bukas.toml:
   missed.
 
 The steps, start-up and servo rows held at every crossing.
+
+Mismatch
+--------
+
+``make mismatch`` runs ``steps`` at tt over 300 fixed-seed mismatch samples
+(the seeds that signoff gives samples 1 to 300) and prints the mean, the
+standard deviation and the worst of each sample's largest step error.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Run
+     - Mean
+     - Sigma
+     - Mean + 3 sigma
+     - Worst
+   * - landed design, schematic, before the revision for the corners
+     - 0.052 dB
+     - 0.014 dB
+     - 0.094 dB
+     - 0.101 dB
