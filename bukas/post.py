@@ -194,8 +194,69 @@ def p1db(folder, settle=4e-9):
     return {"op1db_dbm": op1db, "small_signal_gain_db": small_signal, "levels": float(len(inputs))}
 
 
+HEADROOM_CODES = (0, 8, 15)
+DIODE_UNITS = 191
+SATURATION_MARGIN = 0.05
+VTP_MARGIN = 0.1
+NODE_A = (0.45, 0.75)
+DIODE_VSG_MAX = 0.95
+NODE_D_MIN = 0.75
+IREF_MIN = 40e-6
+
+
+def headroom_margins(columns, path):
+    """Margins of one operating point, each one 0 or more when met, and the
+    budget of the mirror diode at the worst crossings."""
+    def value(name):
+        return abs(rf.finite(single(columns, name, path), name))
+
+    for name in ("iref", "iin", "vdd", "d", "a", "rd_id", "rd_vth", "rc_vgs", "rc_vth"):
+        value(name)
+    if value("iref") < IREF_MIN:
+        raise MeasurementError(f"{path}: reference current {1e6 * value('iref'):.1f} uA, the bias is off")
+    # the replica unit must carry the diode's unit current, or it is not the unit
+    ratio = value("rd_id") * DIODE_UNITS / value("iin")
+    if abs(ratio - 1) > 0.05:
+        raise MeasurementError(f"{path}: replica unit carries {ratio:.3f} of the diode's unit current")
+
+    margins = {}
+    devices = [name[:-4] for name in columns if name.endswith("_vds")]
+    if not devices:
+        raise MeasurementError(f"{path}: no saturated devices")
+    for device in devices:
+        margins[f"sat_{device}"] = value(f"{device}_vds") - value(f"{device}_vdsat") - SATURATION_MARGIN
+    margins["vtp_over_cascode"] = value("rd_vth") - (value("rc_vgs") - value("rc_vth")) - VTP_MARGIN
+    margins["node_a_low"] = value("a") - NODE_A[0]
+    margins["node_a_high"] = NODE_A[1] - value("a")
+    budget = {
+        "diode_vsg": DIODE_VSG_MAX - (value("vdd") - value("d")),
+        "node_d": value("d") - NODE_D_MIN,
+    }
+    return margins, budget
+
+
+def headroom(folder):
+    figures = {}
+    smallest = []
+    for code in HEADROOM_CODES:
+        name = f"headroom_{code}.txt"
+        _, columns = table(folder, name)
+        margins, budget = headroom_margins(columns, name)
+        figures[f"iref_code{code}_ua"] = 1e6 * columns["iref"][0]
+        figures[f"vsg_md_code{code}_v"] = columns["vdd"][0] - columns["d"][0]
+        figures[f"node_d_code{code}_v"] = columns["d"][0]
+        figures[f"node_a_code{code}_v"] = columns["a"][0]
+        for key, margin in {**margins, **budget}.items():
+            figures[f"{key}_margin_code{code}_v"] = margin
+        figures[f"margin_min_code{code}_v"] = min(margins.values())
+        figures[f"mirror_budget_code{code}_v"] = min(budget.values())
+        smallest.append(min(margins.values()))
+    figures["headroom_margin_min_v"] = min(smallest)
+    return figures
+
+
 BENCHES = {"steps": steps, "sparam": sparam, "servo": servo, "supply": supply,
-           "startup": startup, "tran": tran, "p1db": p1db}
+           "startup": startup, "tran": tran, "p1db": p1db, "headroom": headroom}
 
 
 def main(argv):

@@ -181,3 +181,72 @@ def test_p1db_from_a_clipped_tone(tmp_path):
     assert figures["small_signal_gain_db"] == pytest.approx(9.0, abs=0.01)
     # a clip at 0.2 V peak gives 1 dB compression near 0.2 V / 0.75 of the tone
     assert -3.5 < figures["op1db_dbm"] < -1.0
+
+
+HEADROOM_POINT = {
+    "iref": 160e-6, "iin": 3.82e-3, "vdd": 1.7, "d": 0.80, "a": 0.60,
+    "rd_id": 20e-6, "rd_vth": -0.47, "rd_vds": -0.40, "rd_vdsat": -0.25,
+    "rc_vgs": -0.90, "rc_vth": -0.60, "rc_vds": -0.50, "rc_vdsat": -0.28,
+    "m1_vds": 0.30, "m1_vdsat": 0.10,
+    "m8_vds": 0.45, "m8_vdsat": 0.30,
+}
+
+
+def write_headroom(folder, changes=None):
+    for code in post.HEADROOM_CODES:
+        point = dict(HEADROOM_POINT, **(changes or {}).get(code, {}))
+        names = list(point)
+        write(folder / f"headroom_{code}.txt", ["supply"] + names, [[1.7] + [point[name] for name in names]])
+
+
+def test_headroom_margins_known_answer(tmp_path):
+    write_headroom(tmp_path)
+    figures = post.headroom(str(tmp_path))
+    assert figures["sat_m1_margin_code8_v"] == pytest.approx(0.15)
+    assert figures["sat_rd_margin_code8_v"] == pytest.approx(0.10)
+    assert figures["vtp_over_cascode_margin_code8_v"] == pytest.approx(0.07)
+    assert figures["node_a_low_margin_code8_v"] == pytest.approx(0.15)
+    assert figures["node_a_high_margin_code8_v"] == pytest.approx(0.15)
+    assert figures["diode_vsg_margin_code8_v"] == pytest.approx(0.05)
+    assert figures["node_d_margin_code8_v"] == pytest.approx(0.05)
+    assert figures["vsg_md_code8_v"] == pytest.approx(0.90)
+    assert figures["mirror_budget_code8_v"] == pytest.approx(0.05)
+    assert figures["headroom_margin_min_v"] == pytest.approx(0.07)
+
+
+def test_headroom_takes_the_worst_code_in_either_order(tmp_path):
+    write_headroom(tmp_path, {0: {"m8_vds": 0.32}, 15: {"m8_vds": 0.36}})
+    assert post.headroom(str(tmp_path))["headroom_margin_min_v"] == pytest.approx(-0.03)
+    write_headroom(tmp_path, {0: {"m8_vds": 0.36}, 15: {"m8_vds": 0.32}})
+    figures = post.headroom(str(tmp_path))
+    assert figures["headroom_margin_min_v"] == pytest.approx(-0.03)
+    assert figures["margin_min_code0_v"] == pytest.approx(0.01)
+
+
+def test_headroom_node_a_too_high_is_a_negative_margin(tmp_path):
+    write_headroom(tmp_path, {8: {"a": 0.80}})
+    assert post.headroom(str(tmp_path))["headroom_margin_min_v"] == pytest.approx(-0.05)
+
+
+def test_headroom_fails_with_the_bias_off(tmp_path):
+    write_headroom(tmp_path, {15: {"iref": 2e-9}})
+    with pytest.raises(MeasurementError, match="bias is off"):
+        post.headroom(str(tmp_path))
+
+
+def test_headroom_fails_on_a_replica_of_another_width(tmp_path):
+    write_headroom(tmp_path, {8: {"rd_id": 40e-6}})
+    with pytest.raises(MeasurementError, match="replica"):
+        post.headroom(str(tmp_path))
+
+
+def test_headroom_fails_on_a_missing_code_or_column(tmp_path):
+    write_headroom(tmp_path)
+    (tmp_path / "headroom_8.txt").unlink()
+    with pytest.raises(MeasurementError, match="missing"):
+        post.headroom(str(tmp_path))
+    write_headroom(tmp_path)
+    lines = (tmp_path / "headroom_0.txt").read_text().replace(" d ", " dd ")
+    (tmp_path / "headroom_0.txt").write_text(lines)
+    with pytest.raises(MeasurementError, match="no d"):
+        post.headroom(str(tmp_path))
