@@ -170,23 +170,23 @@ N 1100 90 1000 90 {}
 C {devices/lab_pin.sym} 1140 60 0 0 {name=l47 lab=pb}
 C {devices/lab_pin.sym} 1140 120 0 0 {name=l48 lab=nb}
 C {devices/lab_pin.sym} 1140 90 0 0 {name=l49 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -20 1900 0 0 {name=MCvbn1 L=1 W=60 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -20 1900 0 0 {name=MCvbn1 L=1 W=78 nf=13 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {60 ua copy} 40 1936 0 0 0.2 0.2 {}
+T {78 ua copy} 40 1936 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 1900 0 0 {name=l50 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} -20 2080 0 0 {name=MKvbn1 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -20 2080 0 0 {name=MKvbn1 L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {m2 copy, holds m1 vds} 40 2116 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 2080 0 0 {name=l51 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -20 2260 0 0 {name=MRvbn1 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -20 2260 0 0 {name=MRvbn1 L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {m1 density 15 ua/um} 40 2296 0 0 0.2 0.2 {}
+T {one finger of m1, in its width bin, so the copy holds over temperature} 40 2296 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 2260 0 0 {name=l52 lab=vss}
 C {devices/lab_pin.sym} 0 1870 0 0 {name=l53 lab=vdd}
 C {devices/lab_pin.sym} 0 2290 0 0 {name=l54 lab=vss}
