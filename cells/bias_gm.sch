@@ -4,17 +4,17 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -20 0 0 0 {name=M1 L=1 W=48 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -20 0 0 0 {name=M1 L=2 W=96 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {diode, low vov for copy headroom} 40 36 0 0 0.2 0.2 {}
+T {diode, low vov for copy headroom, long for supply rejection} 40 36 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 0 0 0 {name=l1 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} -20 180 0 0 {name=M4 L=1 W=80 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -20 180 0 0 {name=M4 L=2 W=190 nf=38 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {4x m3 at 1/4 current} 40 216 0 0 0.2 0.2 {}
+T {5x m3 at 1/4 current, long so that the reference holds over supply} 40 216 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 180 0 0 {name=l2 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 0 360 0 0 {name=R1a W=5.73 L=13.0 model=res_high_po spiceprefix=X mult=1}
 T {fixed part, five units of the rb unit, 4.05 kohm} 40 396 0 0 0.2 0.2 {}
@@ -120,17 +120,17 @@ C {devices/lab_pin.sym} -160 1800 0 0 {name=l32 lab=vss}
 N -140 1770 0 1770 {}
 N -140 1830 0 1830 {}
 C {devices/lab_pin.sym} 0 1830 0 0 {name=l33 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 0 0 0 {name=M2 L=1 W=192 nf=32 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 0 0 0 {name=M2 L=2 W=384 nf=64 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {4x m1, 160 ua} 540 36 0 0 0.2 0.2 {}
+T {4x m1} 540 36 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l34 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 480 180 0 0 {name=M3 L=1 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 480 180 0 0 {name=M3 L=2 W=40 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {reference 160 ua} 540 216 0 0 0.2 0.2 {}
+T {reference 157 ua at tt} 540 216 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 500 180 0 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 500 -30 0 0 {name=l36 lab=vdd}
 C {devices/lab_pin.sym} 500 210 0 0 {name=l37 lab=vss}
@@ -170,11 +170,11 @@ N 1100 90 1000 90 {}
 C {devices/lab_pin.sym} 1140 60 0 0 {name=l47 lab=pb}
 C {devices/lab_pin.sym} 1140 120 0 0 {name=l48 lab=nb}
 C {devices/lab_pin.sym} 1140 90 0 0 {name=l49 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -20 1900 0 0 {name=MCvbn1 L=1 W=78 nf=13 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -20 1900 0 0 {name=MCvbn1 L=2 W=156 nf=26 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {78 ua copy} 40 1936 0 0 0.2 0.2 {}
+T {64 ua copy} 40 1936 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 1900 0 0 {name=l50 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -20 2080 0 0 {name=MKvbn1 L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -202,7 +202,7 @@ C {devices/lab_pin.sym} -40 2080 0 0 {name=l58 lab=vcas}
 N -40 2260 -80 2260 {}
 N -80 2260 -80 1990 {}
 N -80 1990 0 1990 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 1900 0 0 {name=MCvcas L=1 W=72 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 1900 0 0 {name=MCvcas L=2 W=144 nf=24 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -214,7 +214,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {m2 density 15 ua/um} 540 2116 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 500 2080 0 0 {name=l60 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 500 2260 0 0 {name=RCAS W=0.69 L=9.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 500 2260 0 0 {name=RCAS W=0.69 L=8.5 model=res_high_po spiceprefix=X mult=1}
 T {m1 vds about 0.3 v, copy keeps 50 mv at ss_hot_rlow} 540 2296 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 480 2260 0 0 {name=l61 lab=vss}
 C {devices/lab_pin.sym} 500 1870 0 0 {name=l62 lab=vdd}
@@ -230,7 +230,7 @@ C {devices/lab_pin.sym} 460 1900 0 0 {name=l66 lab=pb}
 N 460 2080 440 2080 {}
 N 440 2080 440 1990 {}
 N 440 1990 500 1990 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 1900 0 0 {name=MCvbn4 L=1 W=60 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 1900 0 0 {name=MCvbn4 L=2 W=120 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -286,7 +286,7 @@ T {common-gate bias} 1400 1780 0 0 0.2 0.2 {}
 N 1460 2080 1440 2080 {}
 N 1440 2080 1440 1990 {}
 N 1440 1990 1500 1990 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1620 2140 0 0 {name=MCgs L=1 W=20 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1620 2140 0 0 {name=MCgs L=2 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -295,7 +295,7 @@ N 1640 2170 1500 2170 {}
 C {devices/lab_pin.sym} 1640 2110 0 0 {name=l83 lab=vdd}
 C {devices/lab_pin.sym} 1600 2140 0 0 {name=l84 lab=pb}
 C {devices/lab_pin.sym} 1640 2140 0 0 {name=l85 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2180 1900 0 0 {name=MCvbn8 L=1 W=60 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2180 1900 0 0 {name=MCvbn8 L=2 W=120 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -317,7 +317,7 @@ C {devices/lab_pin.sym} 2160 1900 0 0 {name=l91 lab=pb}
 N 2160 2080 2140 2080 {}
 N 2140 2080 2140 1990 {}
 N 2140 1990 2200 1990 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2680 1900 0 0 {name=MCsink L=1 W=60 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2680 1900 0 0 {name=MCsink L=2 W=120 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
