@@ -367,7 +367,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {long and wide, so its vsg follows |vtp| with little of the current} 3740 1936 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3700 1900 0 0 {name=l104 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3680 2080 0 0 {name=MCvcasp L=1 W=20 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3680 2080 0 0 {name=MCvcasp L=1 W=21 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
