@@ -361,7 +361,7 @@ N 3160 1900 3140 1900 {}
 N 3140 1900 3140 1990 {}
 N 3140 1990 3200 1990 {}
 C {devices/lab_pin.sym} 3160 2080 0 0 {name=l103 lab=nl}
-C {sky130_fd_pr/pfet_01v8.sym} 3680 1900 0 0 {name=MRvcasp L=1 W=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 3680 1900 0 0 {name=MRvcasp L=1.5 W=30 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
