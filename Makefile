@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 CORNER ?= tt
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 KITLIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
-CELLS := vi_stage mirror_array cg_stage sf_buffer bias_gm
+CELLS := vi_stage mirror_array cg_stage sink_servo sf_buffer bias_gm
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists deps test typical signoff check clean

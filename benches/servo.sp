@@ -9,10 +9,13 @@ Cpadin rfin 0 100f
 Rload rfout 0 50
 Cpadout rfout 0 100f
 
-* loop broken at the servo input, which is a gate, so the injection is exact
+* loop broken on the sink line, between the servo's output and the array's
+* sink gate. Both sides are high impedance, so one injection alone is not
+* exact: the loop gain comes from a voltage and a current injection together.
 Xdut rfin rfout gain0 gain1 gain2 gain3 gain4 gain5 gain6
-+ trim0 trim1 trim2 trim3 bf sense vdd 0 bukas_core
-Vbreak bf sense dc 0 ac 1
++ trim0 trim1 trim2 trim3 sgo sgi vdd 0 bukas_core
+Vbreak sgo sgi dc 0 ac 1
+Iinject 0 sgo dc 0 ac 0
 
 .control
 set num_threads=1
@@ -30,8 +33,14 @@ foreach code 0 7
       alter vgain$bit dc = 0
     end
   end
+  alter @vbreak[acmag] = 1
+  alter @iinject[acmag] = 0
   ac dec 20 10 100e6
-  wrdata servo_{$code}.txt v(bf) v(sense)
+  wrdata servo_{$code}_v.txt v(sgo) i(vbreak)
+  alter @vbreak[acmag] = 0
+  alter @iinject[acmag] = 1
+  ac dec 20 10 100e6
+  wrdata servo_{$code}_i.txt v(sgo) i(vbreak)
 end
 .endc
 .end

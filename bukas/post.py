@@ -64,22 +64,51 @@ def sparam(folder):
     return figures
 
 
+def injected_loop_gain(voltage_run, current_run):
+    """Loop gain T at a break point from two runs, as in "Striving for
+    small-signal stability" (Tian et al., IEEE Circuits and Devices
+    Magazine, 2001). Each run gives (V(x), I(Vbreak)), where x is the plus
+    node of the break source and the test current is injected into x; the
+    voltage run has the break source at 1 and the current source at 0, the
+    current run the other way round. T is positive at DC in a negative
+    feedback loop, and exact whatever the impedances on either side."""
+    voltage_x, voltage_i = voltage_run
+    current_x, current_i = current_run
+    denominator = 2 * (voltage_i * current_x - voltage_x * current_i) + voltage_x + current_i
+    if denominator == 0:
+        raise MeasurementError("loop gain: the two injections are degenerate")
+    inner = 1 - 1 / denominator
+    if inner == 0:
+        raise MeasurementError("loop gain: infinite")
+    return -1 / inner
+
+
 def servo(folder):
     figures = {}
     margins = []
+    unities = []
     for code in (0, 7):
-        frequencies, columns = table(folder, f"servo_{code}.txt", ["v(bf)", "v(sense)"])
-        loop = []
-        for returned, injected in zip(columns["v(bf)"], columns["v(sense)"]):
-            if injected == 0:
-                raise MeasurementError(f"servo_{code}.txt: no signal at the servo input")
-            loop.append(-returned / injected)
+        runs = []
+        for kind in ("v", "i"):
+            name = f"servo_{code}_{kind}.txt"
+            frequencies, columns = table(folder, name, ["v(sgo)", "i(vbreak)"])
+            if "v(sgo)" not in columns or "i(vbreak)" not in columns:
+                raise MeasurementError(f"{name}: no v(sgo) or i(vbreak)")
+            runs.append((frequencies, columns["v(sgo)"], columns["i(vbreak)"]))
+        (frequencies, voltage_x, voltage_i), (current_frequencies, current_x, current_i) = runs
+        if len(frequencies) != len(current_frequencies) or any(
+                abs(a - b) > 1e-6 * abs(a) for a, b in zip(frequencies, current_frequencies)):
+            raise MeasurementError(f"servo code {code}: the two runs have different frequencies")
+        loop = [injected_loop_gain((vx, vi), (cx, ci))
+                for vx, vi, cx, ci in zip(voltage_x, voltage_i, current_x, current_i)]
         margin, unity = rf.phase_margin(frequencies, loop)
         figures[f"phase_margin_code{code}_deg"] = margin
         figures[f"unity_gain_code{code}_hz"] = unity
         figures[f"dc_loop_gain_code{code}_db"] = rf.db20(loop[0])
         margins.append(margin)
+        unities.append(unity)
     figures["phase_margin_deg"] = min(margins)
+    figures["unity_gain_max_hz"] = max(unities)
     return figures
 
 

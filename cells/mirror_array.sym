@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -10 80 -10 {}
-L 4 80 -10 80 350 {}
-L 4 80 350 -80 350 {}
-L 4 -80 350 -80 -10 {}
+L 4 80 -10 80 270 {}
+L 4 80 270 -80 270 {}
+L 4 -80 270 -80 -10 {}
 L 4 -100 10 -80 10 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=in dir=inout}
 T {in} -75 4 0 0 0.15 0.15 {}
@@ -18,49 +18,37 @@ L 4 -100 30 -80 30 {}
 B 5 -102.5 27.5 -97.5 32.5 {name=a dir=inout}
 T {a} -75 24 0 0 0.15 0.15 {}
 L 4 -100 50 -80 50 {}
-B 5 -102.5 47.5 -97.5 52.5 {name=b dir=inout}
-T {b} -75 44 0 0 0.15 0.15 {}
+B 5 -102.5 47.5 -97.5 52.5 {name=sg dir=inout}
+T {sg} -75 44 0 0 0.15 0.15 {}
 L 4 -100 70 -80 70 {}
-B 5 -102.5 67.5 -97.5 72.5 {name=vrb dir=inout}
-T {vrb} -75 64 0 0 0.15 0.15 {}
+B 5 -102.5 67.5 -97.5 72.5 {name=vcasp dir=inout}
+T {vcasp} -75 64 0 0 0.15 0.15 {}
 L 4 -100 90 -80 90 {}
-B 5 -102.5 87.5 -97.5 92.5 {name=vcasp dir=inout}
-T {vcasp} -75 84 0 0 0.15 0.15 {}
+B 5 -102.5 87.5 -97.5 92.5 {name=gain0 dir=inout}
+T {gain0} -75 84 0 0 0.15 0.15 {}
 L 4 -100 110 -80 110 {}
-B 5 -102.5 107.5 -97.5 112.5 {name=vbn dir=inout}
-T {vbn} -75 104 0 0 0.15 0.15 {}
+B 5 -102.5 107.5 -97.5 112.5 {name=gain1 dir=inout}
+T {gain1} -75 104 0 0 0.15 0.15 {}
 L 4 -100 130 -80 130 {}
-B 5 -102.5 127.5 -97.5 132.5 {name=bf dir=inout}
-T {bf} -75 124 0 0 0.15 0.15 {}
+B 5 -102.5 127.5 -97.5 132.5 {name=gain2 dir=inout}
+T {gain2} -75 124 0 0 0.15 0.15 {}
 L 4 -100 150 -80 150 {}
-B 5 -102.5 147.5 -97.5 152.5 {name=sense dir=inout}
-T {sense} -75 144 0 0 0.15 0.15 {}
+B 5 -102.5 147.5 -97.5 152.5 {name=gain3 dir=inout}
+T {gain3} -75 144 0 0 0.15 0.15 {}
 L 4 -100 170 -80 170 {}
-B 5 -102.5 167.5 -97.5 172.5 {name=gain0 dir=inout}
-T {gain0} -75 164 0 0 0.15 0.15 {}
+B 5 -102.5 167.5 -97.5 172.5 {name=gain4 dir=inout}
+T {gain4} -75 164 0 0 0.15 0.15 {}
 L 4 -100 190 -80 190 {}
-B 5 -102.5 187.5 -97.5 192.5 {name=gain1 dir=inout}
-T {gain1} -75 184 0 0 0.15 0.15 {}
+B 5 -102.5 187.5 -97.5 192.5 {name=gain5 dir=inout}
+T {gain5} -75 184 0 0 0.15 0.15 {}
 L 4 -100 210 -80 210 {}
-B 5 -102.5 207.5 -97.5 212.5 {name=gain2 dir=inout}
-T {gain2} -75 204 0 0 0.15 0.15 {}
+B 5 -102.5 207.5 -97.5 212.5 {name=gain6 dir=inout}
+T {gain6} -75 204 0 0 0.15 0.15 {}
 L 4 -100 230 -80 230 {}
-B 5 -102.5 227.5 -97.5 232.5 {name=gain3 dir=inout}
-T {gain3} -75 224 0 0 0.15 0.15 {}
+B 5 -102.5 227.5 -97.5 232.5 {name=vdd dir=inout}
+T {vdd} -75 224 0 0 0.15 0.15 {}
 L 4 -100 250 -80 250 {}
-B 5 -102.5 247.5 -97.5 252.5 {name=gain4 dir=inout}
-T {gain4} -75 244 0 0 0.15 0.15 {}
-L 4 -100 270 -80 270 {}
-B 5 -102.5 267.5 -97.5 272.5 {name=gain5 dir=inout}
-T {gain5} -75 264 0 0 0.15 0.15 {}
-L 4 -100 290 -80 290 {}
-B 5 -102.5 287.5 -97.5 292.5 {name=gain6 dir=inout}
-T {gain6} -75 284 0 0 0.15 0.15 {}
-L 4 -100 310 -80 310 {}
-B 5 -102.5 307.5 -97.5 312.5 {name=vdd dir=inout}
-T {vdd} -75 304 0 0 0.15 0.15 {}
-L 4 -100 330 -80 330 {}
-B 5 -102.5 327.5 -97.5 332.5 {name=vss dir=inout}
-T {vss} -75 324 0 0 0.15 0.15 {}
-T {@symname} -60 355 0 0 0.2 0.2 {}
+B 5 -102.5 247.5 -97.5 252.5 {name=vss dir=inout}
+T {vss} -75 244 0 0 0.15 0.15 {}
+T {@symname} -60 275 0 0 0.2 0.2 {}
 T {@name} -60 -30 0 0 0.2 0.2 {}

@@ -1,10 +1,11 @@
 * bukas: 2.44 GHz stepped-gain amplifier, top level
 * needs the leaf cells, the kit models and coil.spice
 
-* core with the sink servo's loop brought out at bf and sense, so that a
-* testbench can break it there; the product joins them in bukas below
+* core with the sink line brought out as the servo's output (sgo) and the
+* array's sink gate (sgi), so that a testbench can break the loop there;
+* the product joins them in bukas below
 .subckt bukas_core rfin rfout gain0 gain1 gain2 gain3 gain4 gain5 gain6
-+ trim0 trim1 trim2 trim3 bf sense vdd vss
++ trim0 trim1 trim2 trim3 sgo sgi vdd vss
 
 * input match
 * cin: 12.8 pf, a dc block with under 6 ohm of reactance at 2.44 ghz
@@ -16,10 +17,13 @@ XLs s vss coil l=0.7n
 
 * signal path
 Xvi g s d vbn1 vcas vss vi_stage
+Xmirror d a sgi vcasp gain0 gain1 gain2 gain3 gain4 gain5 gain6 vdd vss
++ mirror_array
+* cd: 2 pf of vcasp decoupling beside the array
+XCD vcasp vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+Xcg a b vcg vbp6 vrb vdd vss cg_stage
 * servo reference from vrs, the unloaded twin of the vrb divider
-Xmirror d a b vrs vcasp vbn4 bf sense gain0 gain1 gain2 gain3 gain4 gain5 gain6
-+ vdd vss mirror_array
-Xcg a b vcg vbn4 vbp6 vrb vdd vss cg_stage
+Xservo b vrs vbn4 sgo vdd vss sink_servo
 Xsf b out vbn8 vdd vss sf_buffer
 
 * output pi match and dc block, from the follower's output resistance to 50 ohm
@@ -39,5 +43,5 @@ Xbias trim0 trim1 trim2 trim3 vbn1 vcas vcasp vbn4 vcg vbp6 vrb vbn8 vdd vss vrs
 .subckt bukas rfin rfout gain0 gain1 gain2 gain3 gain4 gain5 gain6
 + trim0 trim1 trim2 trim3 vdd vss
 Xcore rfin rfout gain0 gain1 gain2 gain3 gain4 gain5 gain6
-+ trim0 trim1 trim2 trim3 servo servo vdd vss bukas_core
++ trim0 trim1 trim2 trim3 sg sg vdd vss bukas_core
 .ends bukas

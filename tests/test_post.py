@@ -52,16 +52,53 @@ def test_steps_fails_on_a_reversed_ladder(tmp_path):
         post.steps(str(tmp_path))
 
 
-def write_servo(folder, code, gain, first, second, sign=1.0):
-    rows = []
-    for index in range(121):
-        frequency = 10 * 10 ** (index / 20)
+def write_servo(folder, code, gain, first, second, sign=1.0, load=0.25):
+    """Break-point runs of a loop whose servo output (admittance y11) drives a
+    gate load (y22) and returns y12 from it, so that T = y12 / (y11 + y22)."""
+    for kind in ("v", "i"):
+        rows = []
+        for index in range(121):
+            frequency = 10 * 10 ** (index / 20)
+            s = 1j * frequency
+            y11 = 1e-6 * (1 + s / first)
+            y22 = load * 1e-6 * s / first
+            y12 = sign * gain * 1e-6 / (1 + s / second)
+            y21 = 0.01 * y22
+            total = y11 + y12 + y21 + y22
+            if kind == "v":
+                vx, ix = (y12 + y22) / total, -(y11 * y22 - y12 * y21) / total
+            else:
+                vx, ix = 1 / total, (y21 + y22) / total
+            rows.append([frequency, vx.real, vx.imag, ix.real, ix.imag])
+        write(folder / f"servo_{code}_{kind}.txt",
+              ["frequency", "v(sgo)", "v(sgo)", "i(vbreak)", "i(vbreak)"], rows)
+
+
+def expected_loop(gain, first, second, sign=1.0, load=0.25):
+    def loop(frequency):
         s = 1j * frequency
-        loop = sign * gain / ((1 + s / first) * (1 + s / second))
-        sense = complex(-1 / (1 + loop))
-        returned = -loop * sense
-        rows.append([frequency, returned.real, returned.imag, sense.real, sense.imag])
-    write(folder / f"servo_{code}.txt", ["frequency", "v(bf)", "v(bf)", "v(sense)", "v(sense)"], rows)
+        y11 = 1 + s / first
+        y22 = load * s / first
+        y12 = sign * gain / (1 + s / second)
+        return (y12 + 0.01 * y22) / (y11 + y22)
+    return loop
+
+
+def test_servo_loop_gain_from_both_injections(tmp_path):
+    write_servo(tmp_path, 0, 1000.0, 100.0, 1e6)
+    write_servo(tmp_path, 7, 1000.0, 100.0, 2e5)
+    figures = post.servo(str(tmp_path))
+    # the gate load adds a quarter to the servo's own capacitance, so unity
+    # falls near 75 khz; the voltage injection alone would read about 98 khz
+    unity = figures["unity_gain_code7_hz"]
+    assert 70e3 < unity < 80e3
+    loop = expected_loop(1000.0, 100.0, 2e5)
+    assert abs(loop(unity)) == pytest.approx(1.0, rel=0.02)
+    expected = 180 + math.degrees(cmath.phase(loop(unity)))
+    assert figures["phase_margin_code7_deg"] == pytest.approx(expected, abs=0.5)
+    # 1000 at dc, read at 10 hz, an eighth of the way to the pole at 80 hz
+    assert figures["dc_loop_gain_code0_db"] == pytest.approx(59.93, abs=0.01)
+    assert figures["unity_gain_max_hz"] == pytest.approx(max(unity, figures["unity_gain_code0_hz"]))
 
 
 def test_servo_takes_the_smaller_margin_from_either_code(tmp_path):
@@ -70,9 +107,6 @@ def test_servo_takes_the_smaller_margin_from_either_code(tmp_path):
     figures = post.servo(str(tmp_path))
     assert figures["phase_margin_code0_deg"] > figures["phase_margin_code7_deg"]
     assert figures["phase_margin_deg"] == figures["phase_margin_code7_deg"]
-    unity = figures["unity_gain_code7_hz"]
-    expected = 180 - math.degrees(math.atan(unity / 100) + math.atan(unity / 2e5))
-    assert figures["phase_margin_code7_deg"] == pytest.approx(expected, abs=0.5)
     write_servo(tmp_path, 0, 1000.0, 100.0, 2e5)
     write_servo(tmp_path, 7, 1000.0, 100.0, 1e6)
     figures = post.servo(str(tmp_path))
@@ -83,6 +117,24 @@ def test_servo_with_positive_feedback_has_no_margin(tmp_path):
     write_servo(tmp_path, 0, 1000.0, 100.0, 1e6, sign=-1.0)
     write_servo(tmp_path, 7, 1000.0, 100.0, 1e6)
     assert post.servo(str(tmp_path))["phase_margin_deg"] < 0
+
+
+def test_servo_fails_without_the_current_run(tmp_path):
+    write_servo(tmp_path, 0, 1000.0, 100.0, 1e6)
+    write_servo(tmp_path, 7, 1000.0, 100.0, 1e6)
+    (tmp_path / "servo_7_i.txt").unlink()
+    with pytest.raises(MeasurementError, match="missing"):
+        post.servo(str(tmp_path))
+
+
+def test_servo_fails_on_a_garbled_table(tmp_path):
+    write_servo(tmp_path, 0, 1000.0, 100.0, 1e6)
+    write_servo(tmp_path, 7, 1000.0, 100.0, 1e6)
+    lines = (tmp_path / "servo_0_v.txt").read_text().splitlines()
+    lines[5] = lines[5].replace("e", "x", 1)
+    (tmp_path / "servo_0_v.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError, match="unreadable"):
+        post.servo(str(tmp_path))
 
 
 def test_supply_reads_a_settled_current_in_milliamps(tmp_path):

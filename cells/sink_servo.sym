@@ -1,0 +1,33 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -10 80 -10 {}
+L 4 80 -10 80 130 {}
+L 4 80 130 -80 130 {}
+L 4 -80 130 -80 -10 {}
+L 4 -100 10 -80 10 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=b dir=inout}
+T {b} -75 4 0 0 0.15 0.15 {}
+L 4 -100 30 -80 30 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=vrb dir=inout}
+T {vrb} -75 24 0 0 0.15 0.15 {}
+L 4 -100 50 -80 50 {}
+B 5 -102.5 47.5 -97.5 52.5 {name=vbn dir=inout}
+T {vbn} -75 44 0 0 0.15 0.15 {}
+L 4 -100 70 -80 70 {}
+B 5 -102.5 67.5 -97.5 72.5 {name=sg dir=inout}
+T {sg} -75 64 0 0 0.15 0.15 {}
+L 4 -100 90 -80 90 {}
+B 5 -102.5 87.5 -97.5 92.5 {name=vdd dir=inout}
+T {vdd} -75 84 0 0 0.15 0.15 {}
+L 4 -100 110 -80 110 {}
+B 5 -102.5 107.5 -97.5 112.5 {name=vss dir=inout}
+T {vss} -75 104 0 0 0.15 0.15 {}
+T {@symname} -60 135 0 0 0.2 0.2 {}
+T {@name} -60 -30 0 0 0.2 0.2 {}
