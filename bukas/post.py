@@ -3,6 +3,7 @@
 Run in the deck's run folder as `python3 -m bukas.post BENCH`; prints
 "name = number" lines and exits non-zero when a table is missing or bad.
 """
+import math
 import os
 import sys
 
@@ -161,6 +162,45 @@ def code_segments(times, pins, level):
     return [tuple(segment) for segment in segments]
 
 
+SETTLE_DELAY = 100e-9
+SETTLE_WIDTH = 10e-9
+
+
+def tone_fit(times, values, frequency, start, stop):
+    """Amplitude of the tone at frequency over [start, stop], by a least-squares
+    fit of offset, slope, cosine and sine to the samples. Unlike a projection
+    on interpolated samples it has no error from the step size, which matters
+    when two short windows are compared to a hundredth of a dB."""
+    centre = 0.5 * (start + stop)
+    omega = 2 * math.pi * frequency
+    rows = []
+    for t, v in zip(times, values):
+        if start <= t <= stop:
+            x = t - centre
+            rows.append(([1.0, x / (stop - start), math.cos(omega * x), math.sin(omega * x)],
+                         rf.finite(v, "waveform")))
+    if len(rows) < 8 or (stop - start) * frequency < 1:
+        raise MeasurementError(f"tone: too few samples between {start:g} s and {stop:g} s")
+    size = 4
+    normal = [[sum(row[i] * row[j] for row, _ in rows) for j in range(size)] for i in range(size)]
+    right = [sum(row[i] * value for row, value in rows) for i in range(size)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda r: abs(normal[r][column]))
+        if abs(normal[pivot][column]) < 1e-12 * len(rows):
+            raise MeasurementError("tone: the fit is singular")
+        normal[column], normal[pivot] = normal[pivot], normal[column]
+        right[column], right[pivot] = right[pivot], right[column]
+        for r in range(column + 1, size):
+            share = normal[r][column] / normal[column][column]
+            for c in range(column, size):
+                normal[r][c] -= share * normal[column][c]
+            right[r] -= share * right[column]
+    solution = [0.0] * size
+    for r in reversed(range(size)):
+        solution[r] = (right[r] - sum(normal[r][c] * solution[c] for c in range(r + 1, size))) / normal[r][r]
+    return math.hypot(solution[2], solution[3])
+
+
 def tran(folder, window=40e-9):
     times, columns = table(folder, "tran.txt")
     names = ["v(emf)", "v(rfout)", "v(supply)"] + [f"v(gain{bit})" for bit in range(7)]
@@ -169,22 +209,50 @@ def tran(folder, window=40e-9):
         raise MeasurementError(f"tran.txt: no {', '.join(missing)}")
     level = 0.5 * max(columns["v(supply)"])
     pins = [columns[f"v(gain{bit})"] for bit in range(7)]
-    gains = {}
-    for code, start, stop in code_segments(times, pins, level):
-        if stop - start < 2 * window:
-            continue
-        emf = rf.tone_amplitude(times, columns["v(emf)"], CARRIER, stop - window, stop)
+
+    def gain(start, stop, measure=rf.tone_amplitude):
+        emf = measure(times, columns["v(emf)"], CARRIER, start, stop)
         if emf < 1e-6:
+            return None
+        out = measure(times, columns["v(rfout)"], CARRIER, start, stop)
+        return rf.db20(2 * out / emf)
+
+    gains = {}
+    settle = {}
+    segments = [segment for segment in code_segments(times, pins, level)
+                if segment[2] - segment[1] >= 2 * window]
+    for index, (code, start, stop) in enumerate(segments):
+        final = gain(stop - window, stop)
+        if final is None:
             continue
-        out = rf.tone_amplitude(times, columns["v(rfout)"], CARRIER, stop - window, stop)
-        gains[code] = rf.db20(2 * out / emf)
+        gains[code] = final
+        if index == 0 or segments[index - 1][0] == code:
+            continue
+        # gain error a fixed time after the gain pin's edge, against the end of the dwell
+        centre = start + SETTLE_DELAY
+        if centre + 0.5 * SETTLE_WIDTH > stop - window:
+            raise MeasurementError(f"tran: the dwell at gain code {code} is too short to settle")
+        early = gain(centre - 0.5 * SETTLE_WIDTH, centre + 0.5 * SETTLE_WIDTH, tone_fit)
+        late = gain(stop - window, stop, tone_fit)
+        if early is None or late is None:
+            raise MeasurementError(f"tran: no tone {SETTLE_DELAY * 1e9:g} ns into gain code {code}")
+        error = early - late
+        if code not in settle or abs(error) > abs(settle[code]):
+            settle[code] = error
     missing = [code for code in GAIN_CODES if code not in gains]
     if missing:
         raise MeasurementError(f"tran: no settled window for gain codes {missing}")
+    entered = [code for code in GAIN_CODES if code != segments[0][0]]
+    missing = [code for code in entered if code not in settle]
+    if missing:
+        raise MeasurementError(f"tran: no code change into gain codes {missing}")
     ordered = [gains[code] for code in GAIN_CODES]
     figures = {f"gain_code{code}_db": gains[code] for code in GAIN_CODES}
     figures["gain_error_max_db"] = abs(rf.worst_abs(rf.absolute_errors(ordered)))
     figures["ladder_error_max_db"] = abs(rf.worst_abs(rf.ladder_errors(ordered)))
+    for code in sorted(settle):
+        figures[f"settle_error_code{code}_db"] = settle[code]
+    figures["settle_error_max_db"] = abs(rf.worst_abs(settle.values(), "settling errors"))
     return figures
 
 

@@ -54,7 +54,7 @@ C {devices/lab_pin.sym} 350 250 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 350 220 0 1 {name=l11 sig_type=std_logic lab=vss}
 T {tail about 3 ua} 370 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 350 160 0 1 {name=l12 sig_type=std_logic lab=tail}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -140 0 0 {name=ML1 L=2 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -140 0 0 {name=ML1 L=2 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -67,7 +67,7 @@ N 160 -80 220 -80 {}
 N 220 -110 220 -80 {}
 N 220 -80 220 -30 {}
 C {devices/lab_pin.sym} 220 -80 0 1 {name=l15 sig_type=std_logic lab=o1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -140 0 1 {name=ML2 L=2 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -140 0 1 {name=ML2 L=2 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -86,7 +86,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -120 -170 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -120 -140 0 0 {name=l20 sig_type=std_logic lab=vdd}
-T {half copy of o1} -260 -200 0 0 0.2 0.2 {}
+T {quarter copy of o1} -260 -200 0 0 0.2 0.2 {}
 N -80 -140 160 -140 {}
 C {sky130_fd_pr/nfet_01v8.sym} -140 60 0 0 {name=MN1 L=2 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -111,7 +111,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1020 -170 0 1 {name=l24 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1020 -140 0 1 {name=l25 sig_type=std_logic lab=vdd}
-T {half copy of o2 into sg, sets loop bandwidth} 1040 -130 0 0 0.2 0.2 {}
+T {quarter copy of o2 into sg: keeps unity gain under 1 mhz} 1040 -130 0 0 0.2 0.2 {}
 N 540 -140 540 -220 {}
 N 540 -220 980 -220 {}
 N 980 -220 980 -140 {}
@@ -124,9 +124,9 @@ C {devices/lab_pin.sym} 1020 60 0 1 {name=l27 sig_type=std_logic lab=vss}
 T {matches mn1} 1040 80 0 0 0.2 0.2 {}
 N 1020 -110 1020 -40 {}
 N 1020 -40 1020 30 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 0 0 0 {name=CI model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 0 0 0 {name=CI model=cap_mim_m3_1 W=76 L=76 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 30 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {integrator 9.8 pf} 1140 10 0 0 0.2 0.2 {}
+T {integrator 11.6 pf} 1140 10 0 0 0.2 0.2 {}
 N 1020 -40 1120 -40 {}
 N 1120 -40 1120 -30 {}
 N 1120 -40 1240 -40 {}

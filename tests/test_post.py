@@ -165,15 +165,20 @@ def test_startup_fails_on_a_missing_case(tmp_path):
         post.startup(str(tmp_path))
 
 
-def write_tran(folder, gains_db, emf=6.3246e-3, dwell=100e-9, step=1e-11):
+def write_tran(folder, gains_db, emf=6.3246e-3, dwell=300e-9, step=2e-11, settling=None, tau=40e-9):
+    """Gain pins stepped from code 7 down, one dwell each; settling maps a code
+    to its gain error in dB just after the change, decaying with tau."""
+    settling = settling or {}
     rows = []
     count = int(8 * dwell / step)
     for index in range(count + 1):
         t = index * step
         code = 7 - min(7, int(t / dwell))
+        since = t - (7 - code) * dwell
+        gain = gains_db[code] + settling.get(code, 0.0) * math.exp(-since / tau)
         pins = [1.8 if bit < code else 0.0 for bit in range(7)]
         source = emf * math.sin(2 * math.pi * 2.44e9 * t)
-        out = 0.5 * emf * 10 ** (gains_db[code] / 20) * math.sin(2 * math.pi * 2.44e9 * t + 1.0)
+        out = 0.5 * emf * 10 ** (gain / 20) * math.sin(2 * math.pi * 2.44e9 * t + 1.0)
         rows.append([t, source, 0.6 + out, 1.8] + pins)
     names = ["time", "v(emf)", "v(rfout)", "v(supply)"] + [f"v(gain{bit})" for bit in range(7)]
     write(folder / "tran.txt", names, rows)
@@ -188,13 +193,48 @@ def test_tran_gains_and_errors_known_answer(tmp_path):
     assert figures["gain_code0_db"] == pytest.approx(-12.6, abs=0.01)
     assert figures["gain_error_max_db"] == pytest.approx(0.6, abs=0.01)
     assert figures["ladder_error_max_db"] == pytest.approx(0.4, abs=0.01)
+    assert figures["settle_error_max_db"] == pytest.approx(0.0, abs=1e-3)
+
+
+# an error e decaying with 40 ns reads e (exp(-2.5) - exp(-7)) = 0.0814 e
+# between 95 and 105 ns against the last 40 ns of a 300 ns dwell
+def test_tran_settling_known_answer(tmp_path):
+    write_tran(tmp_path, LADDER, settling={3: -0.8, 6: 0.5})
+    figures = post.tran(str(tmp_path))
+    assert figures["settle_error_code3_db"] == pytest.approx(-0.0651, abs=0.003)
+    assert figures["settle_error_code6_db"] == pytest.approx(0.0407, abs=0.003)
+    assert figures["settle_error_code0_db"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["settle_error_max_db"] == pytest.approx(0.0651, abs=0.003)
+    assert "settle_error_code7_db" not in figures
+
+
+def test_tran_settling_takes_the_worst_in_either_order(tmp_path):
+    write_tran(tmp_path, LADDER, settling={3: 0.5, 6: -0.8})
+    figures = post.tran(str(tmp_path))
+    assert figures["settle_error_code6_db"] == pytest.approx(-0.0651, abs=0.003)
+    assert figures["settle_error_max_db"] == pytest.approx(0.0651, abs=0.003)
 
 
 def test_tran_fails_without_every_code(tmp_path):
-    write_tran(tmp_path, LADDER, dwell=100e-9)
+    write_tran(tmp_path, LADDER)
     lines = (tmp_path / "tran.txt").read_text().splitlines()
     (tmp_path / "tran.txt").write_text("\n".join(lines[:60000]) + "\n")
     with pytest.raises(MeasurementError, match="gain codes"):
+        post.tran(str(tmp_path))
+
+
+def test_tran_fails_on_a_dwell_too_short_to_settle(tmp_path):
+    write_tran(tmp_path, LADDER, dwell=120e-9)
+    with pytest.raises(MeasurementError, match="too short"):
+        post.tran(str(tmp_path))
+
+
+def test_tran_fails_on_a_garbled_table(tmp_path):
+    write_tran(tmp_path, LADDER, dwell=150e-9)
+    lines = (tmp_path / "tran.txt").read_text().splitlines()
+    lines[1000] = lines[1000].replace("e", "#", 1)
+    (tmp_path / "tran.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError, match="unreadable"):
         post.tran(str(tmp_path))
 
 
