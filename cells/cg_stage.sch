@@ -63,13 +63,13 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l14 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l15 sig_type=std_logic lab=vcg}
 T {gm about 26 ms} 440 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M4 L=0.5 W=99.2 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M4 L=0.5 W=99.5 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 200 0 1 {name=l17 sig_type=std_logic lab=vss}
-T {20 fingers of 4.96 um: 0.93 of m6, and the} 440 230 0 0 0.2 0.2 {}
+T {20 fingers of 4.975 um: 0.93 of m6, and the} 440 230 0 0 0.2 0.2 {}
 T {rest, 4 percent of the mirror current, is the residue} 440 250 0 0 0.2 0.2 {}
 N 420 -170 420 -100 {}
 N 420 -100 420 -30 {}

@@ -105,13 +105,14 @@ N -180 60 -180 320 {}
 N -180 320 940 320 {}
 N 940 320 940 60 {}
 N 940 60 980 60 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -140 0 0 {name=ML3 L=2 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -140 0 0 {name=ML3 L=2 W=1.08 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1020 -170 0 1 {name=l24 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1020 -140 0 1 {name=l25 sig_type=std_logic lab=vdd}
-T {quarter copy of o2 into sg: keeps unity gain under 1 mhz} 1040 -130 0 0 0.2 0.2 {}
+T {quarter copy of o2 into sg: keeps unity gain under 1 mhz;} 1040 -130 0 0 0.2 0.2 {}
+T {8 percent wide against the offset that its higher drain voltage gives} 1040 -110 0 0 0.2 0.2 {}
 N 540 -140 540 -220 {}
 N 540 -220 980 -220 {}
 N 980 -220 980 -140 {}
