@@ -10,18 +10,24 @@ at every code. A 4-bit production trim, trim[3:0], centres the top step on
 The steps come from device ratios. The input stage turns the RF voltage into
 a current, a low-voltage cascode PMOS mirror array scales it in 3 dB steps,
 and each mirror branch has an NMOS sink that takes its DC current when the
-branch is steered away, so the common-gate node keeps its bias at every code.
-A slow servo holds node b on its reference.
+branch is steered to node a, so the common-gate node keeps its bias at every
+code. M4 is copied from the same leg as M6, and the few percent by which M6
+exceeds M4 is taken by an always-on residue sink on the same gate line. A
+slow servo (sink_servo) trims that line so that node b sits on its
+reference, and a code change needs no servo action beyond the sinks'
+mismatch.
 
 ```
 rfin -Cin-Lg-+                         gain[6:0]
              |                            |
         vi_stage --d--> mirror_array --a--> cg_stage --b--> sf_buffer --out-- C1-Lo-C2-Cout -- rfout
-        (M1, M2)        (191-unit LV cascode  (M4, M5,       (M7, M8)
-             |           mirror, 8 branches,   M6, RB)
-             Ls          8 sinks, sink servo) <-- b, vrs
-             |
-            vss         bias_gm: constant gm, start-up, trim[3:0] --> every bias line
+        (M1, M2)        (191-unit LV cascode  (M4, M5,   |   (M7, M8)
+             |           mirror, 8 branches,   M6, RB)   |
+             Ls          8 sinks, residue sink)          |
+             |                  ^ sg                     |
+            vss             sink_servo <-- b, vrs -------+
+
+                        bias_gm: constant gm, start-up, trim[3:0] --> every bias line
 ```
 
 | Pin | Direction | Function |

@@ -106,3 +106,54 @@ by +0.67, +0.98 and -1.37 dB (``make crossings``, schematic), against
 +/- 0.3 dB. The gain's temperature slope is about -1 dB over -40 to 105 C
 at tt and twice that at ff, and RB's contact head does not follow the bias
 resistor over the resistor corners.
+
+## Mirror diode starved at the slow hot crossing
+
+At ss_hot_rlow and trim code 15 the mirror diode needed 1.154 V of Vsg, MD
+sat 0.107 V short of its saturation margin and M2 0.069 V short
+(``headroom``, schematic). The 1.05 um unit ran at 1.8 times its tt current
+there. The units are now 3 um wide, in the diode, the branches and both
+steering cascodes, and vcasp comes from a long, wide diode.
+
+## Input Gm falling with temperature
+
+From 27 C to 105 C at ff the input Gm fell by 0.77 dB, because M1's current
+rose 5 percent while the reference rose 19 percent (AC probe deck and
+``trim``, schematic). The bias copy MRvbn1 was 4 um wide and sat in another
+width bin of the model than M1's 5 um fingers. Drawn as one 5 um finger, it
+tracks M1, and the Gm slope from 27 C to 105 C fell from -0.59 to -0.11 dB
+at tt and from -1.21 to -0.73 dB at ff.
+
+## Diode cascode in triode after the units widened
+
+With the wider units, MC (the diode leg's always-on cascode) was 0.118 V
+short of its margin at ff_hot_lv and trim code 15 (``headroom``,
+schematic), because vcasp came from a short, narrow diode that did not
+follow |Vtp|. vcasp now comes from a pfet diode of L 1.5 um and W 30 um
+with a 21 um sink, which follows the units at both hot crossings.
+
+## Common-gate bias copy in triode, node a out of its window
+
+At ss_hot_rlow the vcg copy was 0.179 V short of saturation with vcg at
+1.54 V, and node a sat at 0.365 V at ss_cold code 0 and 0.749 V at ff_hot
+(``headroom``, schematic). vcg is now set by a share of the supply through
+RTcg plus a copy of the reference, so node a stays within 0.55 to 0.75 V.
+
+## Trim switches a large share of their sections
+
+At ss_hot and trim code 15 the switches were 15 to 17 percent of their
+sections (``headroom``, schematic), so each code would drift on its own
+with the switches' temperature coefficient. They are eight times wider
+(80 to 640 um, 1.7 percent of each section), and the sections were scaled
+by 0.85 to keep the trim range.
+
+## Reference current moving with the supply
+
+From 1.7 V to 1.9 V at ss_cold the reference rose 7.8 percent through the
+channel-length modulation of the core at L 1 um (``startup`` and probe
+decks, schematic). At L 2 um it rises 4.1 percent.
+
+## Follower current source in triode
+
+M8 was 0.019 V short of its margin at ss_hot_rlow and trim code 15
+(``headroom``, schematic). It is now 400 um wide.
