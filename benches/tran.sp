@@ -1,11 +1,10 @@
 bukas tran
 .include ../spice/coil.spice
 .include ../spice/bukas.spice
-.param tsettle=50u dwell=300n
+.param tsettle=25u dwell=300n
 .param emf=6.3246m
 
-* power-up, then the gain code steps from 7 down to 0, one pin a dwell; the sink
-* servo takes up to 40 us to settle after the supply ramp at the slow corners
+* power-up, then the gain code steps from 7 down to 0, one pin a dwell
 Vsupply supply 0 pwl(0 0 1u {vdd})
 Rsupply supply vdd 0.1
 Vgain6 gain6_drive 0 pwl(0 0 1u {vdd} {tsettle} {vdd} {tsettle+1n} 0)
@@ -46,7 +45,7 @@ set wr_singlescale
 set wr_vecnames
 save emf rfout gain0 gain1 gain2 gain3 gain4 gain5 gain6 supply
 option trtol=1
-tran 1n 52.1u 49.65u
+tran 1n 27.1u 24.65u
 wrdata tran.txt v(emf) v(rfout) v(supply) v(gain0) v(gain1) v(gain2) v(gain3) v(gain4) v(gain5) v(gain6)
 .endc
 .end

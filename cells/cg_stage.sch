@@ -47,7 +47,8 @@ N 340 -100 340 200 {}
 N 340 200 380 200 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -70 0 0 {name=CN model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -40 0 0 {name=l10 sig_type=std_logic lab=vss}
-T {1.8 pf, keeps the copy noise off node a} 215 -60 0 0 0.2 0.2 {}
+T {1.8 pf: keeps the copy} 215 -50 0 0 0.2 0.2 {}
+T {noise off node a} 215 -30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=M6 L=0.5 W=300 nf=60 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -125,9 +125,10 @@ C {devices/lab_pin.sym} 1020 60 0 1 {name=l27 sig_type=std_logic lab=vss}
 T {matches mn1} 1040 80 0 0 0.2 0.2 {}
 N 1020 -110 1020 -40 {}
 N 1020 -40 1020 30 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 0 0 0 {name=CI model=cap_mim_m3_1 W=76 L=76 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 30 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {integrator 11.6 pf} 1140 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 0 0 0 {name=CI model=cap_mim_m3_1 W=80 L=80 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 30 0 0 {name=l28 sig_type=std_logic lab=vbn}
+T {integrator 12.8 pf, held to vbn: sg starts} 1140 10 0 0 0.2 0.2 {}
+T {near its working level when the bias comes up} 1140 30 0 0 0.2 0.2 {}
 N 1020 -40 1120 -40 {}
 N 1120 -40 1120 -30 {}
 N 1120 -40 1240 -40 {}
