@@ -60,7 +60,8 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 -170 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 220 -140 0 1 {name=l14 sig_type=std_logic lab=vdd}
-T {low vt for headroom over the pair} 240 -130 0 0 0.2 0.2 {}
+T {low vt for headroom over the pair;} 240 -130 0 0 0.2 0.2 {}
+T {four times the output copies} 240 -110 0 0 0.2 0.2 {}
 N 180 -140 160 -140 {}
 N 160 -140 160 -80 {}
 N 160 -80 220 -80 {}
@@ -126,68 +127,106 @@ T {matches mn1} 1040 80 0 0 0.2 0.2 {}
 N 1020 -110 1020 -40 {}
 N 1020 -40 1020 30 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 0 0 0 {name=CI model=cap_mim_m3_1 W=80 L=80 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 30 0 0 {name=l28 sig_type=std_logic lab=vbn}
-T {integrator 12.8 pf, held to vbn: sg starts} 1140 10 0 0 0.2 0.2 {}
-T {near its working level when the bias comes up} 1140 30 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1120 30 0 0 {name=l28 sig_type=std_logic lab=vss}
+T {integrator 12.8 pf} 1140 10 0 0 0.2 0.2 {}
 N 1020 -40 1120 -40 {}
 N 1120 -40 1120 -30 {}
-N 1120 -40 1240 -40 {}
-C {devices/iopin.sym} 1240 -40 0 0 {name=p4 lab=sg}
+N 1120 -40 1880 -40 {}
+N 1880 -40 1960 -40 {}
+C {devices/iopin.sym} 1960 -40 0 0 {name=p4 lab=sg}
+T {start-up boost} 1640 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -300 0 0 {name=MBQ L=2 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1720 -330 0 1 {name=l29 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1720 -300 0 1 {name=l30 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1680 -300 0 0 {name=l31 sig_type=std_logic lab=o1}
+T {twice ml1, holds x high} 1740 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -160 0 0 {name=MBN L=8 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1720 -130 0 1 {name=l32 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1720 -160 0 1 {name=l33 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1680 -160 0 0 {name=l34 sig_type=std_logic lab=vbn}
+T {about 0.8 ua} 1740 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1860 -300 0 0 {name=MBO L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1880 -330 0 1 {name=l35 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1880 -300 0 1 {name=l36 sig_type=std_logic lab=vdd}
+T {a few ua into sg} 1900 -290 0 0 0.2 0.2 {}
+N 1720 -270 1720 -230 {}
+N 1720 -230 1720 -190 {}
+N 1720 -230 1800 -230 {}
+N 1800 -230 1800 -300 {}
+N 1800 -300 1840 -300 {}
+C {devices/lab_pin.sym} 1800 -230 0 1 {name=l37 sig_type=std_logic lab=x}
+N 1880 -270 1880 -40 {}
 C {devices/capa.sym} 0 500 0 0 {name=Cw1
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 470 0 0 {name=l29 sig_type=std_logic lab=bf}
-C {devices/lab_pin.sym} 0 530 0 0 {name=l30 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 0 470 0 0 {name=l38 sig_type=std_logic lab=bf}
+C {devices/lab_pin.sym} 0 530 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 200 500 0 0 {name=Cw2
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 200 470 0 0 {name=l31 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 200 530 0 0 {name=l32 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 200 470 0 0 {name=l40 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 200 530 0 0 {name=l41 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 400 500 0 0 {name=Cw3
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 400 470 0 0 {name=l33 sig_type=std_logic lab=o1}
-C {devices/lab_pin.sym} 400 530 0 0 {name=l34 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 400 470 0 0 {name=l42 sig_type=std_logic lab=o1}
+C {devices/lab_pin.sym} 400 530 0 0 {name=l43 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 600 500 0 0 {name=Cw4
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 600 470 0 0 {name=l35 sig_type=std_logic lab=o2}
-C {devices/lab_pin.sym} 600 530 0 0 {name=l36 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 600 470 0 0 {name=l44 sig_type=std_logic lab=o2}
+C {devices/lab_pin.sym} 600 530 0 0 {name=l45 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 800 500 0 0 {name=Cw5
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 800 470 0 0 {name=l37 sig_type=std_logic lab=o3}
-C {devices/lab_pin.sym} 800 530 0 0 {name=l38 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 800 470 0 0 {name=l46 sig_type=std_logic lab=o3}
+C {devices/lab_pin.sym} 800 530 0 0 {name=l47 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1000 500 0 0 {name=Cw6
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1000 470 0 0 {name=l39 sig_type=std_logic lab=t1}
-C {devices/lab_pin.sym} 1000 530 0 0 {name=l40 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1000 470 0 0 {name=l48 sig_type=std_logic lab=t1}
+C {devices/lab_pin.sym} 1000 530 0 0 {name=l49 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1200 500 0 0 {name=Cw7
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1200 470 0 0 {name=l41 sig_type=std_logic lab=t2}
-C {devices/lab_pin.sym} 1200 530 0 0 {name=l42 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1200 470 0 0 {name=l50 sig_type=std_logic lab=t2}
+C {devices/lab_pin.sym} 1200 530 0 0 {name=l51 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1400 500 0 0 {name=Cw8
 m=1
 value=5f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1400 470 0 0 {name=l43 sig_type=std_logic lab=sg}
-C {devices/lab_pin.sym} 1400 530 0 0 {name=l44 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 220 70 0 1 {name=l45 sig_type=std_logic lab=t1}
-C {devices/lab_pin.sym} 480 70 0 0 {name=l46 sig_type=std_logic lab=t2}
+C {devices/lab_pin.sym} 1400 470 0 0 {name=l52 sig_type=std_logic lab=sg}
+C {devices/lab_pin.sym} 1400 530 0 0 {name=l53 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1600 500 0 0 {name=Cw9
+m=1
+value=1f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1600 470 0 0 {name=l54 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 1600 530 0 0 {name=l55 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 70 0 1 {name=l56 sig_type=std_logic lab=t1}
+C {devices/lab_pin.sym} 480 70 0 0 {name=l57 sig_type=std_logic lab=t2}
