@@ -134,7 +134,9 @@ N 1120 -40 1120 -30 {}
 N 1120 -40 1880 -40 {}
 N 1880 -40 1960 -40 {}
 C {devices/iopin.sym} 1960 -40 0 0 {name=p4 lab=sg}
-T {start-up boost} 1640 -420 0 0 0.2 0.2 {}
+T {start-up boost} 1640 -460 0 0 0.2 0.2 {}
+T {after power-up b is far above vrb, the pair starves o1, x falls and mbo pulls sg up.} 1640 -440 0 0 0.2 0.2 {}
+T {in operation mbq holds x at vdd and mbo is off.} 1640 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -300 0 0 {name=MBQ L=2 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
