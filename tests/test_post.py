@@ -54,7 +54,8 @@ def test_steps_fails_on_a_reversed_ladder(tmp_path):
 
 def write_servo(folder, code, gain, first, second, sign=1.0, load=0.25):
     """Break-point runs of a loop whose servo output (admittance y11) drives a
-    gate load (y22) and returns y12 from it, so that T = y12 / (y11 + y22)."""
+    gate load (y22), with a small feedthrough y21, so that
+    T = (y12 + y21) / (y11 + y22)."""
     for kind in ("v", "i"):
         rows = []
         for index in range(121):
