@@ -157,3 +157,52 @@ decks, schematic). At L 2 um it rises 4.1 percent.
 
 M8 was 0.019 V short of its margin at ss_hot_rlow and trim code 15
 (``headroom``, schematic). It is now 400 um wide.
+
+## Residue off with a plain copy of M6
+
+With M6C, a copy of M6, driving M4's diode directly, M6 minus M4 came out at
+3.8 to 5.0 percent of the mirror's current, 4.96 percent at ff_hot_lv
+(operating-point decks, schematic). M6C drained about 0.4 V deeper than M6,
+M4D sat at its own Vgs rather than at node a's level, and both errors moved
+with the supply. A cascode MCN at vcg, of M5's current density, now sets
+M4D's drain at node a's level, and the residue is 3.3 to 4.7 percent at
+every corner.
+
+## Servo unity gain over 1 MHz at the cold corners
+
+With the residue sink on the line the servo's unity gain at code 7 rose to
+1.74 MHz at ff_cold and 1.14 to 1.38 MHz at the cold crossings (``servo``,
+schematic), because the sinks' gm rises at cold. The output mirror is now a
+quarter copy (ML3, ML4) and CI 12.8 pF, which gives 0.82 MHz at most.
+
+## Slow servo at power-up
+
+After the slower servo, code 7 read -50 dB in the transient at ss_cold
+(``tran``, schematic): the sink line slewed up from 0 V at 0.035 V/us and
+took 27 us at ss_cold and 40 us at ss_hot, and ``supply`` read an unsettled
+current. A start-up boost (MBQ, MBN, MBO) pulls the line up while the input
+pair is starved after power-up and is off in operation. The servo now
+settles 4 to 15 us after the supply ramp.
+
+## Integrator referred to vbn4
+
+Tying CI to vbn4 instead of vss, tried as the power-up fix, raised the sink
+line's impedance at 2.44 GHz from about 4 to 40 ohm, and the sinks fed node
+a's signal back, so the top step lost 0.11 dB at ff_cold (``steps``,
+schematic). CI is on vss again, with the start-up boost.
+
+## Settling after the 7 to 6 code change
+
+When MW7 opened, MK7 released its gate charge into the sink line (+7.5 mV),
+M5 gained 0.12 mA and node b fell 85 mV until the servo recovered, so the
+gain 100 ns after the edge was 0.083 dB off at ff_hot (``tran``,
+schematic). The sink unit is now 0.735/0.42 um, half the gate area at the
+same W/L, and the error is 0.060 to 0.067 dB.
+
+## Servo offset
+
+V(b) - vrs was +10 to +18 mV at every corner (operating-point decks and
+``steps``, schematic), because ML3 and ML4, and MN2 and MN1, sat at unequal
+drain voltages. vrb followed node b through RB (2.4 uA), so V(b) - vrb read
+only 0.2 mV and hid it. ML3 is now 8 percent wider, and the offset is -3.6 to
++3.8 mV. ``steps`` now prints V(b) - vrs.
