@@ -9,7 +9,7 @@ C {devices/iopin.sym} -400 -270 0 0 {name=p4 lab=vbp}
 C {devices/iopin.sym} -400 -240 0 0 {name=p5 lab=vrb}
 C {devices/iopin.sym} -400 -210 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -400 -180 0 0 {name=p7 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M6C L=0.5 W=40 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M6C L=0.35 W=40 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -48,14 +48,14 @@ N 340 200 380 200 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -70 0 0 {name=CN model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -40 0 0 {name=l10 sig_type=std_logic lab=vss}
 T {1.8 pf, keeps the copy noise off node a} 215 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=M6 L=0.5 W=300 nf=60 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=M6 L=0.35 W=300 nf=60 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 420 -230 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 420 -200 0 1 {name=l12 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l13 sig_type=std_logic lab=vbp}
-T {wide so that it stays saturated at trim code 15} 440 -250 0 0 0.2 0.2 {}
+T {short for a low vdsat, so that it stays saturated at trim code 15 hot and 1.7 v} 440 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M5 L=0.15 W=120 nf=40 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -77,10 +77,10 @@ N 420 30 420 100 {}
 N 420 100 420 170 {}
 N 420 -100 600 -100 {}
 N 600 -100 600 -90 {}
-C {sky130_fd_pr/res_high_po.sym} 600 -60 0 0 {name=RB W=5.73 L=13 model=res_high_po spiceprefix=X mult=9}
+C {sky130_fd_pr/res_high_po.sym} 600 -60 0 0 {name=RB W=5.73 L=13 model=res_high_po spiceprefix=X mult=10}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l18 sig_type=std_logic lab=vrb}
 C {devices/lab_pin.sym} 580 -60 0 0 {name=l19 sig_type=std_logic lab=vss}
-T {90 ohm, nine parallel units of the bias resistor's own unit, so that it follows its spread and temperature coefficient} 620 -50 0 0 0.2 0.2 {}
+T {80 ohm, ten parallel units of the bias resistor's own unit, so that it follows its spread and temperature coefficient} 620 -50 0 0 0.2 0.2 {}
 N 420 100 700 100 {}
 C {devices/iopin.sym} 700 100 0 0 {name=p1 lab=a}
 N 600 -100 700 -100 {}
