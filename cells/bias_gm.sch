@@ -339,17 +339,17 @@ C {devices/lab_pin.sym} 2660 1900 0 0 {name=l97 lab=pb}
 N 2660 2080 2640 2080 {}
 N 2640 2080 2640 1990 {}
 N 2640 1990 2700 1990 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3180 1900 0 0 {name=MRvbp6 L=0.35 W=10 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 3180 1900 0 0 {name=MRvbp6 L=0.5 W=10 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {two fingers of m6, at its length and density} 3240 1936 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3200 1900 0 0 {name=l98 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3180 2080 0 0 {name=MCvbp6 L=1 W=33 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3180 2080 0 0 {name=MCvbp6 L=1 W=25 nf=5 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {80 ua sink, wide so that it keeps 50 mv under vbp6} 3240 2116 0 0 0.2 0.2 {}
+T {60 ua sink, wide so that it keeps 50 mv under vbp6} 3240 2116 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3200 2080 0 0 {name=l99 lab=vss}
 C {devices/lab_pin.sym} 3200 1870 0 0 {name=l100 lab=vdd}
 C {devices/lab_pin.sym} 3200 2110 0 0 {name=l101 lab=vss}

@@ -9,14 +9,14 @@ C {devices/iopin.sym} -400 -270 0 0 {name=p4 lab=vbp}
 C {devices/iopin.sym} -400 -240 0 0 {name=p5 lab=vrb}
 C {devices/iopin.sym} -400 -210 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -400 -180 0 0 {name=p7 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M6C L=0.35 W=40 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M6C L=0.5 W=50.4 nf=10 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l2 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l3 sig_type=std_logic lab=vbp}
-T {copy of m6: 8 of its 60 fingers} 40 -250 0 0 0.2 0.2 {}
+T {copy of m6: 10 of its 75 fingers, 0.8 percent wide to centre the residue} 40 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=MCN L=0.15 W=18 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -48,14 +48,14 @@ N 340 200 380 200 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -70 0 0 {name=CN model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -40 0 0 {name=l10 sig_type=std_logic lab=vss}
 T {1.8 pf, keeps the copy noise off node a} 215 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=M6 L=0.35 W=300 nf=60 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=M6 L=0.5 W=375 nf=75 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 420 -230 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 420 -200 0 1 {name=l12 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l13 sig_type=std_logic lab=vbp}
-T {short for a low vdsat, so that it stays saturated at trim code 15 hot and 1.7 v} 440 -250 0 0 0.2 0.2 {}
+T {wide for a low vdsat, so that it stays saturated at trim code 15 hot and 1.7 v} 440 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M5 L=0.15 W=120 nf=40 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
