@@ -8,7 +8,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M7 L=0.15 W=200 nf=40 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {about 20 ohm out at 4 mA, wide so that its vgs leaves m8 and m6 their margin, body on source in its own p-well} 40 -20 0 0 0.2 0.2 {}
+T {about 20 ohm out at 4 mA, wide so that its vgs leaves m8 its margin at trim code 15 hot, body on source in its own p-well} 40 -20 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=p1 lab=vdd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=p2 lab=b}
 C {devices/lab_pin.sym} 20 30 0 0 {name=p3 lab=out}
