@@ -271,7 +271,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {narrow, so vcg rises with the current} 1540 2116 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1500 2080 0 0 {name=l77 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1500 2260 0 0 {name=RCG W=0.69 L=23.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 2260 0 0 {name=RCG W=0.69 L=19.2 model=res_high_po spiceprefix=X mult=1}
 T {node a 0.55 to 0.75 v} 1540 2296 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1480 2260 0 0 {name=l78 lab=vss}
 C {devices/lab_pin.sym} 1500 1870 0 0 {name=l79 lab=vdd}

@@ -56,13 +56,13 @@ C {devices/lab_pin.sym} 420 -230 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 420 -200 0 1 {name=l12 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l13 sig_type=std_logic lab=vbp}
 T {wide for a low vdsat, so that it stays saturated at trim code 15 hot and 1.7 v} 440 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M5 L=0.15 W=120 nf=40 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M5 L=0.15 W=180 nf=60 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l14 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l15 sig_type=std_logic lab=vcg}
-T {gm about 26 ms} 440 20 0 0 0.2 0.2 {}
+T {gm about 29 ms, wide so that the sinks and m4 take less of the signal at node a} 440 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M4 L=0.5 W=99.5 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
