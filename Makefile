@@ -5,7 +5,10 @@ KITLIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 CELLS := vi_stage mirror_array cg_stage sf_buffer bias_gm
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists deps test typical signoff check clean
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: all netlists deps test typical signoff check clean layout plot
 
 BENCHES := steps trim supply startup servo tran sparam p1db
 
@@ -26,6 +29,19 @@ block-%: build/netlist/%.spice
 	echo ".lib $(KITLIB) $(CORNER)" > build/blocks/$*/models.spice
 	cd build/blocks/$* && ngspice -b $(CURDIR)/benches/blocks/$*.sp > run.log 2>&1; \
 	  status=$$?; grep -E '^[a-z_0-9]+ = ' run.log; exit $$status
+
+layout: build/layout/mirror_array.gds
+
+build/layout/mirror_array.gds: layout/mirror_array.tcl
+	@mkdir -p build/layout; rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mirror_array.tcl > build/layout/mirror_array.log 2>&1 \
+	  || { tail -20 build/layout/mirror_array.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/mirror_array.log; echo "no layout written"; exit 1; }
+
+plot: doc/mirror_array_layout.png
+
+doc/mirror_array_layout.png: build/layout/mirror_array.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
 
 deps:
 	@python3 -c 'import pytest' 2>/dev/null || python3 -m pip install --no-cache-dir -q pytest

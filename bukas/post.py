@@ -51,6 +51,26 @@ def steps(folder):
     return figures
 
 
+def array(folder):
+    figures = {}
+    levels = []
+    offsets = []
+    for code in GAIN_CODES:
+        name = f"array_{code}.txt"
+        _, ac = table(folder, name, ["isignal"])
+        levels.append(rf.db20(single(ac, "isignal", name)))
+        name = f"array_dc_{code}.txt"
+        _, dc = table(folder, name)
+        offsets.append(rf.finite(single(dc, "offset", name), "V(b) - vrb"))
+        figures[f"signal_code{code}_dbua"] = levels[-1] + 120.0
+    errors = rf.step_errors(levels)
+    for index, error in enumerate(errors, start=1):
+        figures[f"step{index}_error_db"] = error
+    figures["step_error_max_db"] = abs(rf.worst_abs(errors, "step errors"))
+    figures["offset_max_mv"] = abs(1e3 * rf.worst_abs(offsets, "offsets"))
+    return figures
+
+
 def sparam(folder):
     figures = {}
     s11 = []
@@ -194,7 +214,7 @@ def p1db(folder, settle=4e-9):
     return {"op1db_dbm": op1db, "small_signal_gain_db": small_signal, "levels": float(len(inputs))}
 
 
-BENCHES = {"steps": steps, "sparam": sparam, "servo": servo, "supply": supply,
+BENCHES = {"steps": steps, "array": array, "sparam": sparam, "servo": servo, "supply": supply,
            "startup": startup, "tran": tran, "p1db": p1db}
 
 

@@ -1,0 +1,764 @@
+# mirror_array layout, run from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/mirror_array.tcl
+
+# sizes
+set unit_w 1.05
+set unit_l 0.15
+set sink_w 1.05
+set sink_l 0.6
+set switch_w 1.05
+set switch_l 0.15
+set diode_units 191
+set branch_units {17 7 10 14 20 28 39 56}
+set residue_units 8
+set select_n_w {2.94 4.2 6 8.4 11.76 16.38 23.52}
+set select_n_nf {1 2 3 5 7 9 14}
+set select_p_w 1.0
+set select_tn_w 0.84
+set select_l 0.15
+
+# rows of each matched array
+set pmos_rows 4
+set nmos_rows 3
+
+set output build/layout/mirror_array
+set ports {in a sg vcasp gain0 gain1 gain2 gain3 gain4 gain5 gain6 vdd vss}
+
+# routing grid, um
+set pitch_p 1.0
+set pitch_n 1.5
+set pitch_select 1.0
+set track_w 0.32
+set track_pitch 0.56
+set stub_w 0.23
+set strap_w 0.34
+set strap_pitch 0.7
+set link_w 0.4
+set full_nets {in vdd a vss vcasp sg}
+
+proc grid {value} {
+    return [expr {int(round($value * 200.0))}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# vias with the metal around them that the enclosure rules ask for
+proc via1_at {x y} {
+    square metal1 $x $y 0.32
+    square via1 $x $y 0.26
+}
+
+proc via2_at {x y} {
+    square via2 $x $y 0.28
+}
+
+proc via3_at {x y} {
+    square metal3 $x $y 0.4
+    square metal4 $x $y 0.4
+    square via3 $x $y 0.32
+}
+
+# device cells, each drawn once by the kit's generator
+array set device {}
+proc device {key type w l {bare 0}} {
+    global device
+    set metal [expr {$bare ? 0 : 100}]
+    set name [magic::gencell_makecell sky130::sky130_fd_pr__$type w $w l $l nf 1 \
+        guard 0 topc 0 botc 1 full_metal [expr {!$bare}] viasrc $metal viadrn $metal]
+    load $name
+    select top cell
+    set whole [box values]
+    set diffusion [expr {[string match pfet* $type] ? "pdiff" : "ndiff"}]
+    select area $diffusion
+    lassign [select bbox] dx1 dy1 dx2 dy2
+    box values {*}$whole
+    select area polycont
+    lassign [select bbox] px1 py1 px2 py2
+    set device($key) [dict create name $name w $w \
+        left [expr {$dx1 / 200.0}] right [expr {$dx2 / 200.0}] \
+        bottom [expr {$dy1 / 200.0}] top [expr {$dy2 / 200.0}] \
+        pad [expr {$py1 / 200.0 - 0.03}] bare $bare]
+}
+
+# the unit's contacts carry no metal over the channel's length, and are
+# taken up on local interconnect instead: metal beside metal over the full
+# finger couples each x node to a by about 0.2 fF
+device punit pfet_01v8 $unit_w $unit_l 1
+device sink nfet_01v8 $sink_w $sink_l
+device switch nfet_01v8 $switch_w $switch_l
+device nedge nfet_01v8 $sink_w $sink_l
+device pselect pfet_01v8 $select_p_w $select_l
+device ntn nfet_01v8 $select_tn_w $select_l
+foreach w $select_n_w nf $select_n_nf {
+    device "nsel$nf" nfet_01v8 [expr {$w / $nf}] $select_l
+}
+
+load mirror_array
+
+# slot order inside a band: inner columns first, middle rows first, so that
+# spare slots (dummies) fall at the outer corners; a centre band fills
+# outwards from its own middle
+proc band_slots {columns rows centred} {
+    set order {}
+    set middle_row [expr {($rows - 1) / 2.0}]
+    set middle_column [expr {$centred ? ($columns - 1) / 2.0 : 0}]
+    for {set c 0} {$c < $columns} {incr c} {
+        for {set r 0} {$r < $rows} {incr r} {
+            set distance [expr {abs($c - $middle_column) * 1.5 + abs($r - $middle_row) + 0.001 * ($r + $columns * $c)}]
+            lappend order [list $c $r $distance]
+        }
+    }
+    return [lmap item [lsort -real -index 2 $order] {lrange $item 0 1}]
+}
+
+# bands of one matched array, left to right; each band is
+# {group units columns contents} where contents names the device
+# and nets of every row kind for a unit
+set rows_content {}
+array set slot {}
+array set straps {}
+array set strap_groups {}
+
+proc add_strap {net group x} {
+    global straps strap_groups
+    lappend straps($net) [list $x $group]
+    lappend strap_groups($group) $net
+}
+
+# A strap keeps clear of the selector nets and a, which run from the pmos
+# array into the nmos array. Its vias must also clear the stubs' vias on a
+# shared track, so a strap sits between the columns of its own array, and
+# a gain line, which reaches the selectors, clear of their gates too.
+set stub_grids {}
+array set stub_points {}
+set section_straps {}
+proc clear_of_stubs {x grids points} {
+    foreach grid $grids {
+        lassign $grid origin pitch offsets
+        set c [expr {$origin + $pitch * round(($x - $origin) / $pitch)}]
+        foreach column [list [expr {$c - $pitch}] $c [expr {$c + $pitch}]] {
+            foreach offset $offsets {
+                if {abs($x - $column - $offset) < 0.275} {return 0}
+            }
+        }
+    }
+    foreach point $points {
+        if {abs($x - $point) < 0.275} {return 0}
+    }
+    return 1
+}
+
+proc free_strap_x {preferred left right taken net own_grid} {
+    global straps strap_pitch stub_points section_straps
+    set all [concat $taken $section_straps]
+    foreach other [array names straps -regexp {^(s[ad][0-9]|a)$}] {
+        foreach s $straps($other) {lappend all [lindex $s 0]}
+    }
+    set grids [list $own_grid]
+    set points {}
+    if {[info exists stub_points($net)]} {set points $stub_points($net)}
+    for {set step 0} {$step < 2000} {incr step} {
+        foreach sign {1 -1} {
+            set x [expr {round(($preferred + $sign * 0.005 * $step) * 200) / 200.0}]
+            if {$x < $left - 0.001 || $x > $right + 0.001} continue
+            set clear 1
+            foreach other $all {
+                if {abs($other - $x) < $strap_pitch} {set clear 0; break}
+            }
+            if {$clear && [clear_of_stubs $x $grids $points]} {return $x}
+        }
+    }
+    error "no room for a strap of $net between $left and $right"
+}
+
+# place one array: bands is a list of {group units nets_in_band contents}
+# contents: list over row kinds of {cell s g d}
+proc array_columns {pitch bands rows_per_band} {
+    global strap_pitch
+    set columns_total 0
+    foreach band $bands {
+        lassign $band group fill band_nets
+        set units 0
+        foreach part $fill {incr units [lindex $part 0]}
+        set need [expr {int(ceil(double($units) / $rows_per_band))}]
+        set strap_need [llength $band_nets]
+        if {$need < $strap_need} {set need $strap_need}
+        lappend widths $need
+        incr columns_total $need
+    }
+    # one dummy column at each end
+    set x0 [expr {-($columns_total + 2) * $pitch / 2.0 + $pitch / 2.0}]
+    return [list $x0 [expr {$columns_total + 2}] $widths]
+}
+
+proc place_array {section pitch bands rows_per_band x0 widths offsets} {
+    global slot section_straps
+    set section_straps {}
+    set column 1
+    foreach band $bands width $widths {
+        lassign $band group fill band_nets
+        set band_left [expr {$x0 + $column * $pitch - $pitch / 2.0}]
+        set taken {}
+        set i 0
+        foreach net $band_nets {
+            set share [expr {$width * $pitch / [llength $band_nets]}]
+            set x [free_strap_x [expr {$band_left + $share * ($i + 0.5)}] $band_left \
+                [expr {$band_left + $width * $pitch}] $taken $net [list $x0 $pitch $offsets]]
+            add_strap $net $group $x
+            lappend taken $x
+            lappend section_straps $x
+            incr i
+        }
+        # one content per unit, in filling order
+        set units {}
+        foreach part $fill {
+            lassign $part count contents
+            for {set u 0} {$u < $count} {incr u} {lappend units $contents}
+        }
+        set mirrored [string match R* $group]
+        set centred [string match C* $group]
+        set count 0
+        foreach position [band_slots $width $rows_per_band $centred] {
+            lassign $position c r
+            if {$mirrored || $centred} {
+                set col [expr {$column + $c}]
+            } else {
+                set col [expr {$column + $width - 1 - $c}]
+            }
+            set x [expr {$x0 + $col * $pitch}]
+            set kind 0
+            foreach content [lindex $units $count] {
+                set row [expr {$kind * $rows_per_band + $r + 1}]
+                if {$content ne "dummy"} {
+                    set slot($section,$row,$col) [concat [list $x $group] $content]
+                }
+                incr kind
+            }
+            incr count
+        }
+        incr column $width
+    }
+}
+
+# pmos matrix with its steering cascodes. The three smallest branches
+# share one band at the centre, branch 1 innermost, so that their x nodes
+# need no link across the array; the diode is split about them, and the
+# larger branches are mirrored outside it
+proc half {units side} {
+    # the odd unit of a branch goes to the left half
+    return [expr {$side eq "L" ? ($units + 1) / 2 : $units / 2}]
+}
+proc cascode_unit {k} {
+    set x "x[expr {$k + 1}]"
+    if {$k == 0} {
+        return [list [list punit vdd in $x] [list punit $x vcasp a] [list punit $x vdd vss]]
+    }
+    return [list [list punit vdd in $x] [list punit $x "sa$k" a] [list punit $x "sd$k" vss]]
+}
+proc cascode_nets {k} {
+    set x "x[expr {$k + 1}]"
+    return [expr {$k == 0 ? [list $x] : [list $x "sa$k" "sd$k"]}]
+}
+set centre_branches {1 2 0}
+set outer_branches {7 6 5 4 3}
+set pmos_bands {}
+foreach side {L R} {
+    set bands {}
+    foreach k $outer_branches {
+        lappend bands [list "$side$k" [list [list [half [lindex $branch_units $k] $side] [cascode_unit $k]]] [cascode_nets $k]]
+    }
+    lappend bands [list "${side}d" [list [list [half $diode_units $side] \
+        {{punit vdd in x0} {punit x0 vcasp in} dummy}]] {x0 in}]
+    if {$side eq "R"} {set bands [lreverse $bands]}
+    lappend pmos_bands $bands
+}
+set centre_fill {}
+set centre_nets {}
+foreach k $centre_branches {
+    lappend centre_fill [list [lindex $branch_units $k] [cascode_unit $k]]
+    set centre_nets [concat $centre_nets [cascode_nets $k]]
+}
+lappend centre_nets a
+set pmos_bands [concat [lindex $pmos_bands 0] [list [list Cb $centre_fill $centre_nets]] [lindex $pmos_bands 1]]
+set pmos_row_count [expr {3 * $pmos_rows + 2}]
+
+# nmos sinks over their switches; the residue sink sits whole at the centre
+set order {7 6 5 4 3 2 1 0}
+set nmos_bands {}
+foreach side {L R} {
+    set bands {}
+    foreach k $order {
+        set sk "sk$k"
+        if {$k == 0} {
+            set nets [list $sk]
+            set gate vdd
+        } else {
+            set gate "gain[expr {$k - 1}]"
+            set nets [list $sk $gate]
+        }
+        lappend bands [list "$side$k" [list [list [half [lindex $branch_units $k] $side] \
+            [list [list switch $sk $gate vss] [list sink a sg $sk]]]] $nets]
+    }
+    if {$side eq "R"} {set bands [lreverse $bands]}
+    lappend nmos_bands $bands
+}
+set nmos_bands [concat [lindex $nmos_bands 0] \
+    [list [list Cr [list [list $residue_units {{switch skr vdd vss} {sink a sg skr}}]] {skr}]] \
+    [lindex $nmos_bands 1]]
+
+# both arrays are sized first, so that the straps can keep clear of the
+# stubs of either
+set pmos_offsets {-0.22 0 0.22}
+set nmos_offsets {-0.445 -0.22 0 0.22 0.445}
+lassign [array_columns $pitch_p $pmos_bands $pmos_rows] pmos_x0 pmos_columns pmos_widths
+lassign [array_columns $pitch_n $nmos_bands $nmos_rows] nmos_x0 nmos_columns nmos_widths
+set stub_grids [list [list $pmos_x0 $pitch_p $pmos_offsets] [list $nmos_x0 $pitch_n $nmos_offsets]]
+place_array pmos $pitch_p $pmos_bands $pmos_rows $pmos_x0 $pmos_widths $pmos_offsets
+# selectors at the array edge, each pair beside its branch's straps
+set pselect {}
+set nselect {}
+for {set k 1} {$k <= 7} {incr k} {
+    set gain "gain[expr {$k - 1}]"
+    set nf [lindex $select_n_nf [expr {$k - 1}]]
+    lappend pselect [list $k [list [list pselect "sa$k" $gain vdd] [list pselect "sd$k" "sa$k" vdd]]]
+    set fingers {}
+    for {set f 0} {$f < $nf} {incr f} {
+        lappend fingers [list "nsel$nf" "sa$k" $gain vcasp]
+    }
+    lappend fingers [list ntn "sd$k" "sa$k" vcasp]
+    lappend nselect [list $k $fingers]
+}
+proc select_row {devices pitch} {
+    # packed from the left, each branch from the first strap of its sa net
+    global straps
+    set anchored {}
+    foreach item $devices {
+        lassign $item k list
+        set first [lindex [lsort -real [lmap s $straps(sa$k) {lindex $s 0}]] 0]
+        lappend anchored [list $first $list]
+    }
+    set slots {}
+    set x {}
+    foreach entry [lsort -real -index 0 $anchored] {
+        lassign $entry first list
+        set start [expr {$first + $pitch / 2.0}]
+        if {$x eq "" || $x < $start} {set x $start}
+        foreach d $list {
+            lappend slots [concat [list $x select] $d]
+            set x [expr {$x + $pitch}]
+        }
+        set x [expr {$x + $pitch}]
+    }
+    return $slots
+}
+set pselect_slots [select_row $pselect $pitch_select]
+set nselect_slots [select_row $nselect $pitch_select]
+foreach slot_entry [concat $pselect_slots $nselect_slots] {
+    lassign $slot_entry x group cell snet gnet dnet
+    if {[string match gain* $gnet]} {lappend stub_points($gnet) $x}
+}
+place_array nmos $pitch_n $nmos_bands $nmos_rows $nmos_x0 $nmos_widths $nmos_offsets
+set nmos_row_count [expr {2 * $nmos_rows + 2}]
+
+# edge channels for the nets that run the full width
+set half_width [expr {max($pmos_columns * $pitch_p, $nmos_columns * $pitch_n) / 2.0}]
+set i 0
+foreach net $full_nets {
+    add_strap $net full [expr {-$half_width - 0.6 - $strap_pitch * $i}]
+    add_strap $net full [expr {$half_width + 0.6 + $strap_pitch * $i}]
+    incr i
+}
+
+# rows, bottom to top: each is {kind tapnet pitch slots}, a slot {x group cell s g d}
+proc array_rows {section count columns x0 pitch cell dummy_net} {
+    global slot
+    set result {}
+    for {set row 0} {$row < $count} {incr row} {
+        # dummies take the size of the row's own devices
+        set dummy_cell $cell
+        foreach key [array names slot $section,$row,*] {
+            set dummy_cell [lindex $slot($key) 2]
+            break
+        }
+        set slots {}
+        for {set col 0} {$col < $columns} {incr col} {
+            set x [expr {$x0 + $col * $pitch}]
+            if {[info exists slot($section,$row,$col)]} {
+                # every other finger is turned round, so that neighbours
+                # face each other with the same net
+                lassign $slot($section,$row,$col) sx group cell snet gnet dnet
+                if {$col % 2} {
+                    lappend slots [list $sx $group $cell $dnet $gnet $snet]
+                } else {
+                    lappend slots [list $sx $group $cell $snet $gnet $dnet]
+                }
+            } else {
+                lappend slots [list $x dummy $dummy_cell $dummy_net $dummy_net $dummy_net]
+            }
+        }
+        lappend result $slots
+    }
+    return $result
+}
+
+set layout_rows {}
+foreach slots [array_rows pmos $pmos_row_count $pmos_columns $pmos_x0 $pitch_p punit vdd] {
+    lappend layout_rows [list p vdd $slots]
+}
+
+lappend layout_rows [list p vdd $pselect_slots]
+set nwell_rows [llength $layout_rows]
+lappend layout_rows [list n vss $nselect_slots]
+foreach slots [array_rows nmos $nmos_row_count $nmos_columns $nmos_x0 $pitch_n nedge vss] {
+    lappend layout_rows [list n vss $slots]
+}
+
+# tracks: stubs of one net in one band make a piece, which is joined to its
+# nearest strap of that net; pieces share a track where they do not overlap
+proc nearest_strap {net x} {
+    global straps
+    set best {}
+    foreach s $straps($net) {
+        lassign $s sx group
+        if {$best eq "" || abs($sx - $x) < abs([lindex $best 0] - $x)} {set best $s}
+    }
+    return $best
+}
+
+# band pieces take the tracks nearest the devices; each full net then gets
+# a track of its own, vdd first, so that vdd shields the band nets from a
+proc assign_tracks {pieces} {
+    global full_nets
+    set ends {}
+    set result {}
+    # a cascode row keeps a next to its devices and vdd between a and the
+    # x pieces, because coupling from an x node of a branch that is steered
+    # away would reach a
+    set below {}
+    foreach piece $pieces {
+        if {[lindex $piece 0] eq "a"} {set below {a vdd}}
+    }
+    set next 0
+    foreach net $below {
+        set used 0
+        foreach piece $pieces {
+            if {[lindex $piece 0] eq $net} {
+                lappend result [concat [list $next] $piece]
+                set used 1
+            }
+        }
+        incr next $used
+    }
+    set base $next
+    foreach piece [lsort -real -index 1 $pieces] {
+        lassign $piece net left right
+        if {$net in $full_nets} continue
+        set placed -1
+        for {set t 0} {$t < [llength $ends]} {incr t} {
+            if {[lindex $ends $t] + 0.3 < $left} {set placed $t; break}
+        }
+        if {$placed < 0} {
+            set placed [llength $ends]
+            lappend ends $right
+        } else {
+            lset ends $placed $right
+        }
+        lappend result [concat [list [expr {$base + $placed}]] $piece]
+    }
+    set next [expr {$base + [llength $ends]}]
+    foreach net {vdd vss vcasp sg a in} {
+        if {$net in $below} continue
+        set used 0
+        foreach piece $pieces {
+            if {[lindex $piece 0] eq $net} {
+                lappend result [concat [list $next] $piece]
+                set used 1
+            }
+        }
+        incr next $used
+    }
+    return $result
+}
+
+proc straps_within {net left right} {
+    global straps
+    set found {}
+    foreach s $straps($net) {
+        set x [lindex $s 0]
+        if {$x >= $left && $x <= $right} {lappend found $x}
+    }
+    return $found
+}
+
+# stubs of one net in one band make a piece. A full net runs the width of
+# the row to the edge straps, unless it is local to the row; then its stubs
+# join a strap of their own band where it has one, or else the nearer edge
+proc pieces_of {stubs local} {
+    global full_nets straps strap_groups
+    array set spans {}
+    foreach stub $stubs {
+        lassign $stub net group x
+        if {$net in $full_nets} {
+            if {$net ni $local} {
+                set group full
+            } elseif {![info exists strap_groups($group)] || $net ni $strap_groups($group)} {
+                set group [expr {$x < 0 ? "left" : "right"}]
+            }
+        }
+        set key [list $net $group]
+        if {![info exists spans($key)]} {
+            set spans($key) [list $x $x]
+        } else {
+            lassign $spans($key) a b
+            set spans($key) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+        }
+    }
+    set pieces {}
+    foreach key [array names spans] {
+        lassign $key net group
+        lassign $spans($key) a b
+        set joined [straps_within $net [expr {$a - 0.5}] [expr {$b + 0.5}]]
+        if {$group eq "full"} {
+            set joined [lmap s $straps($net) {if {[lindex $s 1] eq "full"} {lindex $s 0} else continue}]
+        } elseif {$group in {left right}} {
+            set edges [lsort -real [lmap s $straps($net) {lindex $s 0}]]
+            set edge [expr {$group eq "left" ? [lindex $edges 0] : [lindex $edges end]}]
+            set joined [lsort -unique -real [concat $joined [list $edge]]]
+        } elseif {[llength $joined] == 0} {
+            set joined [list [lindex [nearest_strap $net [expr {($a + $b) / 2.0}]] 0]]
+        }
+        set left [expr {min($a - 0.2, [tcl::mathfunc::min {*}$joined] - 0.25)}]
+        set right [expr {max($b + 0.2, [tcl::mathfunc::max {*}$joined] + 0.25)}]
+        lappend pieces [list $net $left $right $joined]
+    }
+    return $pieces
+}
+
+array set strap_span {}
+proc note_strap {net x y} {
+    global strap_span
+    set key [list $net $x]
+    if {![info exists strap_span($key)]} {
+        set strap_span($key) [list $y $y]
+    } else {
+        lassign $strap_span($key) a b
+        set strap_span($key) [list [expr {min($a, $y)}] [expr {max($b, $y)}]]
+    }
+}
+
+proc draw_tracks {tracks base} {
+    global track_w track_pitch
+    set y_of {}
+    foreach t $tracks {
+        lassign $t index net left right joined
+        set y [expr {$base + $index * $track_pitch}]
+        rect metal2 $left [expr {$y - $track_w / 2}] $right [expr {$y + $track_w / 2}]
+        foreach sx $joined {
+            via2_at $sx $y
+            note_strap $net $sx $y
+        }
+    }
+}
+
+proc track_y {tracks net x base} {
+    global track_pitch
+    foreach t $tracks {
+        lassign $t index tnet left right
+        if {$tnet eq $net && $left <= $x && $x <= $right} {
+            return [expr {$base + $index * $track_pitch}]
+        }
+    }
+    error "no track for $net at $x"
+}
+
+proc track_count {tracks} {
+    set count 0
+    foreach t $tracks {
+        set count [expr {max($count, [lindex $t 0] + 1)}]
+    }
+    return $count
+}
+
+# draw the rows
+set y 0.0
+set row_number 0
+set well_top {}
+set pmos_bottom {}
+foreach row $layout_rows {
+    lassign $row kind tapnet slots
+    set gate_stubs {}
+    set drain_stubs {}
+    set height 0.0
+    set lowest_pad 0.0
+    foreach s $slots {
+        lassign $s x group cell snet gnet dnet
+        set d $device($cell)
+        set height [expr {max($height, [dict get $d top] - [dict get $d bottom])}]
+        set lowest_pad [expr {min($lowest_pad, [dict get $d pad] - [dict get $d bottom])}]
+        set sx [expr {$x - ([dict get $d right] - [dict get $d left]) / 2.0 + 0.145}]
+        set dx [expr {$x + ([dict get $d right] - [dict get $d left]) / 2.0 - 0.145}]
+        lappend gate_stubs [list $gnet $group $x]
+        lappend drain_stubs [list $snet $group $sx] [list $dnet $group $dx]
+    }
+    set local [expr {$kind eq "p" ? {a in} : {}}]
+    set gate_tracks [assign_tracks [pieces_of $gate_stubs {}]]
+    set drain_tracks [assign_tracks [pieces_of $drain_stubs $local]]
+    set gate_count [track_count $gate_tracks]
+    set drain_count [track_count $drain_tracks]
+
+    set gate_base [expr {$y + 0.42}]
+    set bottom [expr {$gate_base + ($gate_count - 1) * $track_pitch + 0.1 - $lowest_pad}]
+    # a well tap in every third row and at the ends of each well keeps
+    # every diffusion within the latch-up distance; only one of the rows that
+    # steer to a has one, since a tap lengthens the stubs that run beside a
+    set last_row [expr {[llength $layout_rows] - 1}]
+    set cascode_row [expr {$row_number > $pmos_rows && $row_number <= 2 * $pmos_rows}]
+    set tapped [expr {($row_number % 3 == 0 && !$cascode_row) || $row_number in [list [expr {2 * $pmos_rows - 1}] [expr {$nwell_rows - 1}] $nwell_rows $last_row]}]
+    set tap_bottom [expr {$bottom + $height + 0.4}]
+    set tap_top [expr {$tap_bottom + 0.41}]
+    set drain_base [expr {$tapped ? $tap_top + 0.35 : $bottom + $height + 0.6}]
+    if {$pmos_bottom eq ""} {set pmos_bottom [expr {$bottom - 0.5}]}
+
+    draw_tracks $gate_tracks $gate_base
+    draw_tracks $drain_tracks $drain_base
+
+    set first [lindex $slots 0 0]
+    set last [lindex $slots end 0]
+    foreach s $slots {
+        lassign $s x group cell snet gnet dnet
+        set d $device($cell)
+        set ox [expr {$x - ([dict get $d left] + [dict get $d right]) / 2.0}]
+        set oy [expr {$bottom - [dict get $d bottom]}]
+        box values 0 0 0 0
+        getcell [dict get $d name] child 0 0 parent [grid $ox] [grid $oy]
+        # gate stub down to its track
+        set pad [expr {$oy + [dict get $d pad]}]
+        set ty [track_y $gate_tracks $gnet $x $gate_base]
+        rect metal1 [expr {$x - $stub_w / 2}] [expr {$ty - 0.14}] [expr {$x + $stub_w / 2}] [expr {$pad + 0.05}]
+        via1_at $x $ty
+        # source and drain stubs up to theirs
+        set half [expr {([dict get $d right] - [dict get $d left]) / 2.0 - 0.145}]
+        set top [expr {$oy + [dict get $d top]}]
+        foreach net [list $snet $dnet] cx [list [expr {$x - $half}] [expr {$x + $half}]] {
+            set ty [track_y $drain_tracks $net $cx $drain_base]
+            set from [expr {$top - 0.1}]
+            if {[dict get $d bare]} {
+                rect locali [expr {$cx - 0.085}] [expr {$top - 0.1}] [expr {$cx + 0.085}] [expr {$top + 0.25}]
+                square mcon $cx [expr {$top + 0.15}] 0.17
+                set from $top
+            }
+            rect metal1 [expr {$cx - $stub_w / 2}] $from [expr {$cx + $stub_w / 2}] [expr {$ty + 0.14}]
+            via1_at $cx $ty
+            if {$snet eq $dnet} {
+                # both ends on one track: one pad, no notch between two
+                rect metal1 [expr {$x - $half - 0.16}] [expr {$ty - 0.16}] [expr {$x + $half + 0.16}] [expr {$ty + 0.16}]
+            }
+            if {$tapped && $net eq $tapnet} {
+                set my [expr {($tap_bottom + $tap_top) / 2.0}]
+                rect mcon [expr {$cx - 0.085}] [expr {$my - 0.085}] [expr {$cx + 0.085}] [expr {$my + 0.085}]
+            }
+        }
+    }
+
+    # well tap along the row
+    if {$tapped} {
+    set tx1 [expr {$first - 0.5}]
+    set tx2 [expr {$last + 0.5}]
+    if {$kind eq "p"} {
+        rect nsubdiff $tx1 $tap_bottom $tx2 $tap_top
+        rect nsubdiffcont [expr {$tx1 + 0.12}] [expr {$tap_bottom + 0.12}] [expr {$tx2 - 0.12}] [expr {$tap_top - 0.12}]
+    } else {
+        rect psubdiff $tx1 $tap_bottom $tx2 $tap_top
+        rect psubdiffcont [expr {$tx1 + 0.12}] [expr {$tap_bottom + 0.12}] [expr {$tx2 - 0.12}] [expr {$tap_top - 0.12}]
+    }
+    rect locali [expr {$tx1 + 0.04}] [expr {$tap_bottom + 0.12}] [expr {$tx2 - 0.04}] [expr {$tap_top - 0.12}]
+    }
+
+    set y [expr {$drain_base + ($drain_count - 1) * $track_pitch + 0.14}]
+    incr row_number
+    if {$row_number == $nwell_rows} {
+        set well_top [expr {$tap_top + 0.3}]
+        # keep the nmos rows clear of the well
+        set y [expr {max($y, $well_top + 0.34)}]
+    }
+}
+set cell_top $y
+
+# one well for every pmos device
+rect nwell [expr {-$half_width - 0.2}] $pmos_bottom [expr {$half_width + 0.2}] $well_top
+
+# straps, and links on metal4 between the straps of one net
+foreach key [array names strap_span] {
+    lassign $key net x
+    lassign $strap_span($key) a b
+    set strap_span($key) [list [expr {$a - 0.2}] [expr {$b + 0.2}]]
+}
+set used_links {}
+foreach net [lsort [array names straps]] {
+    set xs [lsort -unique -real [lmap s $straps($net) {lindex $s 0}]]
+    set xs [lmap x $xs {if {[info exists strap_span([list $net $x])]} {set x} else continue}]
+    if {[llength $xs] < 2} continue
+    # the full tracks join the edge straps of a full net; its straps inside
+    # the array are linked to them, and the edge straps stretch to the link
+    set inner $xs
+    if {$net in $full_nets} {
+        set inner [lrange $xs 1 end-1]
+        if {[llength $inner] == 0} continue
+    }
+    set low -1e9
+    set high 1e9
+    foreach x $inner {
+        lassign $strap_span([list $net $x]) a b
+        set low [expr {max($low, $a)}]
+        set high [expr {min($high, $b)}]
+    }
+    set link {}
+    for {set candidate [expr {$low + 0.2}]} {$candidate < $high - 0.2} {set candidate [expr {$candidate + 0.1}]} {
+        set free 1
+        foreach u $used_links {
+            if {abs($u - $candidate) < 0.7} {set free 0; break}
+        }
+        if {$free} {set link $candidate; break}
+    }
+    if {$link eq ""} {error "no room for the metal4 link of $net"}
+    lappend used_links $link
+    foreach x $xs {
+        lassign $strap_span([list $net $x]) a b
+        set strap_span([list $net $x]) [list [expr {min($a, $link - 0.3)}] [expr {max($b, $link + 0.3)}]]
+    }
+    rect metal4 [expr {[lindex $xs 0] - 0.2}] [expr {$link - $link_w / 2}] [expr {[lindex $xs end] + 0.2}] [expr {$link + $link_w / 2}]
+    foreach x $xs {
+        via3_at $x $link
+    }
+}
+foreach key [array names strap_span] {
+    lassign $key net x
+    lassign $strap_span($key) a b
+    rect metal3 [expr {$x - $strap_w / 2}] $a [expr {$x + $strap_w / 2}] $b
+}
+
+# port labels on the straps
+set index 1
+foreach net $ports {
+    set x [lindex [lsort -real [lmap s $straps($net) {lindex $s 0}]] 0]
+    set span $strap_span([list $net $x])
+    set ly [expr {[lindex $span 1] - 0.3}]
+    box values [grid [expr {$x - 0.1}]] [grid [expr {$ly - 0.1}]] [grid [expr {$x + 0.1}]] [grid [expr {$ly + 0.1}]]
+    label $net c metal3
+    port make $index
+    incr index
+}
+
+select top cell
+puts "mirror_array: [box size] (internal units of 5 nm)"
+file mkdir [file dirname $output]
+gds write $output.gds
+quit -noprompt
