@@ -72,7 +72,7 @@ proc device {key type w l {bare 0}} {
     global device
     set metal [expr {$bare ? 0 : 100}]
     set name [magic::gencell_makecell sky130::sky130_fd_pr__$type w $w l $l nf 1 \
-        guard 0 topc 0 botc 1 full_metal [expr {!$bare}] viasrc $metal viadrn $metal]
+        guard 0 topc 0 botc 1 full_metal [expr {!$bare}] viasrc $metal viadrn $metal viagate $metal]
     load $name
     select top cell
     set whole [box values]
@@ -88,9 +88,10 @@ proc device {key type w l {bare 0}} {
         pad [expr {$py1 / 200.0 - 0.03}] bare $bare]
 }
 
-# the unit's contacts carry no metal over the channel's length, and are
-# taken up on local interconnect instead: metal beside metal over the full
-# finger couples each x node to a by about 0.2 fF
+# The unit's contacts carry no metal along the finger. An x node couples
+# into a through any metal that runs beside it, and a branch that is steered
+# away would leak its signal into a that way, so a leaves a cascode finger
+# downwards, from the far end of its contact, and x upwards.
 device punit pfet_01v8 $unit_w $unit_l 1
 device sink nfet_01v8 $sink_w $sink_l
 device switch nfet_01v8 $switch_w $switch_l
@@ -435,7 +436,7 @@ proc nearest_strap {net x} {
 
 # band pieces take the tracks nearest the devices; each full net then gets
 # a track of its own, vdd first, so that vdd shields the band nets from a
-proc assign_tracks {pieces} {
+proc assign_tracks {pieces shield} {
     global full_nets
     set ends {}
     set result {}
@@ -444,7 +445,7 @@ proc assign_tracks {pieces} {
     # away would reach a
     set below {}
     foreach piece $pieces {
-        if {[lindex $piece 0] eq "a"} {set below {a vdd}}
+        if {$shield && [lindex $piece 0] eq "a"} {set below {a vdd}}
     }
     set next 0
     foreach net $below {
@@ -606,11 +607,17 @@ foreach row $layout_rows {
         set sx [expr {$x - ([dict get $d right] - [dict get $d left]) / 2.0 + 0.145}]
         set dx [expr {$x + ([dict get $d right] - [dict get $d left]) / 2.0 - 0.145}]
         lappend gate_stubs [list $gnet $group $x]
-        lappend drain_stubs [list $snet $group $sx] [list $dnet $group $dx]
+        foreach net [list $snet $dnet] cx [list $sx $dx] {
+            if {[dict get $d bare] && $net eq "a"} {
+                lappend gate_stubs [list $net $group $cx]
+            } else {
+                lappend drain_stubs [list $net $group $cx]
+            }
+        }
     }
     set local [expr {$kind eq "p" ? {a in} : {}}]
-    set gate_tracks [assign_tracks [pieces_of $gate_stubs {}]]
-    set drain_tracks [assign_tracks [pieces_of $drain_stubs $local]]
+    set gate_tracks [assign_tracks [pieces_of $gate_stubs {}] 0]
+    set drain_tracks [assign_tracks [pieces_of $drain_stubs $local] 1]
     set gate_count [track_count $gate_tracks]
     set drain_count [track_count $drain_tracks]
 
@@ -642,12 +649,26 @@ foreach row $layout_rows {
         # gate stub down to its track
         set pad [expr {$oy + [dict get $d pad]}]
         set ty [track_y $gate_tracks $gnet $x $gate_base]
-        rect metal1 [expr {$x - $stub_w / 2}] [expr {$ty - 0.14}] [expr {$x + $stub_w / 2}] [expr {$pad + 0.05}]
+        if {[dict get $d bare]} {
+            # on local interconnect, under the a track
+            rect locali [expr {$x - 0.085}] [expr {$ty - 0.12}] [expr {$x + 0.085}] [expr {$pad + 0.05}]
+            square mcon $x $ty 0.17
+        } else {
+            rect metal1 [expr {$x - $stub_w / 2}] [expr {$ty - 0.14}] [expr {$x + $stub_w / 2}] [expr {$pad + 0.05}]
+        }
         via1_at $x $ty
         # source and drain stubs up to theirs
         set half [expr {([dict get $d right] - [dict get $d left]) / 2.0 - 0.145}]
         set top [expr {$oy + [dict get $d top]}]
+        set low [expr {$oy + [dict get $d bottom]}]
         foreach net [list $snet $dnet] cx [list [expr {$x - $half}] [expr {$x + $half}]] {
+            if {[dict get $d bare] && $net eq "a"} {
+                set ty [track_y $gate_tracks $net $cx $gate_base]
+                square mcon $cx [expr {$low + 0.1}] 0.17
+                rect metal1 [expr {$cx - $stub_w / 2}] [expr {$ty - 0.14}] [expr {$cx + $stub_w / 2}] [expr {$low + 0.245}]
+                via1_at $cx $ty
+                continue
+            }
             set ty [track_y $drain_tracks $net $cx $drain_base]
             set from [expr {$top - 0.1}]
             if {[dict get $d bare]} {
