@@ -249,10 +249,11 @@ proc place_array {section pitch bands rows_per_band x0 widths offsets} {
     }
 }
 
-# pmos matrix with its steering cascodes. The three smallest branches
-# share one band at the centre, branch 1 innermost, so that their x nodes
-# need no link across the array; the diode is split about them, and the
-# larger branches are mirrored outside it
+# pmos matrix with its steering cascodes. Branches 1 and 2 share one band
+# at the centre, branch 1 innermost, so that their x nodes need no link
+# across the array. The diode is split about them, and the other branches
+# are mirrored outside it, branch 0 next to the diode. An x node's wiring
+# must grow with its branch, or the small steps come out short.
 proc half {units side} {
     # the odd unit of a branch goes to the left half
     return [expr {$side eq "L" ? ($units + 1) / 2 : $units / 2}]
@@ -268,8 +269,8 @@ proc cascode_nets {k} {
     set x "x[expr {$k + 1}]"
     return [expr {$k == 0 ? [list $x] : [list $x "sa$k" "sd$k"]}]
 }
-set centre_branches {1 2 0}
-set outer_branches {7 6 5 4 3}
+set centre_branches {1 2}
+set outer_branches {7 6 5 4 3 0}
 set pmos_bands {}
 foreach side {L R} {
     set bands {}
