@@ -52,6 +52,67 @@ def test_steps_fails_on_a_reversed_ladder(tmp_path):
         post.steps(str(tmp_path))
 
 
+
+def write_array(folder, levels_db, offsets_mv):
+    for code, level in enumerate(levels_db):
+        current = cmath.rect(10 ** (level / 20) * 1e-6, -0.2 * code)
+        write(folder / f"array_{code}.txt", ["frequency", "isignal", "isignal"],
+              [[2.44e9, current.real, current.imag]])
+        write(folder / f"array_dc_{code}.txt", ["supply", "offset", "iload", "isupply"],
+              [[1.8, offsets_mv[code] * 1e-3, -4e-5, -1e-2]])
+
+
+ARRAY_LADDER = [70.0 + 3.0 * code for code in range(8)]
+
+
+def test_array_known_answer(tmp_path):
+    levels = [level - (0.3 if code == 0 else 0.0) for code, level in enumerate(ARRAY_LADDER)]
+    levels[5] -= 0.12
+    write_array(tmp_path, levels, [0.2, -0.5, 0.1, 0.0, 0.3, 0.2, -0.1, 0.4])
+    figures = post.array(str(tmp_path))
+    assert figures["step1_error_db"] == pytest.approx(0.3, abs=1e-9)
+    assert figures["step5_error_db"] == pytest.approx(-0.12, abs=1e-9)
+    assert figures["step6_error_db"] == pytest.approx(0.12, abs=1e-9)
+    assert figures["step_error_max_db"] == pytest.approx(0.3, abs=1e-9)
+    assert figures["signal_code7_dbua"] == pytest.approx(91.0)
+    assert figures["offset_max_mv"] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("worst", [1, 6])
+def test_array_picks_the_worst_step_either_way(tmp_path, worst):
+    levels = list(ARRAY_LADDER)
+    for code in range(worst, 8):
+        levels[code] -= 0.35
+    other = 7 - worst
+    for code in range(other, 8):
+        levels[code] += 0.2
+    write_array(tmp_path, levels, [0.0] * 8)
+    figures = post.array(str(tmp_path))
+    assert figures[f"step{worst}_error_db"] == pytest.approx(-0.35, abs=1e-9)
+    assert figures[f"step{other}_error_db"] == pytest.approx(0.2, abs=1e-9)
+    assert figures["step_error_max_db"] == pytest.approx(0.35, abs=1e-9)
+
+
+def test_array_fails_on_a_missing_code(tmp_path):
+    write_array(tmp_path, ARRAY_LADDER, [0.0] * 8)
+    (tmp_path / "array_4.txt").unlink()
+    with pytest.raises(MeasurementError, match="missing"):
+        post.array(str(tmp_path))
+
+
+def test_array_fails_on_a_garbled_table(tmp_path):
+    write_array(tmp_path, ARRAY_LADDER, [0.0] * 8)
+    (tmp_path / "array_2.txt").write_text(" frequency isignal isignal\n 2.44e9 0.1 nonsense\n")
+    with pytest.raises(MeasurementError):
+        post.array(str(tmp_path))
+
+
+def test_array_fails_without_signal(tmp_path):
+    write_array(tmp_path, ARRAY_LADDER, [0.0] * 8)
+    write(tmp_path / "array_0.txt", ["frequency", "isignal", "isignal"], [[2.44e9, 0.0, 0.0]])
+    with pytest.raises(MeasurementError):
+        post.array(str(tmp_path))
+
 def write_servo(folder, code, gain, first, second, sign=1.0):
     rows = []
     for index in range(121):
