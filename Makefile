@@ -4,8 +4,10 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 KITLIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 CELLS := vi_stage mirror_array cg_stage sink_servo sf_buffer bias_gm
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 
-.PHONY: all netlists deps test typical signoff check clean crossings mismatch
+.PHONY: all netlists deps test typical signoff check clean crossings mismatch layout extracted plot
 
 BENCHES := steps trim supply startup servo tran sparam p1db
 
@@ -27,6 +29,28 @@ block-%: build/netlist/%.spice
 	cd build/blocks/$* && ngspice -b $(CURDIR)/benches/blocks/$*.sp > run.log 2>&1; \
 	  status=$$?; grep -E '^[a-z_0-9]+ = ' run.log; exit $$status
 
+# the drawn mirror array, from its script
+layout: build/layout/mirror_array.gds
+
+build/layout/mirror_array.gds: layout/mirror_array.tcl
+	@mkdir -p build/layout; rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mirror_array.tcl > build/layout/mirror_array.log 2>&1 \
+	  || { tail -20 build/layout/mirror_array.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/mirror_array.log; echo "no layout written"; exit 1; }
+
+# magic's extraction, matched to the schematic, with its parallel units
+# joined so that every row of the amplifier can run on it
+extracted: build/joined/mirror_array.spice
+
+build/joined/mirror_array.spice: build/layout/mirror_array.gds build/netlist/mirror_array.spice bukas/extract.py
+	signoff extract signoff/mirror_array.toml mirror_array
+	python3 -m bukas.extract build/extracted/mirror_array.spice $@
+
+plot: doc/mirror_array_layout.png
+
+doc/mirror_array_layout.png: build/layout/mirror_array.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
+
 deps:
 	@python3 -c 'import pytest' 2>/dev/null || python3 -m pip install --no-cache-dir -q pytest
 
@@ -34,14 +58,14 @@ test: deps
 	python3 -m pytest -q tests
 
 # every bench once at the typical corner, with its figures
-typical: netlists
+typical: netlists extracted
 	@for bench in $(BENCHES); do signoff sim signoff/bukas.toml $$bench --corner tt || exit 1; done
 
 # block benches and the trim at the crossings kept as corners; a failing bench
 # is recorded and the run goes on
 CROSSINGS := ss_cold_hv ff_hot_lv ss_cold_rlow ss_hot_rlow ff_cold_rhigh ff_hot_rhigh
 CROSSING_BENCHES := steps startup supply servo trim
-crossings: netlists
+crossings: netlists extracted
 	@rm -rf build/crossings; mkdir -p build/crossings
 	@status=0; for corner in $(CROSSINGS); do \
 	  signoff sim signoff/bukas.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 1 \
@@ -49,14 +73,16 @@ crossings: netlists
 	  grep -E '^(row|[a-z]+ [a-z_]+:)' build/crossings/$$corner.log; done; exit $$status
 
 # steps over 300 fixed-seed mismatch samples at tt, outside CI
-mismatch: netlists
+mismatch: netlists extracted
 	@rm -rf build/mismatch
 	signoff sim signoff/bukas.toml steps --corner tt --samples 300 -j 2 \
 	  --out build/mismatch > build/mismatch.log 2>&1; status=$$?; \
 	  python3 -m bukas.spread build/mismatch 300 || status=1; exit $$status
 
-signoff: netlists
-	@signoff run signoff/bukas.toml; status=$$?; \
+signoff: netlists extracted
+	@status=0; \
+	  signoff run signoff/mirror_array.toml || status=1; \
+	  signoff run signoff/bukas.toml || status=1; \
 	  echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 check: test signoff

@@ -78,10 +78,10 @@ N 420 30 420 100 {}
 N 420 100 420 170 {}
 N 420 -100 600 -100 {}
 N 600 -100 600 -90 {}
-C {sky130_fd_pr/res_high_po.sym} 600 -60 0 0 {name=RB W=5.73 L=13 model=res_high_po spiceprefix=X mult=10}
+C {sky130_fd_pr/res_high_po.sym} 600 -60 0 0 {name=RB W=5.73 L=13 model=res_high_po spiceprefix=X mult=8}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l18 sig_type=std_logic lab=vrb}
 C {devices/lab_pin.sym} 580 -60 0 0 {name=l19 sig_type=std_logic lab=vss}
-T {80 ohm, ten parallel units of the bias resistor's own unit, so that it follows its spread and temperature coefficient} 620 -50 0 0 0.2 0.2 {}
+T {100 ohm, eight parallel units of the bias resistor's own unit, so that it follows its spread and temperature coefficient; sized on the extracted array} 620 -50 0 0 0.2 0.2 {}
 N 420 100 700 100 {}
 C {devices/iopin.sym} 700 100 0 0 {name=p1 lab=a}
 N 600 -100 700 -100 {}

@@ -783,248 +783,3 @@ N 1960 640 2280 640 {}
 N 2280 640 2600 640 {}
 N 2600 640 2920 640 {}
 C {devices/iopin.sym} 260 640 0 0 {name=p3 lab=sg}
-C {devices/capa.sym} 0 1000 0 0 {name=Cw1
-m=1
-value=12f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 970 0 0 {name=l192 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 0 1030 0 0 {name=l193 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 200 1000 0 0 {name=Cw2
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 200 970 0 0 {name=l194 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} 200 1030 0 0 {name=l195 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 400 1000 0 0 {name=Cw3
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 400 970 0 0 {name=l196 sig_type=std_logic lab=sg}
-C {devices/lab_pin.sym} 400 1030 0 0 {name=l197 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 600 1000 0 0 {name=Cw4
-m=1
-value=4f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 600 970 0 0 {name=l198 sig_type=std_logic lab=x0}
-C {devices/lab_pin.sym} 600 1030 0 0 {name=l199 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 800 1000 0 0 {name=Cw5
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 800 970 0 0 {name=l200 sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} 800 1030 0 0 {name=l201 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1000 1000 0 0 {name=Cw6
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1000 970 0 0 {name=l202 sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 1000 1030 0 0 {name=l203 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1200 1000 0 0 {name=Cw7
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1200 970 0 0 {name=l204 sig_type=std_logic lab=x3}
-C {devices/lab_pin.sym} 1200 1030 0 0 {name=l205 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1400 1000 0 0 {name=Cw8
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1400 970 0 0 {name=l206 sig_type=std_logic lab=x4}
-C {devices/lab_pin.sym} 1400 1030 0 0 {name=l207 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1600 1000 0 0 {name=Cw9
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1600 970 0 0 {name=l208 sig_type=std_logic lab=x5}
-C {devices/lab_pin.sym} 1600 1030 0 0 {name=l209 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1800 1000 0 0 {name=Cw10
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1800 970 0 0 {name=l210 sig_type=std_logic lab=x6}
-C {devices/lab_pin.sym} 1800 1030 0 0 {name=l211 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2000 1000 0 0 {name=Cw11
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2000 970 0 0 {name=l212 sig_type=std_logic lab=x7}
-C {devices/lab_pin.sym} 2000 1030 0 0 {name=l213 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2200 1000 0 0 {name=Cw12
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2200 970 0 0 {name=l214 sig_type=std_logic lab=x8}
-C {devices/lab_pin.sym} 2200 1030 0 0 {name=l215 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 0 1140 0 0 {name=Cw13
-m=1
-value=4f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 1110 0 0 {name=l216 sig_type=std_logic lab=sa1}
-C {devices/lab_pin.sym} 0 1170 0 0 {name=l217 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 200 1140 0 0 {name=Cw14
-m=1
-value=4f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 200 1110 0 0 {name=l218 sig_type=std_logic lab=sa2}
-C {devices/lab_pin.sym} 200 1170 0 0 {name=l219 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 400 1140 0 0 {name=Cw15
-m=1
-value=4f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 400 1110 0 0 {name=l220 sig_type=std_logic lab=sa3}
-C {devices/lab_pin.sym} 400 1170 0 0 {name=l221 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 600 1140 0 0 {name=Cw16
-m=1
-value=4f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 600 1110 0 0 {name=l222 sig_type=std_logic lab=sa4}
-C {devices/lab_pin.sym} 600 1170 0 0 {name=l223 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 800 1140 0 0 {name=Cw17
-m=1
-value=4f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 800 1110 0 0 {name=l224 sig_type=std_logic lab=sa5}
-C {devices/lab_pin.sym} 800 1170 0 0 {name=l225 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1000 1140 0 0 {name=Cw18
-m=1
-value=4f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1000 1110 0 0 {name=l226 sig_type=std_logic lab=sa6}
-C {devices/lab_pin.sym} 1000 1170 0 0 {name=l227 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1200 1140 0 0 {name=Cw19
-m=1
-value=4f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1200 1110 0 0 {name=l228 sig_type=std_logic lab=sa7}
-C {devices/lab_pin.sym} 1200 1170 0 0 {name=l229 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1400 1140 0 0 {name=Cw20
-m=1
-value=4f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1400 1110 0 0 {name=l230 sig_type=std_logic lab=sd1}
-C {devices/lab_pin.sym} 1400 1170 0 0 {name=l231 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1600 1140 0 0 {name=Cw21
-m=1
-value=4f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1600 1110 0 0 {name=l232 sig_type=std_logic lab=sd2}
-C {devices/lab_pin.sym} 1600 1170 0 0 {name=l233 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1800 1140 0 0 {name=Cw22
-m=1
-value=4f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1800 1110 0 0 {name=l234 sig_type=std_logic lab=sd3}
-C {devices/lab_pin.sym} 1800 1170 0 0 {name=l235 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2000 1140 0 0 {name=Cw23
-m=1
-value=4f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2000 1110 0 0 {name=l236 sig_type=std_logic lab=sd4}
-C {devices/lab_pin.sym} 2000 1170 0 0 {name=l237 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2200 1140 0 0 {name=Cw24
-m=1
-value=4f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2200 1110 0 0 {name=l238 sig_type=std_logic lab=sd5}
-C {devices/lab_pin.sym} 2200 1170 0 0 {name=l239 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 0 1280 0 0 {name=Cw25
-m=1
-value=4f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 1250 0 0 {name=l240 sig_type=std_logic lab=sd6}
-C {devices/lab_pin.sym} 0 1310 0 0 {name=l241 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 200 1280 0 0 {name=Cw26
-m=1
-value=4f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 200 1250 0 0 {name=l242 sig_type=std_logic lab=sd7}
-C {devices/lab_pin.sym} 200 1310 0 0 {name=l243 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 400 1280 0 0 {name=Cw27
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 400 1250 0 0 {name=l244 sig_type=std_logic lab=sk0}
-C {devices/lab_pin.sym} 400 1310 0 0 {name=l245 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 600 1280 0 0 {name=Cw28
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 600 1250 0 0 {name=l246 sig_type=std_logic lab=sk1}
-C {devices/lab_pin.sym} 600 1310 0 0 {name=l247 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 800 1280 0 0 {name=Cw29
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 800 1250 0 0 {name=l248 sig_type=std_logic lab=sk2}
-C {devices/lab_pin.sym} 800 1310 0 0 {name=l249 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1000 1280 0 0 {name=Cw30
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1000 1250 0 0 {name=l250 sig_type=std_logic lab=sk3}
-C {devices/lab_pin.sym} 1000 1310 0 0 {name=l251 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1200 1280 0 0 {name=Cw31
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1200 1250 0 0 {name=l252 sig_type=std_logic lab=sk4}
-C {devices/lab_pin.sym} 1200 1310 0 0 {name=l253 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1400 1280 0 0 {name=Cw32
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1400 1250 0 0 {name=l254 sig_type=std_logic lab=sk5}
-C {devices/lab_pin.sym} 1400 1310 0 0 {name=l255 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1600 1280 0 0 {name=Cw33
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1600 1250 0 0 {name=l256 sig_type=std_logic lab=sk6}
-C {devices/lab_pin.sym} 1600 1310 0 0 {name=l257 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1800 1280 0 0 {name=Cw34
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1800 1250 0 0 {name=l258 sig_type=std_logic lab=sk7}
-C {devices/lab_pin.sym} 1800 1310 0 0 {name=l259 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2000 1280 0 0 {name=Cw35
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2000 1250 0 0 {name=l260 sig_type=std_logic lab=skr}
-C {devices/lab_pin.sym} 2000 1310 0 0 {name=l261 sig_type=std_logic lab=vss}
