@@ -25,9 +25,6 @@ set output build/layout/mirror_array
 set ports {in a sg vcasp gain0 gain1 gain2 gain3 gain4 gain5 gain6 vdd vss}
 
 # routing grid, um
-set pitch_p 1.0
-set pitch_n 1.5
-set pitch_select 1.0
 set track_w 0.32
 set track_pitch 0.56
 set stub_w 0.23
@@ -95,11 +92,34 @@ proc device {key type w l {bare 0}} {
 device punit pfet_01v8 $unit_w $unit_l 1
 device sink nfet_01v8 $sink_w $sink_l
 device switch nfet_01v8 $switch_w $switch_l
-device nedge nfet_01v8 $sink_w $sink_l
 device pselect pfet_01v8 $select_p_w $select_l
 device ntn nfet_01v8 $select_tn_w $select_l
 foreach w $select_n_w nf $select_n_nf {
     device "nsel$nf" nfet_01v8 [expr {$w / $nf}] $select_l
+}
+
+# Column pitches follow from the fingers: diffusion spacing, and room for a
+# strap's via between the contacts of two columns. The selectors share the
+# pmos columns, on which the straps of their nets sit.
+proc contact_offset {key} {
+    global device
+    set d $device($key)
+    return [expr {([dict get $d right] - [dict get $d left]) / 2.0 - 0.145}]
+}
+proc column_pitch {keys} {
+    global device
+    set pitch 0.0
+    foreach key $keys {
+        set d $device($key)
+        set pitch [expr {max($pitch, [dict get $d right] - [dict get $d left] + 0.27)}]
+    }
+    return [expr {ceil($pitch * 10 - 1e-6) / 10.0}]
+}
+set pitch_p [column_pitch punit]
+set pitch_n [column_pitch {sink switch}]
+set pitch_select $pitch_p
+if {[column_pitch [concat pselect ntn [lmap nf $select_n_nf {set nf "nsel$nf"}]]] > $pitch_p} {
+    error "selector fingers are wider than the pmos columns"
 }
 
 load mirror_array
@@ -138,7 +158,6 @@ proc add_strap {net group x} {
 # array into the nmos array. Its vias must also clear the stubs' vias on a
 # shared track, so a strap sits between the columns of its own array, and
 # a gain line, which reaches the selectors, clear of their gates too.
-set stub_grids {}
 array set stub_points {}
 set section_straps {}
 proc clear_of_stubs {x grids points} {
@@ -147,12 +166,12 @@ proc clear_of_stubs {x grids points} {
         set c [expr {$origin + $pitch * round(($x - $origin) / $pitch)}]
         foreach column [list [expr {$c - $pitch}] $c [expr {$c + $pitch}]] {
             foreach offset $offsets {
-                if {abs($x - $column - $offset) < 0.275} {return 0}
+                if {abs($x - $column - $offset) < 0.28 - 1e-6} {return 0}
             }
         }
     }
     foreach point $points {
-        if {abs($x - $point) < 0.275} {return 0}
+        if {abs($x - $point) < 0.28 - 1e-6} {return 0}
     }
     return 1
 }
@@ -318,11 +337,15 @@ set nmos_bands [concat [lindex $nmos_bands 0] \
 
 # both arrays are sized first, so that the straps can keep clear of the
 # stubs of either
-set pmos_offsets {-0.22 0 0.22}
-set nmos_offsets {-0.445 -0.22 0 0.22 0.445}
+set offset [contact_offset punit]
+set pmos_offsets [list -$offset 0 $offset]
+set nmos_offsets {0}
+foreach key {sink switch} {
+    set offset [contact_offset $key]
+    lappend nmos_offsets -$offset $offset
+}
 lassign [array_columns $pitch_p $pmos_bands $pmos_rows] pmos_x0 pmos_columns pmos_widths
 lassign [array_columns $pitch_n $nmos_bands $nmos_rows] nmos_x0 nmos_columns nmos_widths
-set stub_grids [list [list $pmos_x0 $pitch_p $pmos_offsets] [list $nmos_x0 $pitch_n $nmos_offsets]]
 place_array pmos $pitch_p $pmos_bands $pmos_rows $pmos_x0 $pmos_widths $pmos_offsets
 # selectors at the array edge, each pair beside its branch's straps
 set pselect {}
@@ -419,7 +442,7 @@ foreach slots [array_rows pmos $pmos_row_count $pmos_columns $pmos_x0 $pitch_p p
 lappend layout_rows [list p vdd $pselect_slots]
 set nwell_rows [llength $layout_rows]
 lappend layout_rows [list n vss $nselect_slots]
-foreach slots [array_rows nmos $nmos_row_count $nmos_columns $nmos_x0 $pitch_n nedge vss] {
+foreach slots [array_rows nmos $nmos_row_count $nmos_columns $nmos_x0 $pitch_n sink vss] {
     lappend layout_rows [list n vss $slots]
 }
 
@@ -558,7 +581,6 @@ proc note_strap {net x y} {
 
 proc draw_tracks {tracks base} {
     global track_w track_pitch
-    set y_of {}
     foreach t $tracks {
         lassign $t index net left right joined
         set y [expr {$base + $index * $track_pitch}]
