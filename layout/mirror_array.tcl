@@ -140,10 +140,8 @@ proc band_slots {columns rows centred} {
     return [lmap item [lsort -real -index 2 $order] {lrange $item 0 1}]
 }
 
-# bands of one matched array, left to right; each band is
-# {group units columns contents} where contents names the device
-# and nets of every row kind for a unit
-set rows_content {}
+# a band is {group fill nets}: fill lists {count contents} in filling
+# order, and contents gives {cell s g d} for each row kind of a unit
 array set slot {}
 array set straps {}
 array set strap_groups {}
@@ -199,8 +197,6 @@ proc free_strap_x {preferred left right taken net own_grid} {
     error "no room for a strap of $net between $left and $right"
 }
 
-# place one array: bands is a list of {group units nets_in_band contents}
-# contents: list over row kinds of {cell s g d}
 proc array_columns {pitch bands rows_per_band} {
     global strap_pitch
     set columns_total 0
@@ -402,7 +398,7 @@ foreach net $full_nets {
     incr i
 }
 
-# rows, bottom to top: each is {kind tapnet pitch slots}, a slot {x group cell s g d}
+# rows, bottom to top: each is {kind tapnet slots}, a slot {x group cell s g d}
 proc array_rows {section count columns x0 pitch cell dummy_net} {
     global slot
     set result {}
@@ -446,8 +442,6 @@ foreach slots [array_rows nmos $nmos_row_count $nmos_columns $nmos_x0 $pitch_n s
     lappend layout_rows [list n vss $slots]
 }
 
-# tracks: stubs of one net in one band make a piece, which is joined to its
-# nearest strap of that net; pieces share a track where they do not overlap
 proc nearest_strap {net x} {
     global straps
     set best {}
@@ -458,15 +452,14 @@ proc nearest_strap {net x} {
     return $best
 }
 
-# band pieces take the tracks nearest the devices; each full net then gets
-# a track of its own, vdd first, so that vdd shields the band nets from a
+# band pieces share tracks where they do not overlap, nearest the devices;
+# each full net then gets a track of its own
 proc assign_tracks {pieces shield} {
     global full_nets
     set ends {}
     set result {}
-    # a cascode row keeps a next to its devices and vdd between a and the
-    # x pieces, because coupling from an x node of a branch that is steered
-    # away would reach a
+    # where a leaves upwards it keeps next to the devices, with vdd between
+    # it and the band pieces
     set below {}
     foreach piece $pieces {
         if {$shield && [lindex $piece 0] eq "a"} {set below {a vdd}}
