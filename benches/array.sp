@@ -3,6 +3,7 @@ mirror array steps into the common-gate stage
 .include ../build/netlist/vi_stage.spice
 .include ../build/netlist/cg_stage.spice
 .include ../build/netlist/bias_gm.spice
+.include ../build/netlist/sink_servo.spice
 .include pins.spice
 
 * input stage behind the amplifier's own input match
@@ -15,19 +16,15 @@ XLs s 0 coil l=0.7n
 Xvi g s in vbn1 vcas 0 vi_stage
 
 Xarray in a sg vcasp gain0 gain1 gain2 gain3 gain4 gain5 gain6 vdd 0 mirror_array
+XCD vcasp vdd sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=1
 
 * the signal current is read where it enters the common-gate stage
 Vload a acg 0
-Xcg acg b vcg vbn4 vbp6 vrb vdd 0 cg_stage
+Xcg acg b vcg vbp6 vrb vdd 0 cg_stage
 
 Xbias trim0 trim1 trim2 trim3 vbn1 vcas vcasp vbn4 vcg vbp6 vrb vbn8 vdd 0 vrs bias_gm
 
-* stand-in for the sink servo: holds b at vrb at dc and grounds the sink
-* gate at the carrier, as the servo's integrating capacitor does
-Eservo servo 0 b vrb 1000
-Vservo sgdrive servo 0.7
-Rservo sgdrive sg 1meg
-Cservo sg 0 1u
+Xservo b vrs vbn4 sg vdd 0 sink_servo
 
 .control
 set num_threads=1
@@ -46,7 +43,7 @@ foreach code 0 1 2 3 4 5 6 7
     end
   end
   op
-  let offset = v(b) - v(vrb)
+  let offset = v(b) - v(vrs)
   let iload = i(Vload)
   let isupply = i(Vsupply)
   wrdata array_dc_{$code}.txt offset iload isupply

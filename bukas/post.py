@@ -33,7 +33,7 @@ def steps(folder):
         _, sp = table(folder, f"steps_{code}.txt", ["s_2_1"])
         gains.append(rf.db20(single(sp, "s_2_1", f"steps_{code}.txt")))
         _, dc = table(folder, f"steps_dc_{code}.txt")
-        offset = rf.finite(single(dc, "offset", f"steps_dc_{code}.txt"), "V(b) - vrb")
+        offset = rf.finite(single(dc, "offset", f"steps_dc_{code}.txt"), "V(b) - vrs")
         offsets.append(offset)
         figures[f"gain_code{code}_db"] = gains[-1]
         figures[f"offset_code{code}_mv"] = 1e3 * offset
@@ -74,7 +74,7 @@ def array(folder):
         levels.append(rf.db20(single(ac, "isignal", name)))
         name = f"array_dc_{code}.txt"
         _, dc = table(folder, name)
-        offsets.append(rf.finite(single(dc, "offset", name), "V(b) - vrb"))
+        offsets.append(rf.finite(single(dc, "offset", name), "V(b) - vrs"))
         figures[f"signal_code{code}_dbua"] = levels[-1] + 120.0
     errors = rf.step_errors(levels)
     for index, error in enumerate(errors, start=1):
