@@ -206,3 +206,43 @@ V(b) - vrs was +10 to +18 mV at every corner (operating-point decks and
 drain voltages. vrb followed node b through RB (2.4 uA), so V(b) - vrb read
 only 0.2 mV and hid it. ML3 is now 8 percent wider, and the offset is -3.6 to
 +3.8 mV. ``steps`` now prints V(b) - vrs.
+
+## First drawn array, 1.31 dB of step error
+
+The first drawn array gave a step error of 1.31 dB at tt (``array``,
+extracted). The a and in tracks ran side by side through the cascode rows
+(53 fF between them), each x node coupled 0.45 fF per unit into a, so
+branches steered to vss leaked into node a, and every x net carried 40 to
+50 fF of straps and links whatever its size (8 fF per unit for branch 1
+against 3.5 fF for branch 7). Tracks a and in are now local to their own
+bands, vdd runs between a and the x wiring, and branches 1 and 2 sit whole
+at the centre.
+
+## Cascode contacts leaking into node a
+
+With metal over both contacts along each cascode finger the x-to-a coupling
+was still 0.2 fF per unit, and at code 0 the 174 steered-away units leaked
+into a 17-unit signal: 0.44 dB at tt and 0.60 to 0.64 dB at ss
+(``array``, extracted). The contacts are now on local interconnect only, a
+leaves each cascode finger downwards and x upwards (0.12 fF per unit), and
+branch 0 sits beside the diode.
+
+## Node a open after a via split
+
+LVS found node a open: a stub's via1 overlapped a strap's via2 and split it
+below its minimum size, so no cut was written. The straps now sit on column
+boundaries, and the gain straps keep clear of the selector gates.
+
+## Latch-up spacing
+
+Removing the well taps from every cascode row broke the kit's latch-up rule
+LU.3 in Magic's DRC. One tap row is kept among them.
+
+## Gain lost to the drawn array
+
+On the extracted array the top-step gain at tt fell from 9.15 to 7.55 dB
+before trim and the trim chose code 15 (``trim``, extracted), because the
+wiring on in (about 283 fF), a (about 273 fF) and the x nodes, and the
+single-finger units' own diffusion, lower the mirror's poles. RB went from
+ten to eight units of the bias resistor's unit (80 to 100 ohm), which gives
+8.94 dB at code 8 at tt.
