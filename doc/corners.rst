@@ -56,13 +56,15 @@ these crossings are where the design is most likely to fail:
      - fast transistors with high-resistance passives, hot
 
 ``make crossings`` runs the block benches ``steps``, ``startup``,
-``supply`` and ``servo`` and the production trim (``trim``) at each
-crossing, one corner after another, and keeps going when a bench fails.
+``supply``, ``servo`` and ``headroom`` and the production trim (``trim``)
+at each crossing, one corner after another, and keeps going when a bench
+fails.
 The trim bench takes the top-step gain at all 16 trim codes, both at 27 C
 and 1.8 V (where the code is chosen) and at the crossing itself, so the
 gain drift is printed at trim codes 0, 8 and 15 and at the chosen code.
-``startup`` runs trim codes 0, 8 and 15. ``steps``, ``supply`` and
-``servo`` run at the mid trim code 8.
+``startup`` and ``headroom`` run trim codes 0, 8 and 15. ``steps``,
+``supply`` and ``servo`` run at the mid trim code 8. Every crossing is also
+a corner of signoff/bukas.toml, so ``signoff run`` holds every row there.
 
 First run, on the landed design
 -------------------------------
@@ -153,6 +155,99 @@ signoff/bukas.toml:
 
 The steps, start-up and servo rows held at every crossing.
 
+After the revision for the corners and the layout
+-------------------------------------------------
+
+``make crossings`` on the design with the mirror array drawn, run with its
+extraction (joined, bukas/extract.py) and every other cell schematic
+(commit "Layout fault: a unit of branch 6 drawn in branch 7, caught by
+LVS"). That run did not yet include ``headroom``, whose figures here come
+from the ``signoff run`` of the same commit. Columns as above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 8 14 12 10 10 10 12
+
+   * - Crossing
+     - Gain at code 8
+     - Code
+     - Worst drift
+     - Supply
+     - Iref, code 0
+     - Servo PM
+     - Worst step
+     - Headroom
+   * - ss_cold_hv
+     - 8.11 dB
+     - 12
+     - +0.18 dB
+     - 10.1 mA
+     - 90 uA
+     - 73 deg
+     - 0.362 dB
+     - +0.037 V
+   * - ff_hot_lv
+     - 8.47 dB
+     - 7
+     - -0.98 dB
+     - not settled
+     - 196 uA
+     - 84 deg
+     - 0.218 dB
+     - +0.004 V
+   * - ss_cold_rlow
+     - 9.20 dB
+     - 3
+     - -0.76 dB
+     - 14.2 mA
+     - 129 uA
+     - 78 deg
+     - 0.247 dB
+     - +0.032 V
+   * - ss_hot_rlow
+     - 9.46 dB
+     - 3
+     - -0.76 dB
+     - 22.1 mA
+     - 196 uA
+     - 85 deg
+     - 0.264 dB
+     - +0.004 V
+   * - ff_cold_rhigh
+     - 7.55 dB
+     - 14
+     - +0.26 dB
+     - 10.1 mA
+     - 91 uA
+     - 71 deg
+     - 0.262 dB
+     - +0.045 V
+   * - ff_hot_rhigh
+     - 7.32 dB
+     - 14
+     - -0.10 dB
+     - 15.2 mA
+     - 132 uA
+     - 78 deg
+     - 0.341 dB
+     - +0.003 V
+
+The trim now chooses a code at every crossing, and the gain rises with the
+code everywhere. What still misses:
+
+- The frozen-code drift at the three 1.7 V crossings (-0.98 dB at
+  ff_hot_lv, -0.76 dB at ss_cold_rlow and ss_hot_rlow), with
+  gain_top_trimmed at 8.30 dB (ff_hot_lv) and 8.25 dB (ss_cold_rlow).
+- At ff_hot_lv the supply bench read 21.2 mA and then 22.0 mA at the end
+  of its window, so the current had not settled and the bench gave no
+  figure. The supply row is held at tt only, where it reads 14.4 mA.
+- At ss_hot_rlow the supply current is 22.1 mA, reported here as the
+  worst crossing; the 18 mA limit applies at tt.
+
+The steps, start-up and servo figures hold at every crossing, and so does
+the headroom budget, with only 3 to 4 mV to spare at the three hot
+crossings.
+
 Mismatch
 --------
 
@@ -174,3 +269,15 @@ standard deviation and the worst of each sample's largest step error.
      - 0.014 dB
      - 0.094 dB
      - 0.101 dB
+   * - mirror_array extracted (joined), other cells schematic, after the
+       revision (commit "Layout fault: a unit of branch 6 drawn in branch
+       7, caught by LVS")
+     - 0.302 dB
+     - 0.052 dB
+     - 0.456 dB
+     - 0.457 dB
+
+Most of the step error on the drawn array is systematic: the nominal run
+gives 0.294 dB at tt, and mismatch adds a sigma of 0.052 dB to the largest
+step error. The 3-sigma figure stays under the 0.7 dB of the
+step_error_3sigma row.

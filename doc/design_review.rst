@@ -299,11 +299,12 @@ the revised plan and worked its cases by hand (RV1 to RV5).
        1.7 V.
      - ``trim`` prints the drift at trim codes 0 and 15 at every corner.
 
-Recorded runs
--------------
+Recorded runs of the first build
+--------------------------------
 
-The runs that cover the serious findings, from one ``signoff run`` of the
-schematic view at the five corners. Figures are rounded.
+The runs that covered the serious findings of the first review, from one
+``signoff run`` of the schematic view at the five corners, before the
+revision for the corners and the layout. Figures are rounded.
 
 .. list-table::
    :header-rows: 1
@@ -331,3 +332,158 @@ schematic view at the five corners. Figures are rounded.
      - the trim procedure's noise code reads the pad at 6.13 dB at 27 C
        and 6.91 dB at 105 C, the noise figure of a 290 K reference taken
        at the run temperature (unit tests).
+
+Changes after the revision
+--------------------------
+
+The revision for the corners and the layout was built, and the build
+departed from it in the places below. The changes were then read by one
+more reviewer, who saw only the specification, the plan and these changes
+and worked the cases by hand (RC1 to RC5 below).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Change and the case it answers
+     - Severity
+     - Risk that it brings
+     - Covered by
+   * - CH6
+     - Branches 1 and 2 of the drawn array share one band at the centre and
+       are not mirrored, the diode is split on either side of them and
+       branch 0 is mirrored beside the diode. Spread across the array, a
+       small branch's cascode node carried two to three times the wiring
+       of branch 7 per unit, and the first steps came out short.
+     - serious
+     - The small branches' centroids sit off the array's centre.
+     - ``array`` at every corner; ``steps`` and the 30-sample mismatch
+       row on the extracted array.
+   * - CH7
+     - A start-up boost in sink_servo pulls the sink line up while the
+       OTA's pair is starved after power-up. Without it the line took 27
+       to 40 us to come up.
+     - minor
+     - A boost that fires in operation would latch the loop.
+     - ``tran`` and ``supply`` from power-up at every corner; ``servo``.
+   * - CH8
+     - vcg is set by a share of the supply plus a copy of the reference,
+       so node a stays within 0.55 to 0.75 V.
+     - minor
+     - vcg follows the supply.
+     - ``headroom`` at every corner, node a's window.
+   * - CH9
+     - RB is eight units of the bias resistor's unit (100 ohm), sized on
+       the extracted array to recover the 1.6 dB that the drawn array's
+       wiring takes from the top step.
+     - serious
+     - Node b's pole and the output swing move with RB.
+     - ``trim`` (gain before trim), ``p1db``.
+   * - CH10
+     - Every row of the amplifier runs on Magic's extraction of the array
+       with its parallel unit devices joined into one instance each (m
+       and mult set to the count, every capacitor kept). At tt the joined
+       and the unjoined netlist give the same top-step gain and step
+       errors to the printed digits, and the joined one runs about 16
+       times faster.
+     - minor
+     - Figures not compared between the two netlists may differ.
+     - ``steps`` at tt on both netlists (recorded below).
+
+Review of the changes after the revision
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - RC1
+     - By hand, M6 at 375/0.5 um leaves saturation at 1.7 V, 105 C, slow
+       transistors, low-resistance passives and trim code 15 (overdrive
+       about 0.47 V against 0.42 V of Vsd), and the gain stops rising
+       with the code.
+     - serious
+     - None needed on the runs: at ss_hot_rlow the headroom row reads
+       +0.004 V with M6 included and the gain rises by 0.068 dB a code at
+       worst. The margin is thin.
+     - ``headroom`` and ``trim`` (gain_rise) at ss_hot_rlow, kept as a
+       corner.
+   * - RC2
+     - The bias core at L 2 um holds a long device's gm constant, not the
+       short signal devices', so the revision's means of cancelling the
+       temperature slope is gone, and about -0.82 dB of slope remains.
+     - serious
+     - Open. The frozen-code drift misses at the 1.7 V corners, where
+       most of the miss is the supply coefficient of the signal path.
+     - ``trim`` at every corner and crossing; row gain_drift (listed as
+       open).
+   * - RC3
+     - Trim switches at 2 percent of their sections add about 3 pF at the
+       core's resistor node at code 15, and the core's positive-feedback
+       loop could ring. The start-up bench samples the current only at 1
+       us and 1 ms.
+     - serious
+     - Not built yet: a loop-gain bench of the core at trim codes 0 and
+       15.
+     - ``startup`` at every corner (no ringing seen at its samples); the
+       loop-gain bench is still to come.
+   * - RC4
+     - The residue of 3.3 to 4.8 percent is 6.3 to 9.2 units against the
+       8-unit residue sink, and with the M6C copy's mismatch the gain 100
+       ns after the 0 to 7 edge could come within 0.1 dB of its final
+       value only narrowly.
+     - minor
+     - The settling row holds at every corner at nominal (0.055 dB at
+       worst); settling over mismatch samples has not been run.
+     - ``tran`` at every corner, row gain_settling.
+   * - RC5
+     - The joined netlist was compared with Magic's own only in the
+       top-step gain and the step errors at tt. Mismatch draws come in a
+       different sequence, and noise, S11, S22 and K were not compared.
+     - minor
+     - The mismatch row's figure is from the joined netlist, and says so.
+     - ``steps`` at tt on both netlists.
+
+Recorded runs of the revision
+-----------------------------
+
+From one ``signoff run`` of signoff/bukas.toml with mirror_array extracted
+(joined) and every other cell schematic, at the eleven corners, and one of
+signoff/mirror_array.toml on the extracted array at the five corners.
+Figures are rounded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Run
+     - Result
+   * - ``trim``
+     - Top step before trim 8.94 dB at code 8 at tt; after trim 8.25 to
+       9.12 dB over the eleven corners. Frozen-code drift -0.98 dB at
+       worst (ff_hot_lv); every miss is at 1.7 V. The gain rises with the
+       trim code by 0.068 dB a code at worst (ss_hot_rlow).
+   * - ``headroom``
+     - Smallest margin +0.002 V (ff_hot), met at every corner; mirror
+       budget +0.012 V at ss_hot_rlow and +0.004 V at ff_cold_rhigh.
+   * - ``steps``
+     - Step error 0.29 dB at tt, 0.44 dB at ss_hot; 3-sigma over 30
+       mismatch samples 0.44 dB.
+   * - ``tran``
+     - Gain 100 ns after each code change within 0.055 dB of its final
+       value at every corner. Ladder error 0.88 dB at tt, 1.12 dB at
+       ff_hot_rhigh.
+   * - ``servo``
+     - Phase margin 71 degrees at worst (ff_cold_rhigh).
+   * - ``array``
+     - 0.29 dB at tt, 0.43 dB at ss_hot (extracted array, its own
+       configuration).
+   * - joined against Magic's netlist
+     - ``steps`` at tt: top step 7.375 dB and step error 0.2946 dB on
+       both, with RB at ten units.

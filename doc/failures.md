@@ -246,3 +246,10 @@ wiring on in (about 283 fF), a (about 273 fF) and the x nodes, and the
 single-finger units' own diffusion, lower the mirror's poles. RB went from
 ten to eight units of the bias resistor's unit (80 to 100 ohm), which gives
 8.94 dB at code 8 at tt.
+
+## Supply current not settled at ff_hot_lv
+
+At ff_hot_lv the supply bench read 21.2 mA and then 22.0 mA over its last
+window, so it refused to give a figure (``make crossings``, mirror_array
+extracted, other cells schematic). The current was still rising at the end
+of the power-up transient. Not mended yet; it is listed as open.
