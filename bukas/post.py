@@ -398,8 +398,7 @@ def main(argv):
     except MeasurementError as error:
         print(f"{argv[1]}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    spice.print_figures(figures)
     return 0
 
 

@@ -82,3 +82,9 @@ def read_table(path, complex_names=()):
     if missing:
         raise MeasurementError(f"{path}: no column {', '.join(missing)}")
     return scale, columns
+
+
+def print_figures(figures):
+    """Print figures as the "name = number" lines that signoff reads."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

@@ -10,7 +10,7 @@ import os
 import re
 import sys
 
-from . import rf
+from . import rf, spice
 from .rf import MeasurementError
 
 FIGURE = "step_error_max_db"
@@ -64,8 +64,7 @@ def main(argv):
     except (MeasurementError, ValueError) as error:
         print(f"spread failed: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    spice.print_figures(figures)
     return 0
 
 

@@ -206,8 +206,7 @@ def main():
     except MeasurementError as error:
         print(f"trim failed: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    spice.print_figures(figures)
     return 0
 
 

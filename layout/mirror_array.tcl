@@ -454,6 +454,23 @@ proc nearest_strap {net x} {
 
 # band pieces share tracks where they do not overlap, nearest the devices;
 # each full net then gets a track of its own
+# one track for each listed net that has pieces, from track first on
+proc stack_tracks {nets pieces first resultVar} {
+    upvar $resultVar result
+    set next $first
+    foreach net $nets {
+        set used 0
+        foreach piece $pieces {
+            if {[lindex $piece 0] eq $net} {
+                lappend result [concat [list $next] $piece]
+                set used 1
+            }
+        }
+        incr next $used
+    }
+    return $next
+}
+
 proc assign_tracks {pieces shield} {
     global full_nets
     set ends {}
@@ -464,17 +481,7 @@ proc assign_tracks {pieces shield} {
     foreach piece $pieces {
         if {$shield && [lindex $piece 0] eq "a"} {set below {a vdd}}
     }
-    set next 0
-    foreach net $below {
-        set used 0
-        foreach piece $pieces {
-            if {[lindex $piece 0] eq $net} {
-                lappend result [concat [list $next] $piece]
-                set used 1
-            }
-        }
-        incr next $used
-    }
+    set next [stack_tracks $below $pieces 0 result]
     set base $next
     foreach piece [lsort -real -index 1 $pieces] {
         lassign $piece net left right
@@ -491,18 +498,11 @@ proc assign_tracks {pieces shield} {
         }
         lappend result [concat [list [expr {$base + $placed}]] $piece]
     }
-    set next [expr {$base + [llength $ends]}]
+    set rest {}
     foreach net {vdd vss vcasp sg a in} {
-        if {$net in $below} continue
-        set used 0
-        foreach piece $pieces {
-            if {[lindex $piece 0] eq $net} {
-                lappend result [concat [list $next] $piece]
-                set used 1
-            }
-        }
-        incr next $used
+        if {$net ni $below} {lappend rest $net}
     }
+    stack_tracks $rest $pieces [expr {$base + [llength $ends]}] result
     return $result
 }
 
