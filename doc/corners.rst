@@ -281,3 +281,11 @@ Most of the step error on the drawn array is systematic: the nominal run
 gives 0.294 dB at tt, and mismatch adds a sigma of 0.052 dB to the largest
 step error. The 3-sigma figure stays under the 0.7 dB of the
 step_error_3sigma row.
+
+The transient bench was also run over 16 fixed-seed mismatch samples at tt
+(``signoff sim signoff/bukas.toml tran --corner tt --samples 16``, same
+commit and view). The gain 100 ns after each code change stayed within
+0.016 to 0.034 dB of its final value against the 0.1 dB of the
+gain_settling row. The ladder error of the function row, which is held at
+the nominal of each corner, ranged from 0.64 to 1.09 dB over the samples,
+and two of the 16 samples exceeded 1.0 dB.

@@ -440,8 +440,10 @@ Review of the changes after the revision
        value only narrowly.
      - minor
      - The settling row holds at every corner at nominal (0.055 dB at
-       worst); settling over mismatch samples has not been run.
-     - ``tran`` at every corner, row gain_settling.
+       worst), and over 16 mismatch samples at tt the error is 0.016 to
+       0.034 dB. The residue was not retuned.
+     - ``tran`` at every corner, row gain_settling; ``tran`` over 16
+       mismatch samples at tt (doc/corners.rst).
    * - RC5
      - The joined netlist was compared with Magic's own only in the
        top-step gain and the step errors at tt. Mismatch draws come in a
