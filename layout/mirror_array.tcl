@@ -519,6 +519,17 @@ proc straps_within {net left right} {
 # stubs of one net in one band make a piece. A full net runs the width of
 # the row to the edge straps, unless it is local to the row; then its stubs
 # join a strap of their own band where it has one, or else the nearer edge
+# grow the span under key of an array to take in value
+proc widen_span {arrayName key value} {
+    upvar $arrayName spans
+    if {![info exists spans($key)]} {
+        set spans($key) [list $value $value]
+    } else {
+        lassign $spans($key) a b
+        set spans($key) [list [expr {min($a, $value)}] [expr {max($b, $value)}]]
+    }
+}
+
 proc pieces_of {stubs local} {
     global full_nets straps strap_groups
     array set spans {}
@@ -531,13 +542,7 @@ proc pieces_of {stubs local} {
                 set group [expr {$x < 0 ? "left" : "right"}]
             }
         }
-        set key [list $net $group]
-        if {![info exists spans($key)]} {
-            set spans($key) [list $x $x]
-        } else {
-            lassign $spans($key) a b
-            set spans($key) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
-        }
+        widen_span spans [list $net $group] $x
     }
     set pieces {}
     foreach key [array names spans] {
@@ -563,13 +568,7 @@ proc pieces_of {stubs local} {
 array set strap_span {}
 proc note_strap {net x y} {
     global strap_span
-    set key [list $net $x]
-    if {![info exists strap_span($key)]} {
-        set strap_span($key) [list $y $y]
-    } else {
-        lassign $strap_span($key) a b
-        set strap_span($key) [list [expr {min($a, $y)}] [expr {max($b, $y)}]]
-    }
+    widen_span strap_span [list $net $x] $y
 }
 
 proc draw_tracks {tracks base} {
