@@ -65,10 +65,10 @@ proc via3_at {x y} {
 
 # device cells, each drawn once by the kit's generator
 array set device {}
-proc device {key type w l {bare 0}} {
+proc device {key type w l {bare 0} {coverage 100}} {
     global device
     set metal [expr {$bare ? 0 : 100}]
-    set name [magic::gencell_makecell sky130::sky130_fd_pr__$type w $w l $l nf 1 \
+    set name [magic::gencell_makecell sky130::sky130_fd_pr__$type w $w l $l nf 1 diffcov $coverage \
         guard 0 topc 0 botc 1 full_metal [expr {!$bare}] viasrc $metal viadrn $metal viagate $metal]
     load $name
     select top cell
@@ -79,17 +79,26 @@ proc device {key type w l {bare 0}} {
     box values {*}$whole
     select area polycont
     lassign [select bbox] px1 py1 px2 py2
+    select area [expr {[string match pfet* $type] ? "pdiffc" : "ndiffc"}]
+    lassign [select bbox] cx1 cy1 cx2 cy2
+    box values {*}$whole
     set device($key) [dict create name $name w $w \
         left [expr {$dx1 / 200.0}] right [expr {$dx2 / 200.0}] \
         bottom [expr {$dy1 / 200.0}] top [expr {$dy2 / 200.0}] \
-        pad [expr {$py1 / 200.0 - 0.03}] bare $bare]
+        pad [expr {$py1 / 200.0 - 0.03}] bare $bare coverage $coverage \
+        contact [expr {($cy1 + $cy2) / 400.0}]]
 }
 
 # The unit's contacts carry no metal along the finger. An x node couples
 # into a through any metal that runs beside it, and a branch that is steered
 # away would leak its signal into a that way, so a leaves a cascode finger
-# downwards, from the far end of its contact, and x upwards.
+# downwards and x upwards. Full-length contacts on both sides of a cascode
+# face each other across the gate with 0.2 fF, so the cascodes' contacts
+# cover a fifth of the finger at its middle, which leaves 0.05 fF; the
+# diffusion between contact and finger end adds about 0.1 kohm to the
+# cascode's source, which Magic's extraction does not see.
 device punit pfet_01v8 $unit_w $unit_l 1
+device pcasc pfet_01v8 $unit_w $unit_l 1 20
 device sink nfet_01v8 $sink_w $sink_l
 device switch nfet_01v8 $switch_w $switch_l
 device pselect pfet_01v8 $select_p_w $select_l
@@ -276,9 +285,9 @@ proc half {units side} {
 proc cascode_unit {k} {
     set x "x[expr {$k + 1}]"
     if {$k == 0} {
-        return [list [list punit vdd in $x] [list punit $x vcasp a] [list punit $x vdd vss]]
+        return [list [list punit vdd in $x] [list pcasc $x vcasp a] [list pcasc $x vdd vss]]
     }
-    return [list [list punit vdd in $x] [list punit $x "sa$k" a] [list punit $x "sd$k" vss]]
+    return [list [list punit vdd in $x] [list pcasc $x "sa$k" a] [list pcasc $x "sd$k" vss]]
 }
 proc cascode_nets {k} {
     set x "x[expr {$k + 1}]"
@@ -293,7 +302,7 @@ foreach side {L R} {
         lappend bands [list "$side$k" [list [list [half [lindex $branch_units $k] $side] [cascode_unit $k]]] [cascode_nets $k]]
     }
     lappend bands [list "${side}d" [list [list [half $diode_units $side] \
-        {{punit vdd in x0} {punit x0 vcasp in} dummy}]] {x0 in}]
+        {{punit vdd in x0} {pcasc x0 vcasp in} dummy}]] {x0 in}]
     if {$side eq "R"} {set bands [lreverse $bands]}
     lappend pmos_bands $bands
 }
@@ -677,8 +686,13 @@ foreach row $layout_rows {
         set top [expr {$oy + [dict get $d top]}]
         set low [expr {$oy + [dict get $d bottom]}]
         foreach net [list $snet $dnet] cx [list [expr {$x - $half}] [expr {$x + $half}]] {
+            set partial [expr {[dict get $d coverage] < 100}]
+            set contact [expr {$oy + [dict get $d contact]}]
             if {[dict get $d bare] && $net eq "a"} {
                 set ty [track_y $gate_tracks $net $cx $gate_base]
+                if {$partial} {
+                    rect locali [expr {$cx - 0.085}] [expr {$low - 0.02}] [expr {$cx + 0.085}] $contact
+                }
                 square mcon $cx [expr {$low + 0.1}] 0.17
                 rect metal1 [expr {$cx - $stub_w / 2}] [expr {$ty - 0.14}] [expr {$cx + $stub_w / 2}] [expr {$low + 0.245}]
                 via1_at $cx $ty
@@ -687,7 +701,8 @@ foreach row $layout_rows {
             set ty [track_y $drain_tracks $net $cx $drain_base]
             set from [expr {$top - 0.1}]
             if {[dict get $d bare]} {
-                rect locali [expr {$cx - 0.085}] [expr {$top - 0.1}] [expr {$cx + 0.085}] [expr {$top + 0.25}]
+                set from_li [expr {$partial ? $contact : $top - 0.1}]
+                rect locali [expr {$cx - 0.085}] $from_li [expr {$cx + 0.085}] [expr {$top + 0.25}]
                 square mcon $cx [expr {$top + 0.15}] 0.17
                 set from $top
             }
