@@ -206,16 +206,17 @@ proc free_strap_x {preferred left right taken net own_grid} {
     error "no room for a strap of $net between $left and $right"
 }
 
-proc array_columns {pitch bands rows_per_band} {
+proc array_columns {pitch bands rows_per_band extra} {
     global strap_pitch
     set columns_total 0
-    foreach band $bands {
+    foreach band $bands added $extra {
         lassign $band group fill band_nets
         set units 0
         foreach part $fill {incr units [lindex $part 0]}
         set need [expr {int(ceil(double($units) / $rows_per_band))}]
         set strap_need [llength $band_nets]
         if {$need < $strap_need} {set need $strap_need}
+        incr need $added
         lappend widths $need
         incr columns_total $need
     }
@@ -228,6 +229,7 @@ proc place_array {section pitch bands rows_per_band x0 widths offsets} {
     global slot section_straps
     set section_straps {}
     set column 1
+    set index 0
     foreach band $bands width $widths {
         lassign $band group fill band_nets
         set band_left [expr {$x0 + $column * $pitch - $pitch / 2.0}]
@@ -235,8 +237,10 @@ proc place_array {section pitch bands rows_per_band x0 widths offsets} {
         set i 0
         foreach net $band_nets {
             set share [expr {$width * $pitch / [llength $band_nets]}]
-            set x [free_strap_x [expr {$band_left + $share * ($i + 0.5)}] $band_left \
-                [expr {$band_left + $width * $pitch}] $taken $net [list $x0 $pitch $offsets]]
+            if {[catch {free_strap_x [expr {$band_left + $share * ($i + 0.5)}] $band_left \
+                    [expr {$band_left + $width * $pitch}] $taken $net [list $x0 $pitch $offsets]} x]} {
+                error "band $index: $x"
+            }
             add_strap $net $group $x
             lappend taken $x
             lappend section_straps $x
@@ -270,7 +274,39 @@ proc place_array {section pitch bands rows_per_band x0 widths offsets} {
             incr count
         }
         incr column $width
+        incr index
     }
+}
+
+# A band whose straps find no room takes one more column, and so does its
+# mirror image, so the pattern stays symmetric; the section is then placed
+# again from the start.
+proc place_section {section pitch bands rows_per_band offsets} {
+    global slot straps strap_groups
+    set saved_straps [array get straps]
+    set saved_groups [array get strap_groups]
+    set extra [lrepeat [llength $bands] 0]
+    for {set attempt 0} {$attempt < 20} {incr attempt} {
+        lassign [array_columns $pitch $bands $rows_per_band $extra] x0 columns widths
+        if {![catch {place_array $section $pitch $bands $rows_per_band $x0 $widths $offsets} message]} {
+            return [list $x0 $columns $widths]
+        }
+        if {![regexp {^band ([0-9]+): } $message -> failed]} {error $message}
+        set branch [string range [lindex $bands $failed 0] 1 end]
+        set b 0
+        foreach band $bands {
+            if {[string range [lindex $band 0] 1 end] eq $branch} {
+                lset extra $b [expr {[lindex $extra $b] + 1}]
+            }
+            incr b
+        }
+        array unset straps
+        array set straps $saved_straps
+        array unset strap_groups
+        array set strap_groups $saved_groups
+        array unset slot "$section,*"
+    }
+    error $message
 }
 
 # pmos matrix with its steering cascodes. Branches 1 and 2 share one band
@@ -340,8 +376,6 @@ set nmos_bands [concat [lindex $nmos_bands 0] \
     [list [list Cr [list [list $residue_units {{switch skr vdd vss} {sink a sg skr}}]] {skr}]] \
     [lindex $nmos_bands 1]]
 
-# both arrays are sized first, so that the straps can keep clear of the
-# stubs of either
 set offset [contact_offset punit]
 set pmos_offsets [list -$offset 0 $offset]
 set nmos_offsets {0}
@@ -349,9 +383,7 @@ foreach key {sink switch} {
     set offset [contact_offset $key]
     lappend nmos_offsets -$offset $offset
 }
-lassign [array_columns $pitch_p $pmos_bands $pmos_rows] pmos_x0 pmos_columns pmos_widths
-lassign [array_columns $pitch_n $nmos_bands $nmos_rows] nmos_x0 nmos_columns nmos_widths
-place_array pmos $pitch_p $pmos_bands $pmos_rows $pmos_x0 $pmos_widths $pmos_offsets
+lassign [place_section pmos $pitch_p $pmos_bands $pmos_rows $pmos_offsets] pmos_x0 pmos_columns pmos_widths
 # selectors at the array edge, each pair beside its branch's straps
 set pselect {}
 set nselect {}
@@ -395,7 +427,7 @@ foreach slot_entry [concat $pselect_slots $nselect_slots] {
     lassign $slot_entry x group cell snet gnet dnet
     if {[string match gain* $gnet]} {lappend stub_points($gnet) $x}
 }
-place_array nmos $pitch_n $nmos_bands $nmos_rows $nmos_x0 $nmos_widths $nmos_offsets
+lassign [place_section nmos $pitch_n $nmos_bands $nmos_rows $nmos_offsets] nmos_x0 nmos_columns nmos_widths
 set nmos_row_count [expr {2 * $nmos_rows + 2}]
 
 # edge channels for the nets that run the full width
