@@ -276,11 +276,19 @@ standard deviation and the worst of each sample's largest step error.
      - 0.052 dB
      - 0.456 dB
      - 0.457 dB
+   * - mirror_array extracted (joined), cascode contacts at a fifth of
+       the finger (commit "Cascode contacts cover a fifth of the finger, so
+       a steered-away branch leaks less into node a")
+     - 0.159 dB
+     - 0.031 dB
+     - 0.252 dB
+     - 0.271 dB
 
-Most of the step error on the drawn array is systematic: the nominal run
-gives 0.294 dB at tt, and mismatch adds a sigma of 0.052 dB to the largest
-step error. The 3-sigma figure stays under the 0.7 dB of the
-step_error_3sigma row.
+Most of the step error on the drawn array is systematic. With the first
+contacts the nominal run gave 0.294 dB at tt, and mismatch added a sigma of
+0.052 dB to the largest step error. With the shorter cascode contacts the
+nominal run gives 0.130 dB at tt and the sigma is 0.031 dB. The 3-sigma
+figure stays under the 0.7 dB of the step_error_3sigma row.
 
 The transient bench was also run over 16 fixed-seed mismatch samples at tt
 (``signoff sim signoff/bukas.toml tran --corner tt --samples 16``, same

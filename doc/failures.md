@@ -253,3 +253,30 @@ At ff_hot_lv the supply bench read 21.2 mA and then 22.0 mA over its last
 window, so it refused to give a figure (``make crossings``, mirror_array
 extracted, other cells schematic). The current was still rising at the end
 of the power-up transient. Not mended yet; it is listed as open.
+
+## Step error on the drawn array at the slow corners
+
+On the extracted array the step error was 0.436 dB at ss_hot against 0.4 dB,
+array_step_error 0.429 dB at ss_hot, and the function row 1.12 dB at
+ff_hot_rhigh (``signoff run``, mirror_array extracted). Code 0 came out
+0.8 dB high at tt. With the capacitors between node a and the x nodes taken
+out of the extraction, the step error at tt fell from 0.294 to 0.12 dB
+(``steps``, edited copy of the joined netlist), so the steered-away branches
+were still leaking into a. Of the 0.25 fF per unit between x and a, 0.2 fF
+was the cascode finger's own contacts, full-length strips of local
+interconnect facing each other across the gate. The cascodes' contacts now
+cover a fifth of the finger at its middle, with x leaving upwards and a
+downwards, and the coupling is 0.12 fF per unit. The step error is 0.13 dB
+at tt and 0.21 dB at ss_hot, array_step_error 0.20 dB at ss_hot and the
+function row 0.82 dB at ff_hot_rhigh (``steps``, ``array`` and ``tran``,
+extracted).
+
+## Layout fault that built nothing
+
+The planted fault branch1_mirrored stopped the layout script with "no room
+for a strap of gain6", because branch 1's straps, moved to the outer bands,
+left no free column for a gain strap in the sink band below. A band whose
+straps find no room now takes one more column, and so does its mirror
+image. The nominal array is unchanged (its extraction is identical), and the
+fault builds and is caught by array_step_error (0.54 dB at ss_hot, the first
+step short).
