@@ -280,3 +280,34 @@ straps find no room now takes one more column, and so does its mirror
 image. The nominal array is unchanged (its extraction is identical), and the
 fault builds and is caught by array_step_error (0.54 dB at ss_hot, the first
 step short).
+
+## Drift at the frozen code, third attempt
+
+The third attempt at gain_drift was an analysis of every term inside the
+architecture, with probe decks on the extracted array and ``trim`` at the
+eleven corners (mirror_array extracted, commit "Cascode contacts cover a
+fifth of the finger, so a steered-away branch leaks less into node a"). The
+worst drift is still -0.97 dB at ff_hot_lv (trim code 15) and -0.85 dB at
+ss_cold (code 0). The supply and temperature terms were measured apart:
+
+- From 1.8 to 1.7 V at 27 C the gain falls 0.31 to 0.53 dB. With every bias
+  line held ideal (vbn1, vbn4, vbn8, vbp6, vcas) the fall shrinks only from
+  0.38 to 0.20 dB at ss, so at most about 0.18 dB of it is in the
+  reference. The rest rides on nodes that follow vdd by design (d, a, b,
+  out and the x nodes). Holding node b at a fixed level makes it worse
+  (-0.38 against -0.32 dB), because M6 then loses its margin.
+- At 1.8 V the gain falls at -40 C in every pairing of transistors and
+  passives (-0.20 to -0.43 dB) and at 105 C only at ff (-0.35 to -0.54 dB).
+  At ff with low-resistance passives it falls at both ends (-0.42 dB cold,
+  -0.39 dB hot), which no monotonic bias law can cancel. A reference gm
+  that follows M1's density would gain about 0.33 dB at ff_cold and lose
+  about 0.2 dB at 105 C.
+- With a perfectly supply-independent reference and vcas the drift would
+  still be about -0.67 dB at ss_cold and -0.86 dB at ff_hot_lv. With the
+  supply term removed altogether, temperature alone would break +/- 0.3 dB
+  at seven corners.
+
+Nothing was built. Meeting the row needs a regulated supply for the signal
+path and a curvature-corrected gain law, or the copy ratio recovered at hot
+in the array, each a change to the architecture. The row stays open with its
+best figure.
