@@ -14,7 +14,11 @@ from .rf import MeasurementError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-TARGET_DB = 9.0
+# The frozen code's gain falls by up to 0.77 dB (ff_hot_lv) and rises by up
+# to 0.11 dB (ff_cold_rhigh) between 27 C, 1.8 V and the corners, so the
+# production target sits half the difference above 9 dB, which centres that
+# span in the 8.5 to 9.5 dB window.
+TARGET_DB = 9.33
 MID_TRIM = 8
 TRIM_CODES = range(16)
 GAIN_CODES = range(8)
@@ -28,7 +32,7 @@ SOURCE_OHM = 50.0
 
 
 def choose_code(gains):
-    """The trim code whose top-step gain is nearest the target. gains maps
+    """The trim code whose top-step gain is nearest TARGET_DB. gains maps
     every trim code to a gain in dB; the gain must rise with the code."""
     missing = [code for code in TRIM_CODES if code not in gains]
     if missing:
@@ -130,15 +134,15 @@ def noise_figure(folder, name, circuit, control):
     return rf.noise_figure_db(columns["inoise_spectrum"][0], SOURCE_OHM)
 
 
-def top_gains(folder, temp, vdd, trim_codes):
+def top_gains(folder, temp, vdd, trim_codes, name="top"):
     control = []
     for code in trim_codes:
         control += set_point(temp, vdd, TOP_CODE, code)
-        control += [f"sp lin 1 {F0} {F0}", f"wrdata top_{code}.txt s_2_1"]
-    spice.run(deck("bukas top-step gain", two_port(), control), folder, f"top_{temp:g}_{vdd:g}")
+        control += [f"sp lin 1 {F0} {F0}", f"wrdata {name}_{code}.txt s_2_1"]
+    spice.run(deck("bukas top-step gain", two_port(), control), folder, f"{name}_{temp:g}_{vdd:g}")
     gains = {}
     for code in trim_codes:
-        _, columns = spice.read_table(os.path.join(folder, f"top_{code}.txt"), ["s_2_1"])
+        _, columns = spice.read_table(os.path.join(folder, f"{name}_{code}.txt"), ["s_2_1"])
         gains[code] = rf.db20(columns["s_2_1"][0])
     return gains
 
@@ -183,7 +187,7 @@ def corner_conditions():
 
 def procedure(folder):
     temp, vdd = corner_conditions()
-    production = top_gains(folder, *PRODUCTION, TRIM_CODES)
+    production = top_gains(folder, *PRODUCTION, TRIM_CODES, "production")
     code = choose_code(production)
     here = top_gains(folder, temp, vdd, TRIM_CODES)
     figures = {

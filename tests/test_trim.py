@@ -5,16 +5,22 @@ from bukas.rf import MeasurementError
 
 
 def gain_curve(offset_db):
-    # about 0.3 dB a code, the slope of the bias trim
-    return {code: 9.0 + offset_db + 0.3 * (code - 8) for code in range(16)}
+    # about 0.3 dB a code, the slope of the bias trim, 9.33 dB at code 8
+    return {code: 9.33 + offset_db + 0.3 * (code - 8) for code in range(16)}
 
 
-def test_known_gain_curve_picks_the_code_nearest_9_db():
+def test_known_gain_curve_picks_the_code_nearest_the_target():
+    assert trim.TARGET_DB == pytest.approx(9.33)
     assert trim.choose_code(gain_curve(0.0)) == 8
-    # 1.0 dB high: code 8 - 3.33 -> code 5 gives 9.1 dB
+    # 1.0 dB high: code 8 - 3.33 -> code 5 gives 9.43 dB
     assert trim.choose_code(gain_curve(1.0)) == 5
-    # 1.6 dB low: 9.0 dB lies between codes 13 (8.9) and 14 (9.2)
+    # 1.6 dB low: the target lies between codes 13 (9.23) and 14 (9.53)
     assert trim.choose_code(gain_curve(-1.6)) == 13
+
+
+def test_a_die_at_9_db_is_trimmed_up_to_the_target():
+    # 9.0 dB at code 8: code 9 (9.3 dB) is nearest 9.33 dB, not code 8
+    assert trim.choose_code({code: 9.0 + 0.3 * (code - 8) for code in range(16)}) == 9
 
 
 def test_a_curve_out_of_range_picks_the_end_code():
