@@ -22,7 +22,7 @@ XCD vcasp vdd sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=1
 Vload a acg 0
 Xcg acg b vcg vbp6 vrb vdd 0 cg_stage
 
-Xbias trim0 trim1 trim2 trim3 vbn1 vcas vcasp vbn4 vcg vbp6 vrb vbn8 vdd 0 vrs bias_gm
+Xbias trim0 trim1 trim2 trim3 vbn1 vcas vcasp vbn4 vcg vbp6 vrb vbn8 vdd 0 vrs pb pb bias_gm
 
 Xservo b vrs vbn4 sg vdd 0 sink_servo
 

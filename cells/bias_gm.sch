@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 0 -30 0 0 {name=l8 lab=vdd}
 C {devices/lab_pin.sym} 0 1110 0 0 {name=l9 lab=n3}
 N 0 30 0 90 {}
 N 0 90 0 150 {}
-C {devices/lab_pin.sym} 0 90 0 0 {name=l10 lab=pb}
+C {devices/lab_pin.sym} 0 90 0 0 {name=l10 lab=pbo}
 N 0 210 0 270 {}
 N 0 270 0 330 {}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l11 lab=ns}
@@ -508,3 +508,6 @@ C {devices/iopin.sym} -600 440 0 0 {name=p12 lab=vbn8}
 C {devices/iopin.sym} -600 480 0 0 {name=p13 lab=vdd}
 C {devices/iopin.sym} -600 520 0 0 {name=p14 lab=vss}
 C {devices/iopin.sym} -600 560 0 0 {name=p15 lab=vrs}
+C {devices/iopin.sym} -600 600 0 0 {name=p16 lab=pbo}
+C {devices/iopin.sym} -600 640 0 0 {name=p17 lab=pb}
+T {gate line brought out at the diode (pbo) and at the mirrors (pb), joined at the top level, so that a testbench can break the core's loop there} -560 620 0 0 0.2 0.2 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 140 80 140 {}
-L 4 -80 -20 -80 140 {}
-L 4 80 -20 80 140 {}
+L 4 -80 180 80 180 {}
+L 4 -80 -20 -80 180 {}
+L 4 80 -20 80 180 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=trim0 dir=inout}
 B 5 -102.5 17.5 -97.5 22.5 {name=trim1 dir=inout}
 B 5 -102.5 37.5 -97.5 42.5 {name=trim2 dir=inout}
@@ -26,6 +26,8 @@ B 5 97.5 77.5 102.5 82.5 {name=vbn8 dir=inout}
 B 5 97.5 97.5 102.5 102.5 {name=vdd dir=inout}
 B 5 97.5 117.5 102.5 122.5 {name=vss dir=inout}
 B 5 -102.5 137.5 -97.5 142.5 {name=vrs dir=inout}
+B 5 97.5 137.5 102.5 142.5 {name=pbo dir=inout}
+B 5 97.5 157.5 102.5 162.5 {name=pb dir=inout}
 L 4 -100 0 -80 0 {}
 T {trim0} -75 -6 0 0 0.15 0.15 {}
 L 4 -100 20 -80 20 {}
@@ -55,6 +57,10 @@ T {vdd} 35 94 0 0 0.15 0.15 {}
 L 4 100 120 80 120 {}
 T {vss} 35 114 0 0 0.15 0.15 {}
 T {@symname} -40 -40 0 0 0.2 0.2 {}
-T {@name} -40 150 0 0 0.2 0.2 {}
+T {@name} -40 190 0 0 0.2 0.2 {}
 L 4 -100 140 -80 140 {}
 T {vrs} -75 134 0 0 0.15 0.15 {}
+L 4 100 140 80 140 {}
+T {pbo} 35 134 0 0 0.15 0.15 {}
+L 4 100 160 80 160 {}
+T {pb} 35 154 0 0 0.15 0.15 {}

@@ -1,11 +1,12 @@
 * bukas: 2.44 GHz stepped-gain amplifier, top level
 * needs the leaf cells, the kit models and coil.spice
 
-* core with the sink line brought out as the servo's output (sgo) and the
-* array's sink gate (sgi), so that a testbench can break the loop there;
-* the product joins them in bukas below
+* core with two lines brought out in pairs, so that a testbench can break a
+* loop there: the sink line as the servo's output (sgo) and the array's sink
+* gate (sgi), and the bias gate line as the constant-gm diode (pbo) and the
+* mirrors that it drives (pbi). The product joins each pair in bukas below
 .subckt bukas_core rfin rfout gain0 gain1 gain2 gain3 gain4 gain5 gain6
-+ trim0 trim1 trim2 trim3 sgo sgi vdd vss
++ trim0 trim1 trim2 trim3 sgo sgi pbo pbi vdd vss
 
 * input match
 * cin: 12.8 pf, a dc block with under 6 ohm of reactance at 2.44 ghz
@@ -37,11 +38,11 @@ XCout pi rfout sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 
 * bias
 Xbias trim0 trim1 trim2 trim3 vbn1 vcas vcasp vbn4 vcg vbp6 vrb vbn8 vdd vss vrs
-+ bias_gm
++ pbo pbi bias_gm
 .ends bukas_core
 
 .subckt bukas rfin rfout gain0 gain1 gain2 gain3 gain4 gain5 gain6
 + trim0 trim1 trim2 trim3 vdd vss
 Xcore rfin rfout gain0 gain1 gain2 gain3 gain4 gain5 gain6
-+ trim0 trim1 trim2 trim3 sg sg vdd vss bukas_core
++ trim0 trim1 trim2 trim3 sg sg pb pb vdd vss bukas_core
 .ends bukas

@@ -18,7 +18,7 @@ Rtrim1 t1 trim1 1k
 Rtrim2 t2 trim2 1k
 Rtrim3 t3 trim3 1k
 
-X1 trim0 trim1 trim2 trim3 vbn1 vcas vcasp vbn4 vcg vbp6 vrb vbn8 vdd 0 vrs bias_gm
+X1 trim0 trim1 trim2 trim3 vbn1 vcas vcasp vbn4 vcg vbp6 vrb vbn8 vdd 0 vrs pb pb bias_gm
 
 * consumers scaled down at full density, finger widths as in the replicas
 Vam2 vdd d2 0
