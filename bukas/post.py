@@ -116,24 +116,31 @@ def injected_loop_gain(voltage_run, current_run):
     return -1 / inner
 
 
+def broken_loop(folder, stem, node):
+    """Loop gain at every frequency of a loop broken at node, from the
+    voltage and the current injection runs STEM_v.txt and STEM_i.txt."""
+    runs = []
+    for kind in ("v", "i"):
+        name = f"{stem}_{kind}.txt"
+        frequencies, columns = table(folder, name, [node, "i(vbreak)"])
+        if node not in columns or "i(vbreak)" not in columns:
+            raise MeasurementError(f"{name}: no {node} or i(vbreak)")
+        runs.append((frequencies, columns[node], columns["i(vbreak)"]))
+    (frequencies, voltage_x, voltage_i), (current_frequencies, current_x, current_i) = runs
+    if len(frequencies) != len(current_frequencies) or any(
+            abs(a - b) > 1e-6 * abs(a) for a, b in zip(frequencies, current_frequencies)):
+        raise MeasurementError(f"{stem}: the two runs have different frequencies")
+    loop = [injected_loop_gain((vx, vi), (cx, ci))
+            for vx, vi, cx, ci in zip(voltage_x, voltage_i, current_x, current_i)]
+    return frequencies, loop
+
+
 def servo(folder):
     figures = {}
     margins = []
     unities = []
     for code in (0, 7):
-        runs = []
-        for kind in ("v", "i"):
-            name = f"servo_{code}_{kind}.txt"
-            frequencies, columns = table(folder, name, ["v(sgo)", "i(vbreak)"])
-            if "v(sgo)" not in columns or "i(vbreak)" not in columns:
-                raise MeasurementError(f"{name}: no v(sgo) or i(vbreak)")
-            runs.append((frequencies, columns["v(sgo)"], columns["i(vbreak)"]))
-        (frequencies, voltage_x, voltage_i), (current_frequencies, current_x, current_i) = runs
-        if len(frequencies) != len(current_frequencies) or any(
-                abs(a - b) > 1e-6 * abs(a) for a, b in zip(frequencies, current_frequencies)):
-            raise MeasurementError(f"servo code {code}: the two runs have different frequencies")
-        loop = [injected_loop_gain((vx, vi), (cx, ci))
-                for vx, vi, cx, ci in zip(voltage_x, voltage_i, current_x, current_i)]
+        frequencies, loop = broken_loop(folder, f"servo_{code}", "v(sgo)")
         margin, unity = rf.phase_margin(frequencies, loop)
         figures[f"phase_margin_code{code}_deg"] = margin
         figures[f"unity_gain_code{code}_hz"] = unity
@@ -142,6 +149,47 @@ def servo(folder):
         unities.append(unity)
     figures["phase_margin_deg"] = min(margins)
     figures["unity_gain_max_hz"] = max(unities)
+    return figures
+
+
+BIAS_TRIM_CODES = (0, 15)
+BIAS_VSG_TOLERANCE = 5e-3
+
+
+def bias_loop(folder):
+    """Loop of the constant-gm core, broken on its gate line, at the trim
+    codes of least and most current. Its feedback is positive, so the
+    injected loop gain is negative at DC and its negative is measured."""
+    figures = {}
+    margins = []
+    gains = []
+    for code in BIAS_TRIM_CODES:
+        # the ac runs must sit on the state that the core powers up into
+        name = f"bias_loop_op_{code}.txt"
+        _, columns = table(folder, name)
+        held = rf.finite(single(columns, "vsg", name), "diode vsg")
+        name = f"bias_loop_tran_{code}.txt"
+        times, columns = table(folder, name)
+        if "vsg" not in columns:
+            raise MeasurementError(f"{name}: no vsg")
+        stop = times[-1]
+        powered = settled_mean(times, columns["vsg"], 0.8 * stop, stop)
+        if abs(held - powered) > BIAS_VSG_TOLERANCE:
+            raise MeasurementError(
+                f"trim code {code}: the diode's vsg is {held:.4f} V at the operating point "
+                f"and {powered:.4f} V after power-up")
+        figures[f"vsg_code{code}_v"] = held
+
+        frequencies, loop = broken_loop(folder, f"bias_loop_{code}", "v(pbo)")
+        gain, margin, peak, at = rf.positive_loop_margins(frequencies, [-value for value in loop])
+        figures[f"dc_loop_gain_code{code}"] = gain
+        figures[f"gain_margin_code{code}_db"] = margin
+        figures[f"loop_gain_peak_code{code}_db"] = rf.db20(peak)
+        figures[f"loop_gain_peak_code{code}_hz"] = at
+        margins.append(margin)
+        gains.append(gain)
+    figures["dc_loop_gain_max"] = max(gains)
+    figures["gain_margin_db"] = min(margins)
     return figures
 
 
@@ -384,7 +432,7 @@ def headroom(folder):
     return figures
 
 
-BENCHES = {"steps": steps, "array": array, "sparam": sparam, "servo": servo, "supply": supply,
+BENCHES = {"bias_loop": bias_loop, "steps": steps, "array": array, "sparam": sparam, "servo": servo, "supply": supply,
            "startup": startup, "tran": tran, "p1db": p1db, "headroom": headroom}
 
 

@@ -119,6 +119,34 @@ def phase_margin(frequencies, loop_gain):
     raise MeasurementError("loop gain never falls to unity")
 
 
+def positive_loop_margins(frequencies, loop_gain, dc_phase_limit=5.0):
+    """Margins of a loop whose feedback is positive at DC, such as a
+    constant-gm core. loop_gain is its return ratio L(f), positive at the
+    lowest frequency. The gain margin is the smallest -20 log |L| wherever
+    L crosses the positive real axis, the lowest frequency included, so a
+    loop gain that climbs back towards 1 in phase is caught as well as one
+    near 1 at DC. Returns (dc loop gain, gain margin in dB, peak |L|,
+    frequency of the peak)."""
+    if len(frequencies) != len(loop_gain) or len(frequencies) < 2:
+        raise MeasurementError("loop gain: frequencies and values do not match")
+    values = [finite_complex(value, "loop gain") for value in loop_gain]
+    first = values[0]
+    if first.real <= 0 or abs(math.degrees(cmath.phase(first))) > dc_phase_limit:
+        raise MeasurementError(
+            f"loop gain at {frequencies[0]:g} Hz is {first:.4g}, not positive feedback at dc")
+    crossings = [abs(first)]
+    for before, after in zip(values, values[1:]):
+        if before.imag == 0 or (after.imag != 0 and (before.imag > 0) == (after.imag > 0)):
+            continue
+        share = before.imag / (before.imag - after.imag)
+        point = before + share * (after - before)
+        if point.real > 0:
+            crossings.append(abs(point))
+    peak = max(range(len(values)), key=lambda index: abs(values[index]))
+    margin = min(-db20(crossing) if crossing else math.inf for crossing in crossings)
+    return abs(first), margin, abs(values[peak]), frequencies[peak]
+
+
 def channel_current(gm, gmbs, gds, source, drain):
     """Small-signal drain current of a MOS whose gate and body are at AC
     ground, from its conductances and the complex source and drain voltages."""

@@ -108,6 +108,71 @@ def expected_loop(gain, first, second, sign=1.0, load=0.25):
     return loop
 
 
+def write_bias_loop(folder, code, gain, vsg=0.62, powered=None):
+    """Runs of the constant-gm loop broken on its gate line: the op and
+    power-up vsg of the diode, and the two injections of a loop whose
+    feedback is positive, -gain at dc, written as write_servo writes them."""
+    write(folder / f"bias_loop_op_{code}.txt", ["supply", "vsg"], [[1.8, vsg]])
+    powered = vsg if powered is None else powered
+    write(folder / f"bias_loop_tran_{code}.txt", ["time", "vsg"],
+          [[index * 1e-7, powered] for index in range(51)])
+    for kind in ("v", "i"):
+        rows = []
+        for index in range(141):
+            frequency = 1e3 * 10 ** (index / 20)
+            s = 1j * frequency
+            y11 = 1e-3 * (1 + s / 3e6)
+            y22 = 0.5e-3 * s / 3e6
+            y12 = -gain * 1e-3 / (1 + s / 3e7)
+            y21 = 0.01 * y22
+            total = y11 + y12 + y21 + y22
+            if kind == "v":
+                vx, ix = (y12 + y22) / total, -(y11 * y22 - y12 * y21) / total
+            else:
+                vx, ix = 1 / total, (y21 + y22) / total
+            rows.append([frequency, vx.real, vx.imag, ix.real, ix.imag])
+        write(folder / f"bias_loop_{code}_{kind}.txt",
+              ["frequency", "v(pbo)", "v(pbo)", "i(vbreak)", "i(vbreak)"], rows)
+
+
+def test_bias_loop_known_answer(tmp_path):
+    write_bias_loop(tmp_path, 0, 0.45)
+    write_bias_loop(tmp_path, 15, 0.5)
+    figures = post.bias_loop(str(tmp_path))
+    assert figures["dc_loop_gain_code0"] == pytest.approx(0.45, rel=1e-3)
+    assert figures["gain_margin_code15_db"] == pytest.approx(6.02, abs=0.01)
+    assert figures["dc_loop_gain_max"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["gain_margin_db"] == figures["gain_margin_code15_db"]
+    assert figures["vsg_code0_v"] == pytest.approx(0.62)
+
+
+def test_bias_loop_takes_the_worse_code_in_either_order(tmp_path):
+    write_bias_loop(tmp_path, 0, 0.6)
+    write_bias_loop(tmp_path, 15, 0.3)
+    figures = post.bias_loop(str(tmp_path))
+    assert figures["gain_margin_db"] == pytest.approx(4.44, abs=0.01)
+    assert figures["gain_margin_db"] == figures["gain_margin_code0_db"]
+    assert figures["dc_loop_gain_max"] == figures["dc_loop_gain_code0"]
+
+
+def test_bias_loop_fails_on_an_operating_point_that_the_core_does_not_power_up_into(tmp_path):
+    write_bias_loop(tmp_path, 0, 0.45)
+    write_bias_loop(tmp_path, 15, 0.02, vsg=0.1, powered=0.66)
+    with pytest.raises(MeasurementError, match="after power-up"):
+        post.bias_loop(str(tmp_path))
+
+
+def test_bias_loop_fails_on_negative_feedback_or_a_missing_run(tmp_path):
+    write_bias_loop(tmp_path, 0, -0.45)
+    write_bias_loop(tmp_path, 15, 0.5)
+    with pytest.raises(MeasurementError, match="not positive"):
+        post.bias_loop(str(tmp_path))
+    write_bias_loop(tmp_path, 0, 0.45)
+    (tmp_path / "bias_loop_15_i.txt").unlink()
+    with pytest.raises(MeasurementError):
+        post.bias_loop(str(tmp_path))
+
+
 def test_servo_loop_gain_from_both_injections(tmp_path):
     write_servo(tmp_path, 0, 1000.0, 100.0, 1e6)
     write_servo(tmp_path, 7, 1000.0, 100.0, 2e5)

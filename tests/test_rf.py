@@ -136,6 +136,42 @@ def test_phase_margin_fails_without_a_crossing():
         rf.phase_margin([1, 10], [10, float("nan")])
 
 
+def test_positive_loop_margin_at_dc():
+    frequencies = [10 ** (3 + index / 20) for index in range(121)]
+    loop = [0.5 / ((1 + 1j * f / 1e6) * (1 + 1j * f / 5e7)) for f in frequencies]
+    gain, margin, peak, at = rf.positive_loop_margins(frequencies, loop)
+    assert gain == pytest.approx(0.5, rel=1e-3)
+    assert margin == pytest.approx(6.02, abs=0.01)
+    assert peak == pytest.approx(0.5, rel=1e-3)
+    assert at == frequencies[0]
+
+
+def test_positive_loop_margin_takes_the_worse_crossing_in_either_order():
+    # -j0.3 to +j0.4 crosses the positive axis at 0.6857, 3.28 dB;
+    # the crossing on the negative axis is no positive feedback and is left out
+    frequencies = [1, 10, 100, 1000, 1e4]
+    rising = [0.5, 0.6 - 0.3j, 0.8 + 0.4j, -0.9 - 0.1j, 0.1 + 0.1j]
+    gain, margin, peak, at = rf.positive_loop_margins(frequencies, rising)
+    assert gain == 0.5
+    assert margin == pytest.approx(-20 * math.log10(0.6 + 0.2 * 3 / 7), abs=1e-3)
+    assert peak == pytest.approx(abs(-0.9 - 0.1j))
+    assert at == 1000
+    falling = [0.8, 0.6 - 0.3j, 0.4 + 0.4j, 0.1 + 0.1j, 0.05]
+    _, margin, _, _ = rf.positive_loop_margins(frequencies, falling)
+    assert margin == pytest.approx(-20 * math.log10(0.8), abs=1e-3)
+
+
+def test_positive_loop_margin_fails_on_negative_feedback_or_garbage():
+    with pytest.raises(MeasurementError, match="not positive"):
+        rf.positive_loop_margins([1, 10], [-0.5, -0.4])
+    with pytest.raises(MeasurementError, match="not positive"):
+        rf.positive_loop_margins([1, 10], [0.5j, 0.4])
+    with pytest.raises(MeasurementError):
+        rf.positive_loop_margins([1, 10], [0.5, float("nan")])
+    with pytest.raises(MeasurementError):
+        rf.positive_loop_margins([1, 10, 100], [0.5, 0.4])
+
+
 def test_tone_amplitude_of_a_known_sine():
     frequency = 2.44e9
     step = 1 / frequency / 40
