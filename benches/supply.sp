@@ -30,7 +30,9 @@ Xdut rfin rfout gain0 gain1 gain2 gain3 gain4 gain5 gain6
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10n 20u
+* the sink line comes up on the servo's start-up boost at under 1 ua into
+* its 12.8 pf, about 20 us at fast, hot and 1.7 v, so the window is 50 us
+tran 10n 50u
 let idd = -i(vsupply)
 wrdata supply.txt idd
 .endc
