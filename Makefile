@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 
 .PHONY: all netlists deps test typical signoff check clean crossings mismatch layout extracted plot
 
-BENCHES := steps trim supply startup servo headroom tran sparam p1db
+BENCHES := steps trim supply startup servo bias_loop headroom tran sparam p1db
 
 all: netlists
 
@@ -64,7 +64,7 @@ typical: netlists extracted
 # block benches and the trim at the crossings kept as corners; a failing bench
 # is recorded and the run goes on
 CROSSINGS := ss_cold_hv ff_hot_lv ss_cold_rlow ss_hot_rlow ff_cold_rhigh ff_hot_rhigh
-CROSSING_BENCHES := steps startup supply servo headroom trim
+CROSSING_BENCHES := steps startup supply servo bias_loop headroom trim
 crossings: netlists extracted
 	@rm -rf build/crossings; mkdir -p build/crossings
 	@status=0; for corner in $(CROSSINGS); do \
