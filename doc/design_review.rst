@@ -390,6 +390,41 @@ and worked the cases by hand (RC1 to RC5 below).
      - minor
      - Figures not compared between the two netlists may differ.
      - ``steps`` at tt on both netlists (recorded below).
+   * - CH11
+     - Every finger of the array's cascode rows has diffusion contacts
+       over a fifth of its width, at the middle, with x leaving upwards and
+       a downwards, because full-length contacts faced each other across
+       the gate with 0.2 fF and a branch steered to vss leaked into node a.
+     - serious
+     - The diffusion between a contact and the finger's ends, roughly
+       0.1 kohm, is not in Magic's extraction.
+     - ``steps``, ``array`` and ``tran`` at every corner, 300 mismatch
+       samples at tt.
+   * - CH12
+     - The production trim targets 9.33 dB at 27 C and 1.8 V instead of
+       9.0 dB, which centres the frozen code's drift (-0.77 to +0.11 dB at
+       the chosen code over the eleven corners) in the 8.5 to 9.5 dB
+       window.
+     - serious
+     - The target was chosen from the trim runs at the eleven corners,
+       and the margin at ff_hot_lv is 0.04 dB.
+     - ``trim`` at every corner, row gain_top_trimmed; tests of the trim
+       procedure.
+   * - CH13
+     - The bias core's gate line is brought out of bias_gm as pbo (the
+       diode side) and pb (M2 and the distribution mirrors), joined at the
+       top level like sgo and sgi, so that a testbench can break the loop.
+     - minor
+     - The product is unchanged; a device added on the diode node must
+       sit on pbo.
+     - ``bias_loop`` at every corner, trim codes 0 and 15.
+   * - CH14
+     - The supply testbench runs for 50 us instead of 20 us, because the
+       sink line comes up on the start-up boost in 18 us at ff_hot_lv.
+     - minor
+     - A shorter power-up would need a stronger boost, which review case
+       CH7 warns could act in operation.
+     - ``supply`` at every corner (recorded below).
 
 Review of the changes after the revision
 ----------------------------------------
@@ -419,20 +454,25 @@ Review of the changes after the revision
        short signal devices', so the revision's means of cancelling the
        temperature slope is gone, and about -0.82 dB of slope remains.
      - serious
-     - Open. The frozen-code drift misses at the 1.7 V corners, where
-       most of the miss is the supply coefficient of the signal path.
+     - Open after three attempts. The third measured the supply and
+       temperature terms apart: an ideal bias would still leave -0.67 dB
+       at ss_cold and -0.86 dB at ff_hot_lv, and at ff the gain falls at
+       both ends of the temperature range. The row needs a regulated
+       signal rail and a curvature-corrected gain law.
      - ``trim`` at every corner and crossing; row gain_drift (listed as
-       open).
+       open, out of reach).
    * - RC3
      - Trim switches at 2 percent of their sections add about 3 pF at the
        core's resistor node at code 15, and the core's positive-feedback
        loop could ring. The start-up bench samples the current only at 1
        us and 1 ms.
      - serious
-     - Not built yet: a loop-gain bench of the core at trim codes 0 and
-       15.
-     - ``startup`` at every corner (no ringing seen at its samples); the
-       loop-gain bench is still to come.
+     - A loop-gain testbench breaks the core at its gate line. The DC
+       loop gain is 0.41 to 0.56, largest at the lowest frequency at every
+       corner and both codes, so the switches' capacitance causes no
+       peaking. Code 15 costs 0.7 to 1 dB of margin against code 0.
+     - ``bias_loop`` at every corner, trim codes 0 and 15, row bias_loop
+       (gain margin 3 dB or more, 5.0 dB at worst at ss_hot_rlow).
    * - RC4
      - The residue of 3.3 to 4.8 percent is 6.3 to 9.2 units against the
        8-unit residue sink, and with the M6C copy's mismatch the gain 100

@@ -247,13 +247,6 @@ single-finger units' own diffusion, lower the mirror's poles. RB went from
 ten to eight units of the bias resistor's unit (80 to 100 ohm), which gives
 8.94 dB at code 8 at tt.
 
-## Supply current not settled at ff_hot_lv
-
-At ff_hot_lv the supply bench read 21.2 mA and then 22.0 mA over its last
-window, so it refused to give a figure (``make crossings``, mirror_array
-extracted, other cells schematic). The current was still rising at the end
-of the power-up transient. Not mended yet; it is listed as open.
-
 ## Step error on the drawn array at the slow corners
 
 On the extracted array the step error was 0.436 dB at ss_hot against 0.4 dB,
@@ -311,3 +304,25 @@ Nothing was built. Meeting the row needs a regulated supply for the signal
 path and a curvature-corrected gain law, or the copy ratio recovered at hot
 in the array, each a change to the architecture. The row stays open with its
 best figure.
+
+## Trimmed gain out of its window at a frozen code
+
+With the production target at 9.0 dB, the trimmed top-step gain was 8.16 dB
+at ss_cold, 8.20 dB at ff_hot_lv, 8.32 dB at ss_cold_rlow and 8.49 dB at
+ss_hot (``trim``, eleven corners, mirror_array extracted). The frozen code's
+gain moves from -0.77 dB (ff_hot_lv) to +0.11 dB (ff_cold_rhigh) between
+27 C, 1.8 V and the corners, a span that fits the 1 dB window only if it is
+centred. The target is now 9.33 dB, and the trimmed gain is 8.54 to 9.45 dB
+over the eleven corners (``trim``, same view). The margin is 0.04 dB at
+ff_hot_lv.
+
+## Supply current not settled at ff_hot_lv
+
+At ff_hot_lv the supply testbench read 21.2 mA and then 22.0 mA over the
+last 4 us of its 20 us window, so it gave no figure (``make crossings``,
+mirror_array extracted). The sink line comes up on the servo's start-up boost
+at about 0.06 V/us (0.8 uA into the 12.8 pF integrator) and needs about
+18 us there, and M6 is out of saturation until it arrives. The final state
+is correct (22.06 mA, node b 3 mV from vrs). The window is now 50 us, and
+the current settles within 1 percent after 4.2 us at tt and 18.2 us at
+ff_hot_lv (``supply``, same view).
