@@ -492,6 +492,61 @@ Review of the changes after the revision
      - The mismatch row's figure is from the joined netlist, and says so.
      - ``steps`` at tt on both netlists.
 
+Review of the second set of changes
+-----------------------------------
+
+A reviewer who saw only the specification, the plan and the list of changes
+CH11 to CH14 reported these findings. None is mended yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R2-1
+     - With the nearest-code rule, the drift span (0.77 + 0.11 dB) plus one
+       trim step (0.18 to 0.35 dB) exceeds the 1 dB window, so a die whose
+       untrimmed gain sits half a step off the corner die's reads 8.39 to
+       8.47 dB at ff_hot_lv or 9.53 to 9.61 dB at ff_cold_rhigh.
+     - serious
+     - Open. gain_top_trimmed is met at the eleven nominal corners only;
+       the trim should also run on mismatch samples of each corner.
+     - ``trim`` at the eleven corners, nominal only.
+   * - R2-2
+     - The largest rise was taken at -40 C and 1.9 V, where a cold fall at
+       ff offsets part of the supply rise; 27 C and 1.9 V may rise more.
+     - serious
+     - Open: temperature sweeps at both supplies are not run yet.
+     - none yet
+   * - R2-3
+     - The target used the chosen code's fall (-0.77 dB), while code 15
+       falls -0.97 dB at ff_hot_lv, a code that mismatch can make a die
+       choose.
+     - serious
+     - Open.
+     - ``trim`` (gain_drift at codes 0, 8, 15).
+   * - R2-4
+     - The cascode contacts leave about 0.38 kohm (0.53 kohm high) per
+       terminal outside the extraction, not 0.1 kohm: two cuts at
+       585 ohm each plus spreading. This costs about 0.03 dB per code and
+       6 to 17 mV of the diode cascode's margin.
+     - minor
+     - Open: extract the cascode rows with resistance and recheck
+       headroom.
+     - none yet
+   * - R2-5
+     - The start-up's drain sits on pb, so its own loop does not cross the
+       break, and a start-up that never turns off would still pass
+       ``bias_loop``.
+     - minor
+     - Open: move the start-up drain to pbo and bound the start-up current
+       at the operating point.
+     - ``bias_loop`` (does not cover it).
+
 Recorded runs of the revision
 -----------------------------
 

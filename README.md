@@ -4,8 +4,9 @@ Bukas is a 2.44 GHz stepped-gain amplifier for the receive path of an
 industrial wireless sensor chip, built as a hard macro on SKY130 (sky130A).
 Its gain runs from +9 dB down to -12 dB in eight steps of 3 dB, set by the
 static thermometer pins gain[6:0], and its input and output match stay put
-at every code. A 4-bit production trim, trim[3:0], centres the top step on
-+9 dB, and the trim procedure is Python code in this repository.
+at every code. A 4-bit production trim, trim[3:0], is set once at 27 C and 1.8 V
+(target 9.33 dB, which centres the frozen code's drift in the 8.5 to 9.5 dB
+window), and the trim procedure is Python code in this repository.
 
 The steps come from device ratios. The input stage turns the RF voltage into
 a current, a low-voltage cascode PMOS mirror array scales it in 3 dB steps,
