@@ -75,27 +75,35 @@ def test_steps_fails_on_a_reversed_ladder(tmp_path):
         post.steps(str(tmp_path))
 
 
-def write_servo(folder, code, gain, first, second, sign=1.0, load=0.25):
-    """Break-point runs of a loop whose servo output (admittance y11) drives a
-    gate load (y22), with a small feedthrough y21, so that
-    T = (y12 + y21) / (y11 + y22)."""
+def write_injections(stem, node, frequencies, admittances):
+    """The voltage and current injections of a loop broken at node, from the
+    two-port admittances (y11, y12, y21, y22) at each frequency, written as
+    STEM_v.txt and STEM_i.txt."""
     for kind in ("v", "i"):
         rows = []
-        for index in range(121):
-            frequency = 10 * 10 ** (index / 20)
-            s = 1j * frequency
-            y11 = 1e-6 * (1 + s / first)
-            y22 = load * 1e-6 * s / first
-            y12 = sign * gain * 1e-6 / (1 + s / second)
-            y21 = 0.01 * y22
+        for frequency in frequencies:
+            y11, y12, y21, y22 = admittances(frequency)
             total = y11 + y12 + y21 + y22
             if kind == "v":
                 vx, ix = (y12 + y22) / total, -(y11 * y22 - y12 * y21) / total
             else:
                 vx, ix = 1 / total, (y21 + y22) / total
             rows.append([frequency, vx.real, vx.imag, ix.real, ix.imag])
-        write(folder / f"servo_{code}_{kind}.txt",
-              ["frequency", "v(sgo)", "v(sgo)", "i(vbreak)", "i(vbreak)"], rows)
+        write(stem.parent / f"{stem.name}_{kind}.txt",
+              ["frequency", node, node, "i(vbreak)", "i(vbreak)"], rows)
+
+
+def write_servo(folder, code, gain, first, second, sign=1.0, load=0.25):
+    """Break-point runs of a loop whose servo output (admittance y11) drives a
+    gate load (y22), with a small feedthrough y21, so that
+    T = (y12 + y21) / (y11 + y22)."""
+    def admittances(frequency):
+        s = 1j * frequency
+        y22 = load * 1e-6 * s / first
+        return 1e-6 * (1 + s / first), sign * gain * 1e-6 / (1 + s / second), 0.01 * y22, y22
+
+    write_injections(folder / f"servo_{code}", "v(sgo)", [10 * 10 ** (index / 20) for index in range(121)],
+                     admittances)
 
 
 def expected_loop(gain, first, second, sign=1.0, load=0.25):
@@ -116,23 +124,13 @@ def write_bias_loop(folder, code, gain, vsg=0.62, powered=None):
     powered = vsg if powered is None else powered
     write(folder / f"bias_loop_tran_{code}.txt", ["time", "vsg"],
           [[index * 1e-7, powered] for index in range(51)])
-    for kind in ("v", "i"):
-        rows = []
-        for index in range(141):
-            frequency = 1e3 * 10 ** (index / 20)
-            s = 1j * frequency
-            y11 = 1e-3 * (1 + s / 3e6)
-            y22 = 0.5e-3 * s / 3e6
-            y12 = -gain * 1e-3 / (1 + s / 3e7)
-            y21 = 0.01 * y22
-            total = y11 + y12 + y21 + y22
-            if kind == "v":
-                vx, ix = (y12 + y22) / total, -(y11 * y22 - y12 * y21) / total
-            else:
-                vx, ix = 1 / total, (y21 + y22) / total
-            rows.append([frequency, vx.real, vx.imag, ix.real, ix.imag])
-        write(folder / f"bias_loop_{code}_{kind}.txt",
-              ["frequency", "v(pbo)", "v(pbo)", "i(vbreak)", "i(vbreak)"], rows)
+    def admittances(frequency):
+        s = 1j * frequency
+        y22 = 0.5e-3 * s / 3e6
+        return 1e-3 * (1 + s / 3e6), -gain * 1e-3 / (1 + s / 3e7), 0.01 * y22, y22
+
+    write_injections(folder / f"bias_loop_{code}", "v(pbo)", [1e3 * 10 ** (index / 20) for index in range(141)],
+                     admittances)
 
 
 def test_bias_loop_known_answer(tmp_path):
