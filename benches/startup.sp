@@ -38,7 +38,10 @@ set wr_vecnames
 op
 let level = v(level)
 set level = "$&level"
-save @m.xdut.xcore.xbias.xm3.msky130_fd_pr__nfet_01v8[id]
+* reference (m3) and start-up device (ms3). ms3's current from pbo is its
+* channel plus its drain junction, and the junction dominates once it is off
+save @m.xdut.xcore.xbias.xm3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xbias.xms3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xbias.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xdut.xcore.xbias.xms3.msky130_fd_pr__nfet_01v8[vth]
+save xdut.xcore.xbias.su xdut.xcore.xbias.nb
 
 * trim code 0, 1us ramp
 alter @vsupply[pwl] = [ 0 0 1e-6 $level ]
@@ -49,7 +52,10 @@ alter @vtrim2[pwl] = [ 0 0 1e-6 0 ]
 alter @vtrim3[pwl] = [ 0 0 1e-6 0 ]
 tran 10n 10u
 let iref = @m.xdut.xcore.xbias.xm3.msky130_fd_pr__nfet_01v8[id]
-wrdata startup_0_1u.txt iref
+let istart = @m.xdut.xcore.xbias.xms3.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xcore.xbias.xms3.msky130_fd_pr__nfet_01v8[ibd]
+let vgs = v(xdut.xcore.xbias.su) - v(xdut.xcore.xbias.nb)
+let vth = @m.xdut.xcore.xbias.xms3.msky130_fd_pr__nfet_01v8[vth]
+wrdata startup_0_1u.txt iref istart vgs vth
 
 * trim code 8, 1us ramp
 alter @vsupply[pwl] = [ 0 0 1e-6 $level ]
@@ -60,7 +66,10 @@ alter @vtrim2[pwl] = [ 0 0 1e-6 0 ]
 alter @vtrim3[pwl] = [ 0 0 1e-6 $level ]
 tran 10n 10u
 let iref = @m.xdut.xcore.xbias.xm3.msky130_fd_pr__nfet_01v8[id]
-wrdata startup_8_1u.txt iref
+let istart = @m.xdut.xcore.xbias.xms3.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xcore.xbias.xms3.msky130_fd_pr__nfet_01v8[ibd]
+let vgs = v(xdut.xcore.xbias.su) - v(xdut.xcore.xbias.nb)
+let vth = @m.xdut.xcore.xbias.xms3.msky130_fd_pr__nfet_01v8[vth]
+wrdata startup_8_1u.txt iref istart vgs vth
 
 * trim code 15, 1us ramp
 alter @vsupply[pwl] = [ 0 0 1e-6 $level ]
@@ -71,7 +80,10 @@ alter @vtrim2[pwl] = [ 0 0 1e-6 $level ]
 alter @vtrim3[pwl] = [ 0 0 1e-6 $level ]
 tran 10n 10u
 let iref = @m.xdut.xcore.xbias.xm3.msky130_fd_pr__nfet_01v8[id]
-wrdata startup_15_1u.txt iref
+let istart = @m.xdut.xcore.xbias.xms3.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xcore.xbias.xms3.msky130_fd_pr__nfet_01v8[ibd]
+let vgs = v(xdut.xcore.xbias.su) - v(xdut.xcore.xbias.nb)
+let vth = @m.xdut.xcore.xbias.xms3.msky130_fd_pr__nfet_01v8[vth]
+wrdata startup_15_1u.txt iref istart vgs vth
 
 * trim code 0, 1ms ramp
 alter @vsupply[pwl] = [ 0 0 1e-3 $level ]
@@ -82,7 +94,10 @@ alter @vtrim2[pwl] = [ 0 0 1e-3 0 ]
 alter @vtrim3[pwl] = [ 0 0 1e-3 0 ]
 tran 1u 1.1m
 let iref = @m.xdut.xcore.xbias.xm3.msky130_fd_pr__nfet_01v8[id]
-wrdata startup_0_1m.txt iref
+let istart = @m.xdut.xcore.xbias.xms3.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xcore.xbias.xms3.msky130_fd_pr__nfet_01v8[ibd]
+let vgs = v(xdut.xcore.xbias.su) - v(xdut.xcore.xbias.nb)
+let vth = @m.xdut.xcore.xbias.xms3.msky130_fd_pr__nfet_01v8[vth]
+wrdata startup_0_1m.txt iref istart vgs vth
 
 * trim code 8, 1ms ramp
 alter @vsupply[pwl] = [ 0 0 1e-3 $level ]
@@ -93,7 +108,10 @@ alter @vtrim2[pwl] = [ 0 0 1e-3 0 ]
 alter @vtrim3[pwl] = [ 0 0 1e-3 $level ]
 tran 1u 1.1m
 let iref = @m.xdut.xcore.xbias.xm3.msky130_fd_pr__nfet_01v8[id]
-wrdata startup_8_1m.txt iref
+let istart = @m.xdut.xcore.xbias.xms3.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xcore.xbias.xms3.msky130_fd_pr__nfet_01v8[ibd]
+let vgs = v(xdut.xcore.xbias.su) - v(xdut.xcore.xbias.nb)
+let vth = @m.xdut.xcore.xbias.xms3.msky130_fd_pr__nfet_01v8[vth]
+wrdata startup_8_1m.txt iref istart vgs vth
 
 * trim code 15, 1ms ramp
 alter @vsupply[pwl] = [ 0 0 1e-3 $level ]
@@ -104,6 +122,9 @@ alter @vtrim2[pwl] = [ 0 0 1e-3 $level ]
 alter @vtrim3[pwl] = [ 0 0 1e-3 $level ]
 tran 1u 1.1m
 let iref = @m.xdut.xcore.xbias.xm3.msky130_fd_pr__nfet_01v8[id]
-wrdata startup_15_1m.txt iref
+let istart = @m.xdut.xcore.xbias.xms3.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xcore.xbias.xms3.msky130_fd_pr__nfet_01v8[ibd]
+let vgs = v(xdut.xcore.xbias.su) - v(xdut.xcore.xbias.nb)
+let vth = @m.xdut.xcore.xbias.xms3.msky130_fd_pr__nfet_01v8[vth]
+wrdata startup_15_1m.txt iref istart vgs vth
 .endc
 .end

@@ -218,15 +218,34 @@ STARTUP_CASES = [(0, "1u"), (8, "1u"), (15, "1u"), (0, "1m"), (8, "1m"), (15, "1
 
 
 def startup(folder):
+    """Reference current after each power-up, and what the start-up device
+    still passes there, as a share of the reference and as the distance of
+    its gate-source voltage below its threshold."""
     figures = {}
+    references, shares, margins = [], [], []
     for code, ramp in STARTUP_CASES:
-        times, columns = table(folder, f"startup_{code}_{ramp}.txt")
-        if "iref" not in columns:
-            raise MeasurementError(f"startup_{code}_{ramp}.txt: no iref")
+        name = f"startup_{code}_{ramp}.txt"
+        times, columns = table(folder, name)
+        missing = [column for column in ("iref", "istart", "vgs", "vth") if column not in columns]
+        if missing:
+            raise MeasurementError(f"{name}: no {', '.join(missing)}")
         stop = times[-1]
-        figures[f"iref_code{code}_{ramp}_ua"] = 1e6 * settled_mean(
-            times, columns["iref"], 0.95 * stop, stop)
-    figures["iref_ua"] = min(figures.values())
+        start = 0.95 * stop
+        reference = settled_mean(times, columns["iref"], start, stop)
+        if reference <= 0:
+            raise MeasurementError(f"{name}: reference current {reference:g} A")
+        # leakage of either sign counts against the reference
+        kick = settled_mean(times, [abs(value) for value in columns["istart"]], start, stop)
+        off = settled_mean(times, [vth - vgs for vgs, vth in zip(columns["vgs"], columns["vth"])], start, stop)
+        figures[f"iref_code{code}_{ramp}_ua"] = 1e6 * reference
+        figures[f"startup_code{code}_{ramp}_pct"] = 100 * kick / reference
+        figures[f"ms3_below_vth_code{code}_{ramp}_v"] = off
+        references.append(1e6 * reference)
+        shares.append(100 * kick / reference)
+        margins.append(off)
+    figures["iref_ua"] = min(references)
+    figures["startup_current_max_pct"] = max(shares)
+    figures["ms3_below_vth_min_v"] = min(margins)
     return figures
 
 

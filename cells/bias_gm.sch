@@ -165,9 +165,10 @@ C {sky130_fd_pr/nfet_01v8.sym} 1120 90 0 0 {name=MS3 L=0.5 W=1 nf=1 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {kick from pb into nb} 1180 126 0 0 0.2 0.2 {}
+T {kick from pbo into nb, off once nb is up} 1180 126 0 0 0.2 0.2 {}
+T {on the diode side, so that a break of the gate line also cuts the start-up's loop} 1180 156 0 0 0.2 0.2 {}
 N 1100 90 1000 90 {}
-C {devices/lab_pin.sym} 1140 60 0 0 {name=l47 lab=pb}
+C {devices/lab_pin.sym} 1140 60 0 0 {name=l47 lab=pbo}
 C {devices/lab_pin.sym} 1140 120 0 0 {name=l48 lab=nb}
 C {devices/lab_pin.sym} 1140 90 0 0 {name=l49 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -20 1900 0 0 {name=MCvbn1 L=2 W=156 nf=26 mult=1 model=pfet_01v8_lvt spiceprefix=X

@@ -496,7 +496,8 @@ Review of the second set of changes
 -----------------------------------
 
 A reviewer who saw only the specification, the plan and the list of changes
-CH11 to CH14 reported these findings. None is mended yet.
+CH11 to CH14 reported these findings. R2-5 is mended, and the others are
+open.
 
 .. list-table::
    :header-rows: 1
@@ -543,9 +544,24 @@ CH11 to CH14 reported these findings. None is mended yet.
        break, and a start-up that never turns off would still pass
        ``bias_loop``.
      - minor
-     - Open: move the start-up drain to pbo and bound the start-up current
-       at the operating point.
-     - ``bias_loop`` (does not cover it).
+     - MS3's drain is on pbo, the diode side of the break, so the loop
+       through nb, MS2, su and MS3 crosses it. The product is unchanged,
+       because pb and pbo are one net at the top level. A start-up held on
+       still passes ``bias_loop``, because it adds negative feedback to the
+       core (MS3's gate tied to vdd in an edited copy, tt: 11.6 dB with the
+       drain on pbo, 8.5 dB on pb, against 6.0 dB). What it does is move
+       the reference, so its current is bounded by the row startup_current
+       at 0.1 percent of the reference. A current from pbo into nb comes
+       back 9.0 to 9.8 times larger as a change of the reference (tt, trim
+       codes 0 to 15, edited copy with a 0.13 uA source), so the bound
+       keeps the reference within about 1 percent. The held-on start-up
+       passes 3.9 percent and misses the row.
+     - ``startup`` at the eleven corners, trim codes 0, 8 and 15: MS3 passes
+       3.3e-6 percent of the reference at worst (ff_hot_rhigh), its drain
+       junction, with its gate 1.41 V or more below threshold.
+       ``bias_loop`` at the eleven corners: 5.0 dB at worst (ss_hot_rlow),
+       the same as before the change. Both from ``signoff sim`` on this
+       change, mirror_array extracted.
 
 Recorded runs of the revision
 -----------------------------

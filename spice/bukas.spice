@@ -3,8 +3,9 @@
 
 * core with two lines brought out in pairs, so that a testbench can break a
 * loop there: the sink line as the servo's output (sgo) and the array's sink
-* gate (sgi), and the bias gate line as the constant-gm diode (pbo) and the
-* mirrors that it drives (pbi). The product joins each pair in bukas below
+* gate (sgi), and the bias gate line as the constant-gm diode with the
+* start-up's drain (pbo) and the mirrors that it drives (pbi). The product
+* joins each pair in bukas below
 .subckt bukas_core rfin rfout gain0 gain1 gain2 gain3 gain4 gain5 gain6
 + trim0 trim1 trim2 trim3 sgo sgi pbo pbi vdd vss
 

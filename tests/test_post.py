@@ -237,18 +237,84 @@ def test_supply_fails_while_still_rising(tmp_path):
         post.supply(str(tmp_path))
 
 
+def write_startup(folder, references, kicks=None, gates=None, vth=0.8):
+    """One table per power-up case, each settling to its reference and its
+    start-up current by a fifth of the run; references, kicks and gates map
+    a case to its final value."""
+    kicks, gates = kicks or {}, gates or {}
+    for case in post.STARTUP_CASES:
+        final, kick, vgs = references.get(case, 160e-6), kicks.get(case, 1e-12), gates.get(case, -0.7)
+        rows = [[t * 1e-7, final * min(1.0, t / 20), kick + 1e-6 * max(0.0, 1 - t / 20), vgs, vth]
+                for t in range(101)]
+        write(folder / f"startup_{case[0]}_{case[1]}.txt", ["time", "iref", "istart", "vgs", "vth"], rows)
+
+
 def test_startup_takes_the_smallest_case(tmp_path):
-    for code, ramp in post.STARTUP_CASES:
-        final = 160e-6 if code != 0 else (48e-6 if ramp == "1m" else 52e-6)
-        rows = [[t * 1e-7, final * min(1.0, t / 20)] for t in range(101)]
-        write(tmp_path / f"startup_{code}_{ramp}.txt", ["time", "iref"], rows)
+    write_startup(tmp_path, {(0, "1m"): 48e-6, (0, "1u"): 52e-6})
     figures = post.startup(str(tmp_path))
     assert figures["iref_ua"] == pytest.approx(48.0)
     assert figures["iref_code0_1u_ua"] == pytest.approx(52.0)
 
 
+# 1.6 na of 160 ua is 0.001 percent, and ms3's gate sits 1.5 v below threshold
+def test_startup_current_known_answer(tmp_path):
+    write_startup(tmp_path, {}, {case: 1.6e-9 for case in post.STARTUP_CASES})
+    figures = post.startup(str(tmp_path))
+    assert figures["startup_code8_1u_pct"] == pytest.approx(1e-3, rel=1e-6)
+    assert figures["startup_current_max_pct"] == pytest.approx(1e-3, rel=1e-6)
+    assert figures["ms3_below_vth_min_v"] == pytest.approx(1.5, rel=1e-6)
+
+
+def test_startup_current_takes_the_largest_in_either_order(tmp_path):
+    write_startup(tmp_path, {(15, "1m"): 200e-6}, {(0, "1u"): 3.2e-9, (15, "1m"): 8e-9})
+    assert post.startup(str(tmp_path))["startup_current_max_pct"] == pytest.approx(4e-3, rel=1e-6)
+    write_startup(tmp_path, {(15, "1m"): 200e-6}, {(0, "1u"): 8e-9, (15, "1m"): 3.2e-9})
+    assert post.startup(str(tmp_path))["startup_current_max_pct"] == pytest.approx(5e-3, rel=1e-6)
+
+
+def test_startup_current_counts_a_leakage_of_either_sign(tmp_path):
+    write_startup(tmp_path, {}, {(8, "1m"): -4.8e-9})
+    figures = post.startup(str(tmp_path))
+    assert figures["startup_code8_1m_pct"] == pytest.approx(3e-3, rel=1e-6)
+    assert figures["startup_current_max_pct"] == pytest.approx(3e-3, rel=1e-6)
+
+
+def test_startup_takes_the_closest_gate_to_threshold_in_either_order(tmp_path):
+    write_startup(tmp_path, {}, gates={(15, "1u"): 0.3, (0, "1m"): 0.1})
+    figures = post.startup(str(tmp_path))
+    assert figures["ms3_below_vth_code15_1u_v"] == pytest.approx(0.5, rel=1e-6)
+    assert figures["ms3_below_vth_code0_1u_v"] == pytest.approx(1.5, rel=1e-6)
+    assert figures["ms3_below_vth_min_v"] == pytest.approx(0.5, rel=1e-6)
+    write_startup(tmp_path, {}, gates={(15, "1u"): 0.1, (0, "1m"): 0.3})
+    assert post.startup(str(tmp_path))["ms3_below_vth_min_v"] == pytest.approx(0.5, rel=1e-6)
+
+
 def test_startup_fails_on_a_missing_case(tmp_path):
     with pytest.raises(MeasurementError):
+        post.startup(str(tmp_path))
+
+
+def test_startup_fails_without_the_start_up_current(tmp_path):
+    write_startup(tmp_path, {})
+    rows = [[t * 1e-7, 160e-6, -0.7, 0.8] for t in range(101)]
+    write(tmp_path / "startup_0_1m.txt", ["time", "iref", "vgs", "vth"], rows)
+    with pytest.raises(MeasurementError, match="no istart"):
+        post.startup(str(tmp_path))
+
+
+def test_startup_fails_on_a_dead_reference(tmp_path):
+    write_startup(tmp_path, {(8, "1u"): -1e-12})
+    with pytest.raises(MeasurementError, match="reference current"):
+        post.startup(str(tmp_path))
+
+
+def test_startup_fails_on_a_garbled_table(tmp_path):
+    write_startup(tmp_path, {})
+    path = tmp_path / "startup_15_1m.txt"
+    lines = path.read_text().splitlines()
+    lines[50] = lines[50].replace("e", "#", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError, match="unreadable"):
         post.startup(str(tmp_path))
 
 

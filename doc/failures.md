@@ -326,3 +326,19 @@ at about 0.06 V/us (0.8 uA into the 12.8 pF integrator) and needs about
 is correct (22.06 mA, node b 3 mV from vrs). The window is now 50 us, and
 the current settles within 1 percent after 4.2 us at tt and 18.2 us at
 ff_hot_lv (``supply``, same view).
+
+## Start-up outside the loop's break
+
+The start-up's drain (MS3) sat on pb, the mirror side of the break in
+``bias_loop``, so the start-up's own loop through nb, MS2 and su never
+crossed the break, and nothing bounded what MS3 passes once the core runs.
+With MS3's gate tied to vdd in an edited copy of the netlist, the reference
+rose from 129 to 194 uA at trim code 0 and ``bias_loop`` still passed with
+8.5 dB, because a start-up held on adds negative feedback to the core
+(``startup`` and ``bias_loop``, tt, mirror_array extracted). MS3's drain is
+now on pbo, and ``startup`` prints MS3's current as a share of the
+reference, which the row startup_current holds to 0.1 percent. The held-on
+start-up passes 3.9 percent there and misses it. Once MS3 is off its
+channel current ([id]) is about 1e-19 percent of the reference, and its
+drain junction ([ibd], about 1.2 pA at tt) carries the rest, so the bench
+reads both.
