@@ -560,8 +560,9 @@ open.
        3.3e-6 percent of the reference at worst (ff_hot_rhigh), its drain
        junction, with its gate 1.41 V or more below threshold.
        ``bias_loop`` at the eleven corners: 5.0 dB at worst (ss_hot_rlow),
-       the same as before the change. Both from ``signoff sim`` on this
-       change, mirror_array extracted.
+       the same as before the change. ``steps`` at tt and ff_hot_lv: step
+       error 0.13 and 0.12 dB. All from ``signoff sim`` on this change,
+       mirror_array extracted.
 
 Recorded runs of the revision
 -----------------------------
