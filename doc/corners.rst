@@ -248,6 +248,134 @@ The steps, start-up and servo figures hold at every crossing, and so does
 the headroom budget, with only 3 to 4 mV to spare at the three hot
 crossings.
 
+Inside the ranges
+-----------------
+
+The corners pair the high supply with -40 C, where a cold fall of the gain at
+fast transistors offsets part of the supply rise. The production trim was
+therefore also run at 1.9 V across the temperature range
+(``signoff sim signoff/bukas.toml trim --corner ff_cold,ff_cold_rhigh,ss_cold_hv --at temp=-40,-30,-20,-10,0,10,20,27,65,105``
+and ``--corner tt --at vdd=1.9``, mirror_array extracted, other cells
+schematic, commit "Open items from the review of the second set of
+changes"). The table gives the top-step gain at the code chosen at 27 C and
+1.8 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 11 11 11 11 11 13
+
+   * - Transistors, passives, 1.9 V
+     - Code
+     - -40 C
+     - -20 C
+     - 0 C
+     - 27 C
+     - 65 C
+     - 105 C
+   * - ff, low resistance
+     - 8
+     - 9.29 dB
+     - 9.60 dB
+     - 9.82 dB
+     - 9.66 dB
+     - 9.47 dB
+     - 9.27 dB
+   * - ff, high resistance
+     - 15
+     - 9.32 dB
+     - 9.62 dB
+     - 9.82 dB
+     - 9.61 dB
+     - 9.39 dB
+     - 9.12 dB
+   * - ss, high resistance
+     - 13
+     - 9.45 dB
+     - not run
+     - 9.63 dB
+     - 9.70 dB
+     - 9.72 dB
+     - 9.66 dB
+   * - tt
+     - 9
+     - 9.33 dB
+     - not run
+     - 9.50 dB
+     - 9.58 dB
+     - not run
+     - not run
+
+The trimmed gain leaves the 8.5 to 9.5 dB window at 1.9 V over most of the
+temperature range, at typical transistors too. Two of these points are
+kept as corners of signoff/bukas.toml, ff_zero_hv (ff, 1.9 V, 0 C,
+high-resistance passives) and tt_hv (tt, 1.9 V, 27 C).
+
+The rise was split by block at tt, 27 C and trim code 9 with probe decks
+that give each cell its own supply (same view). Raising one cell's supply by
+0.1 V moves the gain by +0.22 dB for the mirror array with vcasp left where
+it was, +0.38 dB for cg_stage with vbp6 left, -1.25 dB for bias_gm, and
+less than 0.02 dB for sink_servo and sf_buffer. All together they give
++0.31 dB. With every cell at 1.9 V and one bias line held at its 1.8 V
+level, the gain moves by -0.045 dB for vbn1 (which itself moves only
+0.84 mV), -0.03 dB for vcas, -0.027 dB for vbn8, +0.05 dB for vcasp,
++0.07 dB for vcg, +0.23 dB for vbp6 and +0.026 dB for vrs. About +0.2 dB
+for each 0.1 V would remain with ground-referenced lines held and
+supply-referenced lines tracking exactly.
+
+Production trim over mismatch
+-----------------------------
+
+The row gain_top_trimmed_mismatch of signoff/bukas.toml runs the whole
+production trim on 30 fixed-seed mismatch samples at ff_hot_lv and
+ss_cold_hv, where the nominal trimmed gain has least margin, and at
+ff_cold_rhigh, which needs the top trim code. Each sample is one die: the
+code is chosen on its own gains at 27 C and 1.8 V, and the corner is then
+run on the same draw (``signoff sim signoff/bukas.toml trim --samples 30``,
+commit "Corners inside the supply range and a trimmed-gain row over
+mismatch samples", mirror_array extracted, other cells schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 12 18 18 18
+
+   * - Corner
+     - Gain at code 8, 27 C, 1.8 V
+     - Codes chosen
+     - Drift at the chosen code
+     - Trimmed gain
+     - Samples outside 8.5 to 9.5 dB
+   * - ff_hot_lv
+     - 8.94 to 9.68 dB
+     - 6 to 10
+     - -1.29 to -0.82 dB
+     - 8.35 to 8.65 dB
+     - 12 of 30, all low
+   * - ss_cold_hv
+     - 7.27 to 8.83 dB
+     - 10 to 15
+     - -0.05 to +0.27 dB
+     - 9.18 to 9.55 dB
+     - 8 of 30, all high
+   * - ff_cold_rhigh
+     - 6.83 to 8.15 dB
+     - 13 to 15
+     - +0.09 to +0.40 dB
+     - 8.70 to 9.60 dB
+     - 6 of 30, all high
+   * - tt (27 C, 1.8 V)
+     - 8.42 to 9.63 dB
+     - 6 to 12
+     - 0
+     - 9.23 to 9.43 dB
+     - none
+
+Two things push a die out. One trim step is 0.15 to 0.26 dB at 27 C and
+1.8 V, so a die can land up to half a step from the target, and the frozen
+code's drift itself spreads with mismatch (sigma 0.12 dB at ff_hot_lv and
+0.09 dB at ff_cold_rhigh), on top of a nominal span of -0.97 to +0.25 dB
+across the eleven corners. The span alone is wider than the 1 dB window
+once the points inside the supply range are counted.
+
 Mismatch
 --------
 

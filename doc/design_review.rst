@@ -514,22 +514,35 @@ open.
        untrimmed gain sits half a step off the corner die's reads 8.39 to
        8.47 dB at ff_hot_lv or 9.53 to 9.61 dB at ff_cold_rhigh.
      - serious
-     - Open. gain_top_trimmed is met at the eleven nominal corners only;
-       the trim should also run on mismatch samples of each corner.
-     - ``trim`` at the eleven corners, nominal only.
+     - Not mended. The trim now runs on 30 mismatch samples at ff_hot_lv,
+       ss_cold_hv and ff_cold_rhigh (row gain_top_trimmed_mismatch). 12, 8
+       and 6 of the 30 dies fall outside the window, at 8.35 dB lowest and
+       9.60 dB highest, because the drift also spreads with mismatch. The
+       row stands in signoff/pending with these figures.
+     - ``trim`` over 30 mismatch samples at three corners
+       (doc/corners.rst, "Production trim over mismatch").
    * - R2-2
      - The largest rise was taken at -40 C and 1.9 V, where a cold fall at
        ff offsets part of the supply rise; 27 C and 1.9 V may rise more.
      - serious
-     - Open: temperature sweeps at both supplies are not run yet.
-     - none yet
+     - Confirmed. At 1.9 V the trimmed gain peaks near 0 C at ff
+       (9.82 dB) and reads 9.58 dB at tt and 27 C. Both points are now
+       corners of signoff/bukas.toml (ff_zero_hv, tt_hv), where
+       gain_top_trimmed is missed and stands in signoff/pending. The
+       rise was split by cell and by bias line (doc/corners.rst, "Inside
+       the ranges").
+     - ``trim`` at 1.9 V from -40 to 105 C at ff and ss, and at tt;
+       ``trim`` at ff_zero_hv and tt_hv.
    * - R2-3
      - The target used the chosen code's fall (-0.77 dB), while code 15
        falls -0.97 dB at ff_hot_lv, a code that mismatch can make a die
        choose.
      - serious
-     - Open.
-     - ``trim`` (gain_drift at codes 0, 8, 15).
+     - Not mended. Over mismatch samples the chosen code at ff_hot_lv runs
+       from 6 to 10 and the drift from -1.29 to -0.82 dB, so the
+       worst nominal drift is not the worst a die can see.
+     - ``trim`` (gain_drift at codes 0, 8, 15), and the row
+       gain_top_trimmed_mismatch.
    * - R2-4
      - The cascode contacts leave about 0.38 kohm (0.53 kohm high) per
        terminal outside the extraction, not 0.1 kohm: two cuts at

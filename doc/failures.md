@@ -342,3 +342,18 @@ start-up passes 3.9 percent there and misses it. Once MS3 is off its
 channel current ([id]) is about 1e-19 percent of the reference, and its
 drain junction ([ibd], about 1.2 pA at tt) carries the rest, so the bench
 reads both.
+
+## Trimmed gain out of its window at 1.9 V and over mismatch
+
+With the target at 9.33 dB the trimmed gain met its window at the eleven
+corners, but those pair 1.9 V with -40 C, where fast transistors lose gain
+in the cold. At 1.9 V the trimmed gain reads 9.82 dB at ff and 0 C and
+9.58 dB at tt and 27 C (``trim`` with ``--at temp`` and ``--at vdd``,
+mirror_array extracted). The frozen code's gain rises about 0.31 dB for
+0.1 V of supply at tt, and no target fits the whole span in the 1 dB
+window. Run on 30 mismatch dies per corner, the trim also leaves 12 dies
+low at ff_hot_lv and 8 high at ss_cold_hv, because the drift spreads with
+mismatch and a die can land half a step off the target. Both points at
+1.9 V are now corners, and both misses stand in signoff/pending with their
+figures. The cure is a smaller supply slope of the gain, which the next
+attempt takes on.
