@@ -48,10 +48,10 @@ single-finger devices joined into instances of the same units and all of its
 parasitic capacitance, in place of the schematic. The other cells are
 simulated from their xschem schematics with junction areas and estimated
 wire loads. All figures below come from one
-`signoff run signoff/bukas.toml` in that view (commit "Records of the trimmed gain at 1.9 V and over
-mismatch"), at tt (1.8 V, 27 C)
-unless a corner is named. The thirteen corners are the five of the
-specification, six crossings of its ranges and two points inside them at
+`signoff run signoff/bukas.toml` in that view (commit "Records of the
+trimmed gain at 1.9 V and over mismatch"), at tt (1.8 V, 27 C) unless a
+corner is named. The thirteen corners are the five of the specification,
+six crossings of its ranges and two points inside them at
 1.9 V (doc/corners.rst). There is no model yet.
 
 | Row | Limit | Figure | Run |
