@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists deps test typical signoff check clean crossings mismatch layout extracted plot
+.PHONY: all netlists deps test typical signoff check clean crossings mismatch layout extracted plot wires
 
 BENCHES := steps trim supply startup servo bias_loop headroom tran sparam p1db
 
@@ -45,6 +45,24 @@ extracted: build/joined/mirror_array.spice
 build/joined/mirror_array.spice: build/layout/mirror_array.gds build/netlist/mirror_array.spice bukas/extract.py
 	signoff extract signoff/mirror_array.toml mirror_array
 	python3 -m bukas.extract build/extracted/mirror_array.spice $@
+
+# the same extraction with wire resistance, joined the same way
+build/joined_rc/mirror_array.spice: build/layout/mirror_array.gds build/netlist/mirror_array.spice bukas/extract.py
+	signoff extract signoff/mirror_array.toml -D wires=rc --to build/extracted_rc mirror_array
+	python3 -m bukas.extract build/extracted_rc/mirror_array.spice $@
+
+# steps and headroom at the corners where the array's margins are thinnest,
+# and the array's own steps, on the extraction with wire resistance,
+# outside CI
+WIRE_CORNERS := tt,ss_hot,ss_hot_rlow,ff_hot_lv
+wires: netlists build/joined_rc/mirror_array.spice
+	@rm -rf build/wires
+	@status=0; \
+	  signoff sim signoff/bukas.toml steps headroom --corner $(WIRE_CORNERS) --samples 0 -j 1 \
+	    -D own=build/joined_rc/mirror_array.spice --out build/wires/bukas || status=1; \
+	  signoff sim signoff/mirror_array.toml array --corner tt,ss_hot --samples 0 -j 1 \
+	    -D own=build/joined_rc/mirror_array.spice --out build/wires/array || status=1; \
+	  exit $$status
 
 plot: doc/mirror_array_layout.png
 

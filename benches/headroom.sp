@@ -8,95 +8,122 @@ bukas headroom
 * not the diode's current over its 191 units
 .param unit_w=3.0
 
-* replicas of the array's units, held at the array's node voltages; the
-* extracted array is renumbered, so its devices cannot be read by name
+* replicas of the array's units, each held at its own terminals in the
+* extracted array (named by bukas.extract), because the wiring drops between
+* a unit, its cascode and the ports are tens of millivolts
 Erep_vdd rep_vdd 0 vdd 0 1
 Erep_d rep_d 0 xdut.xcore.d 0 1
-Erep_a rep_a 0 xdut.xcore.a 0 1
 Erep_vcasp rep_vcasp 0 xdut.xcore.vcasp 0 1
-Erep_x0 rep_x0 0 xdut.xcore.xmirror.x0 0 1
-Erep_x1 rep_x1 0 xdut.xcore.xmirror.x1 0 1
-Erep_x2 rep_x2 0 xdut.xcore.xmirror.x2 0 1
-Erep_x3 rep_x3 0 xdut.xcore.xmirror.x3 0 1
-Erep_x4 rep_x4 0 xdut.xcore.xmirror.x4 0 1
-Erep_x5 rep_x5 0 xdut.xcore.xmirror.x5 0 1
-Erep_x6 rep_x6 0 xdut.xcore.xmirror.x6 0 1
-Erep_x7 rep_x7 0 xdut.xcore.xmirror.x7 0 1
-Erep_x8 rep_x8 0 xdut.xcore.xmirror.x8 0 1
+Erep_s0 rep_s0 0 xdut.xcore.xmirror.vdd__in_x0 0 1
+Erep_u0 rep_u0 0 xdut.xcore.xmirror.x0__in_vdd 0 1
+Erep_c0 rep_c0 0 xdut.xcore.xmirror.x0__vcasp_in 0 1
+Erep_dc rep_dc 0 xdut.xcore.xmirror.in__vcasp_x0 0 1
+Erep_s1 rep_s1 0 xdut.xcore.xmirror.vdd__in_x1 0 1
+Erep_u1 rep_u1 0 xdut.xcore.xmirror.x1__in_vdd 0 1
+Erep_c1 rep_c1 0 xdut.xcore.xmirror.x1__vcasp_a 0 1
+Erep_a1 rep_a1 0 xdut.xcore.xmirror.a__vcasp_x1 0 1
+Erep_s2 rep_s2 0 xdut.xcore.xmirror.vdd__in_x2 0 1
+Erep_u2 rep_u2 0 xdut.xcore.xmirror.x2__in_vdd 0 1
+Erep_c2 rep_c2 0 xdut.xcore.xmirror.x2__sa1_a 0 1
+Erep_a2 rep_a2 0 xdut.xcore.xmirror.a__sa1_x2 0 1
+Erep_s3 rep_s3 0 xdut.xcore.xmirror.vdd__in_x3 0 1
+Erep_u3 rep_u3 0 xdut.xcore.xmirror.x3__in_vdd 0 1
+Erep_c3 rep_c3 0 xdut.xcore.xmirror.x3__sa2_a 0 1
+Erep_a3 rep_a3 0 xdut.xcore.xmirror.a__sa2_x3 0 1
+Erep_s4 rep_s4 0 xdut.xcore.xmirror.vdd__in_x4 0 1
+Erep_u4 rep_u4 0 xdut.xcore.xmirror.x4__in_vdd 0 1
+Erep_c4 rep_c4 0 xdut.xcore.xmirror.x4__sa3_a 0 1
+Erep_a4 rep_a4 0 xdut.xcore.xmirror.a__sa3_x4 0 1
+Erep_s5 rep_s5 0 xdut.xcore.xmirror.vdd__in_x5 0 1
+Erep_u5 rep_u5 0 xdut.xcore.xmirror.x5__in_vdd 0 1
+Erep_c5 rep_c5 0 xdut.xcore.xmirror.x5__sa4_a 0 1
+Erep_a5 rep_a5 0 xdut.xcore.xmirror.a__sa4_x5 0 1
+Erep_s6 rep_s6 0 xdut.xcore.xmirror.vdd__in_x6 0 1
+Erep_u6 rep_u6 0 xdut.xcore.xmirror.x6__in_vdd 0 1
+Erep_c6 rep_c6 0 xdut.xcore.xmirror.x6__sa5_a 0 1
+Erep_a6 rep_a6 0 xdut.xcore.xmirror.a__sa5_x6 0 1
+Erep_s7 rep_s7 0 xdut.xcore.xmirror.vdd__in_x7 0 1
+Erep_u7 rep_u7 0 xdut.xcore.xmirror.x7__in_vdd 0 1
+Erep_c7 rep_c7 0 xdut.xcore.xmirror.x7__sa6_a 0 1
+Erep_a7 rep_a7 0 xdut.xcore.xmirror.a__sa6_x7 0 1
+Erep_s8 rep_s8 0 xdut.xcore.xmirror.vdd__in_x8 0 1
+Erep_u8 rep_u8 0 xdut.xcore.xmirror.x8__in_vdd 0 1
+Erep_c8 rep_c8 0 xdut.xcore.xmirror.x8__sa7_a 0 1
+Erep_a8 rep_a8 0 xdut.xcore.xmirror.a__sa7_x8 0 1
 
 * diode unit and its always-on cascode
-Xrd rep_x0 rep_d rep_vdd rep_vdd sky130_fd_pr__pfet_01v8 L=0.15 W={unit_w} nf=1
+Xrd rep_u0 rep_d rep_s0 rep_vdd sky130_fd_pr__pfet_01v8 L=0.15 W={unit_w} nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-Xrc rep_d rep_vcasp rep_x0 rep_vdd sky130_fd_pr__pfet_01v8 L=0.15 W={unit_w} nf=1
+Xrc rep_dc rep_vcasp rep_c0 rep_vdd sky130_fd_pr__pfet_01v8 L=0.15 W={unit_w} nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 
 * branch units and their steering cascodes; a cascode that is on has its
 * gate at vcasp through a pass switch that carries no dc
-Xrb0 rep_x1 rep_d rep_vdd rep_vdd sky130_fd_pr__pfet_01v8 L=0.15 W={unit_w} nf=1
+Xrb0 rep_u1 rep_d rep_s1 rep_vdd sky130_fd_pr__pfet_01v8 L=0.15 W={unit_w} nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-Xra0 rep_a rep_vcasp rep_x1 rep_vdd sky130_fd_pr__pfet_01v8 L=0.15 W={unit_w} nf=1
+Xra0 rep_a1 rep_vcasp rep_c1 rep_vdd sky130_fd_pr__pfet_01v8 L=0.15 W={unit_w} nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-Xrb1 rep_x2 rep_d rep_vdd rep_vdd sky130_fd_pr__pfet_01v8 L=0.15 W={unit_w} nf=1
+Xrb1 rep_u2 rep_d rep_s2 rep_vdd sky130_fd_pr__pfet_01v8 L=0.15 W={unit_w} nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-Xra1 rep_a rep_vcasp rep_x2 rep_vdd sky130_fd_pr__pfet_01v8 L=0.15 W={unit_w} nf=1
+Xra1 rep_a2 rep_vcasp rep_c2 rep_vdd sky130_fd_pr__pfet_01v8 L=0.15 W={unit_w} nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-Xrb2 rep_x3 rep_d rep_vdd rep_vdd sky130_fd_pr__pfet_01v8 L=0.15 W={unit_w} nf=1
+Xrb2 rep_u3 rep_d rep_s3 rep_vdd sky130_fd_pr__pfet_01v8 L=0.15 W={unit_w} nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-Xra2 rep_a rep_vcasp rep_x3 rep_vdd sky130_fd_pr__pfet_01v8 L=0.15 W={unit_w} nf=1
+Xra2 rep_a3 rep_vcasp rep_c3 rep_vdd sky130_fd_pr__pfet_01v8 L=0.15 W={unit_w} nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-Xrb3 rep_x4 rep_d rep_vdd rep_vdd sky130_fd_pr__pfet_01v8 L=0.15 W={unit_w} nf=1
+Xrb3 rep_u4 rep_d rep_s4 rep_vdd sky130_fd_pr__pfet_01v8 L=0.15 W={unit_w} nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-Xra3 rep_a rep_vcasp rep_x4 rep_vdd sky130_fd_pr__pfet_01v8 L=0.15 W={unit_w} nf=1
+Xra3 rep_a4 rep_vcasp rep_c4 rep_vdd sky130_fd_pr__pfet_01v8 L=0.15 W={unit_w} nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-Xrb4 rep_x5 rep_d rep_vdd rep_vdd sky130_fd_pr__pfet_01v8 L=0.15 W={unit_w} nf=1
+Xrb4 rep_u5 rep_d rep_s5 rep_vdd sky130_fd_pr__pfet_01v8 L=0.15 W={unit_w} nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-Xra4 rep_a rep_vcasp rep_x5 rep_vdd sky130_fd_pr__pfet_01v8 L=0.15 W={unit_w} nf=1
+Xra4 rep_a5 rep_vcasp rep_c5 rep_vdd sky130_fd_pr__pfet_01v8 L=0.15 W={unit_w} nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-Xrb5 rep_x6 rep_d rep_vdd rep_vdd sky130_fd_pr__pfet_01v8 L=0.15 W={unit_w} nf=1
+Xrb5 rep_u6 rep_d rep_s6 rep_vdd sky130_fd_pr__pfet_01v8 L=0.15 W={unit_w} nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-Xra5 rep_a rep_vcasp rep_x6 rep_vdd sky130_fd_pr__pfet_01v8 L=0.15 W={unit_w} nf=1
+Xra5 rep_a6 rep_vcasp rep_c6 rep_vdd sky130_fd_pr__pfet_01v8 L=0.15 W={unit_w} nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-Xrb6 rep_x7 rep_d rep_vdd rep_vdd sky130_fd_pr__pfet_01v8 L=0.15 W={unit_w} nf=1
+Xrb6 rep_u7 rep_d rep_s7 rep_vdd sky130_fd_pr__pfet_01v8 L=0.15 W={unit_w} nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-Xra6 rep_a rep_vcasp rep_x7 rep_vdd sky130_fd_pr__pfet_01v8 L=0.15 W={unit_w} nf=1
+Xra6 rep_a7 rep_vcasp rep_c7 rep_vdd sky130_fd_pr__pfet_01v8 L=0.15 W={unit_w} nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-Xrb7 rep_x8 rep_d rep_vdd rep_vdd sky130_fd_pr__pfet_01v8 L=0.15 W={unit_w} nf=1
+Xrb7 rep_u8 rep_d rep_s8 rep_vdd sky130_fd_pr__pfet_01v8 L=0.15 W={unit_w} nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-Xra7 rep_a rep_vcasp rep_x8 rep_vdd sky130_fd_pr__pfet_01v8 L=0.15 W={unit_w} nf=1
+Xra7 rep_a8 rep_vcasp rep_c8 rep_vdd sky130_fd_pr__pfet_01v8 L=0.15 W={unit_w} nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
@@ -126,7 +153,7 @@ foreach code 0 8 15
   * the reference must be on, because a failed op leaves the cell off
   let iref = @m.xdut.xcore.xbias.xm3.msky130_fd_pr__nfet_01v8[id]
   let iin = @m.xdut.xcore.xvi.xm2.msky130_fd_pr__nfet_01v8[id]
-  let vdd = v(vdd)
+  let vdd = v(xdut.xcore.xmirror.vdd__in_x0)
   let d = v(xdut.xcore.d)
   let a = v(xdut.xcore.a)
 

@@ -496,7 +496,8 @@ Review of the second set of changes
 -----------------------------------
 
 A reviewer who saw only the specification, the plan and the list of changes
-CH11 to CH14 reported these findings. None is mended yet.
+CH11 to CH14 reported these findings. R2-4 is mended in part, and the others
+are open.
 
 .. list-table::
    :header-rows: 1
@@ -534,10 +535,20 @@ CH11 to CH14 reported these findings. None is mended yet.
        terminal outside the extraction, not 0.1 kohm: two cuts at
        585 ohm each plus spreading. This costs about 0.03 dB per code and
        6 to 17 mV of the diode cascode's margin.
-     - minor
-     - Open: extract the cascode rows with resistance and recheck
-       headroom.
-     - none yet
+     - serious
+     - Magic's extraction with resistance, joined by bukas/extract.py,
+       shows a larger fault than the contacts: on the landed layout the
+       step error was 0.72 dB at tt and the headroom margin -0.148 V at
+       ss_hot_rlow, mostly from the vdd feed. The vdd edge straps are now
+       4 um wide, the diode's cascode has full contacts and its x0 and in
+       nets three straps per band. With resistance the step error is 0.35
+       to 0.47 dB and the headroom margin -0.074 V at ss_hot_rlow, so both
+       rows still miss on it, and the rows run on the capacitance-only
+       extraction (see Design failures, "Wire resistance in the drawn
+       array").
+     - ``make wires``: ``steps`` and ``headroom`` at tt, ss_hot,
+       ss_hot_rlow and ff_hot_lv, ``array`` at tt and ss_hot, on the
+       extraction with resistance.
    * - R2-5
      - The start-up's drain sits on pb, so its own loop does not cross the
        break, and a start-up that never turns off would still pass

@@ -16,6 +16,7 @@ set select_n_nf {1 2 3 5 7 9 14}
 set select_p_w 1.0
 set select_tn_w 0.84
 set select_l 0.15
+set steering_coverage 20
 
 # rows of each matched array
 set pmos_rows 4
@@ -32,6 +33,8 @@ set strap_w 0.34
 set strap_pitch 0.7
 set link_w 0.4
 set full_nets {in vdd a vss vcasp sg}
+set supply_nets {vdd}
+set supply_strap_w 4.0
 
 proc grid {value} {
     return [expr {int(round($value * 200.0))}]
@@ -92,13 +95,15 @@ proc device {key type w l {bare 0} {coverage 100}} {
 # The unit's contacts carry no metal along the finger. An x node couples
 # into a through any metal that runs beside it, and a branch that is steered
 # away would leak its signal into a that way, so a leaves a cascode finger
-# downwards and x upwards. Full-length contacts on both sides of a cascode
-# face each other across the gate with 0.2 fF, so the cascodes' contacts
-# cover a fifth of the finger at its middle, which leaves 0.05 fF; the
-# diffusion between contact and finger end adds about 0.1 kohm to the
-# cascode's source, which Magic's extraction does not see.
+# downwards and x upwards. Full-length contacts on both sides of a steering
+# cascode face each other across the gate with 0.2 fF, so its contacts cover
+# a fifth of the finger at its middle, which leaves 0.05 fF. Three fifths
+# took about 0.24 kohm off each terminal but nearly doubled the step error.
+# The diode's cascode steers nothing and has full contacts, because its
+# source drop comes off the diode unit's margin.
 device punit pfet_01v8 $unit_w $unit_l 1
-device pcasc pfet_01v8 $unit_w $unit_l 1 20
+device pcasc pfet_01v8 $unit_w $unit_l 1 $steering_coverage
+device pdiode pfet_01v8 $unit_w $unit_l 1
 device sink nfet_01v8 $sink_w $sink_l
 device switch nfet_01v8 $switch_w $switch_l
 device pselect pfet_01v8 $select_p_w $select_l
@@ -337,8 +342,9 @@ foreach side {L R} {
     foreach k $outer_branches {
         lappend bands [list "$side$k" [list [list [half [lindex $branch_units $k] $side] [cascode_unit $k]]] [cascode_nets $k]]
     }
+    # x0 and in carry the whole diode current, so each gets three straps
     lappend bands [list "${side}d" [list [list [half $diode_units $side] \
-        {{punit vdd in x0} {pcasc x0 vcasp in} dummy}]] {x0 in}]
+        {{punit vdd in x0} {pdiode x0 vcasp in} dummy}]] {x0 in x0 in x0 in}]
     if {$side eq "R"} {set bands [lreverse $bands]}
     lappend pmos_bands $bands
 }
@@ -430,13 +436,23 @@ foreach slot_entry [concat $pselect_slots $nselect_slots] {
 lassign [place_section nmos $pitch_n $nmos_bands $nmos_rows $nmos_offsets] nmos_x0 nmos_columns nmos_widths
 set nmos_row_count [expr {2 * $nmos_rows + 2}]
 
-# edge channels for the nets that run the full width
+# edge channels for the nets that run the full width. The supply straps
+# are wide, because every unit's current runs along them to the port, and a
+# drop there comes off the units' drain-source margin. The vdd strap stays
+# between in and a, which it shields from each other.
 set half_width [expr {max($pmos_columns * $pitch_p, $nmos_columns * $pitch_n) / 2.0}]
-set i 0
+array set strap_width {}
+set reach [expr {$half_width + 0.6}]
 foreach net $full_nets {
-    add_strap $net full [expr {-$half_width - 0.6 - $strap_pitch * $i}]
-    add_strap $net full [expr {$half_width + 0.6 + $strap_pitch * $i}]
-    incr i
+    set width [expr {$net in $supply_nets ? $supply_strap_w : $strap_w}]
+    # metal3 wider than 3 um needs 0.4 um of space
+    set gap [expr {$width > 3.0 ? 0.1 : 0.0}]
+    set x [expr {$reach + $gap + ($width - $strap_w) / 2.0}]
+    add_strap $net full -$x
+    add_strap $net full $x
+    set strap_width($net,-$x) $width
+    set strap_width($net,$x) $width
+    set reach [expr {$reach + $strap_pitch + $width - $strap_w + 2 * $gap}]
 }
 
 # rows, bottom to top: each is {kind tapnet slots}, a slot {x group cell s g d}
@@ -825,7 +841,9 @@ foreach net [lsort [array names straps]] {
 foreach key [array names strap_span] {
     lassign $key net x
     lassign $strap_span($key) a b
-    rect metal3 [expr {$x - $strap_w / 2}] $a [expr {$x + $strap_w / 2}] $b
+    set width $strap_w
+    if {[info exists strap_width($net,$x)]} {set width $strap_width($net,$x)}
+    rect metal3 [expr {$x - $width / 2}] $a [expr {$x + $width / 2}] $b
 }
 
 # port labels on the straps

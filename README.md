@@ -77,8 +77,16 @@ six crossings of its ranges (doc/corners.rst). There is no model yet.
 
 The array alone, in its own configuration (signoff/mirror_array.toml, the
 extracted layout driven by the input stage and loaded by the common-gate
-stage and the sink servo), passes DRC and LVS and gives a step error of
-0.29 dB at tt and 0.43 dB at ss_hot against 0.4 dB. Its area is 17,850 um2.
+stage and the sink servo), passes DRC and LVS. On the layout of the last
+change its step error is 0.14 dB at tt and 0.22 dB at ss_hot against
+0.4 dB (`signoff sim signoff/mirror_array.toml array`, capacitance-only
+extraction), and its area is 19,052 um2.
+
+Wire resistance is not yet in the view that the rows run on. Magic's
+extraction with resistance, joined the same way, gives a step error of
+0.36 dB at tt and 0.47 dB at ss_hot and a headroom margin of -0.074 V at
+ss_hot_rlow (`make wires`), so those rows miss on it. The miss is listed
+in signoff/pending and described in doc/failures.md.
 
 ![mirror array layout](doc/mirror_array_layout.png)
 
@@ -108,7 +116,10 @@ KLayout's Python module ($PYTHON_EXE) for `make plot`, which redraws
 doc/mirror_array_layout.png from the layout. Longer runs stay outside CI
 and are recorded in doc/corners.rst: `make crossings` runs the block
 benches and the trim at the six crossings, and `make mismatch` runs the
-steps over 300 mismatch samples. `make block-vi_stage` and
+steps over 300 mismatch samples. `make wires` runs the steps and
+headroom benches at tt, ss_hot, ss_hot_rlow and ff_hot_lv, and the array
+bench at tt and ss_hot, on the extraction with wire resistance.
+`make block-vi_stage` and
 `make block-bias_gm` run the block testbenches at one corner
 (`CORNER=ss` and so on).
 

@@ -326,3 +326,56 @@ at about 0.06 V/us (0.8 uA into the 12.8 pF integrator) and needs about
 is correct (22.06 mA, node b 3 mV from vrs). The window is now 50 us, and
 the current settles within 1 percent after 4.2 us at tt and 18.2 us at
 ff_hot_lv (``supply``, same view).
+
+## Wire resistance in the drawn array
+
+The rows had run on Magic's capacitance-only extraction of mirror_array.
+With wire resistance in (Magic's resistance extraction of the same layout,
+joined by bukas/extract.py, `make wires` on the layout before this change)
+the step error rose from 0.13 to 0.72 dB at tt and from 0.21 to 0.86 dB at
+ss_hot (``steps``), the array's own from 0.13 to 0.72 dB at tt (``array``),
+and the headroom margin fell to -0.148 V at ss_hot_rlow, where the mirror
+units had left saturation (``headroom``). Magic's own netlist with
+resistance, run whole with the KLU solver, gave 0.722 dB on ``array`` at tt against 0.717 dB on
+the joined one, so the joining is not the cause.
+
+The contacts of the steering cascodes were the smaller part. Keeping the
+resistance of one group of nets at a time (``array`` at tt) gave 0.74 dB for
+vdd alone, 0.28 dB for the x nets, a and vss, and 0.14 dB for the gate nets.
+vdd reached the units through 0.34 um metal3 straps at the array's edges,
+so the units' sources sat about 50 mV under the port at 6 mA, and the
+diode's x0 and in nets carried its 3 mA through one strap each per band. Both
+drops come straight off the units' drain-source margin.
+
+The vdd edge straps are now 4 um wide (drop about 20 mV), the diode's
+cascode has full-length contacts, and each diode band has three straps of
+x0 and in. Contacts over three fifths of the steering cascodes' fingers
+were tried and dropped: the headroom margin gained 6 mV at ss_hot, but the
+step error rose to 0.59 dB at tt and 0.75 dB at ss_hot through the x to a
+coupling. A bar joining the two vdd straps under the array took off only
+0.3 mV and was dropped.
+
+On the layout of this change, with resistance, the step error is 0.36 dB at
+tt, 0.47 dB at ss_hot, 0.36 dB at ss_hot_rlow and 0.35 dB at ff_hot_lv, the
+array's own 0.35 dB at tt and 0.46 dB at ss_hot, and the headroom margin
++0.050 V at tt, -0.005 V at ss_hot, -0.074 V at ss_hot_rlow and +0.021 V at
+ff_hot_lv (`make wires`). At ss_hot the step error is 0.36 dB with vdd's
+resistance removed and 0.40 dB with that of the x nets, a, vss and in
+removed, so neither part alone closes it. At ss_hot_rlow the capacitance-only
+margin is 3.6 mV, less than the drop in a unit's own contacts, so the
+headroom row needs more drain-source budget in the mirror, not wiring. The
+rows still run on the capacitance-only extraction and the miss stands in
+signoff/pending.
+
+## Headroom replicas held at the ports
+
+On the extraction with resistance the headroom bench refused every corner,
+because its replica unit carried 1.60 to 1.80 times the diode's unit current
+(``headroom``, `make wires` on the layout before this change). The replicas
+were held at the vdd port and at one named piece of each x net, which can
+lie tens of millivolts from a unit's own terminals. bukas/extract.py now
+names every joined terminal after its net, gate and far channel net (for
+example vdd__in_x0 for the diode units' sources), and each replica reads
+its own device's terminals. On the capacitance-only extraction these names
+are probe wires to the one net, and the bench gives the figures it gave
+before (headroom margin 3.6 mV at ss_hot_rlow on both).
