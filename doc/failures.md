@@ -378,4 +378,8 @@ names every joined terminal after its net, gate and far channel net (for
 example vdd__in_x0 for the diode units' sources), and each replica reads
 its own device's terminals. On the capacitance-only extraction these names
 are probe wires to the one net, and the bench gives the figures it gave
-before (headroom margin 3.6 mV at ss_hot_rlow on both).
+before (headroom margin 3.6 mV at ss_hot_rlow on both). The replicas' gates
+stay at the port of in. Held at their own gate pieces they carried 0.95 to
+0.97 of the diode's unit current on this change's layout and 0.90 to 0.92 on
+the one before, against 1.02 with the gates at the port, because the in net
+carries the diode's current past its gates.
