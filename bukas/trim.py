@@ -14,10 +14,12 @@ from .rf import MeasurementError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-# The frozen code's gain falls by up to 0.77 dB (ff_hot_lv) and rises by up
-# to 0.11 dB (ff_cold_rhigh) between 27 C, 1.8 V and the corners, so the
-# production target sits half the difference above 9 dB, which centres that
-# span in the 8.5 to 9.5 dB window.
+# Where the chosen code lies inside the trim range, the frozen code's gain
+# falls by up to 0.67 dB (ff_hot_lv) and rises by up to 0.10 dB (tt_hv)
+# between 27 C, 1.8 V and the corners, so the production target sits about
+# half the difference above 9 dB, which centres that span in the 8.5 to
+# 9.5 dB window. At ff with high-resistance passives the search stops at
+# code 15, short of the target, whatever its value.
 TARGET_DB = 9.33
 MID_TRIM = 8
 TRIM_CODES = range(16)

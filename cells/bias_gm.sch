@@ -171,11 +171,11 @@ N 1100 90 1000 90 {}
 C {devices/lab_pin.sym} 1140 60 0 0 {name=l47 lab=pbo}
 C {devices/lab_pin.sym} 1140 120 0 0 {name=l48 lab=nb}
 C {devices/lab_pin.sym} 1140 90 0 0 {name=l49 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -20 1900 0 0 {name=MCvbn1 L=2 W=156 nf=26 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -20 1900 0 0 {name=MCvbn1 L=2 W=120 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {64 ua copy} 40 1936 0 0 0.2 0.2 {}
+T {50 ua copy, mfa adds 12 ua} 40 1936 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 1900 0 0 {name=l50 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -20 2080 0 0 {name=MKvbn1 L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -368,11 +368,11 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {long and wide, so its vsg follows |vtp| with little of the current} 3740 1936 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3700 1900 0 0 {name=l104 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3680 2080 0 0 {name=MCvcasp L=1 W=21 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3680 2080 0 0 {name=MCvcasp L=1 W=15.3 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {50 ua sink} 3740 2116 0 0 0.2 0.2 {}
+T {37 ua sink, mfm adds 11 ua} 3740 2116 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3700 2080 0 0 {name=l105 lab=vss}
 C {devices/lab_pin.sym} 3700 1870 0 0 {name=l106 lab=vdd}
 C {devices/lab_pin.sym} 3700 2110 0 0 {name=l107 lab=vss}
@@ -512,3 +512,77 @@ C {devices/iopin.sym} -600 560 0 0 {name=p15 lab=vrs}
 C {devices/iopin.sym} -600 600 0 0 {name=p16 lab=pbo}
 C {devices/iopin.sym} -600 640 0 0 {name=p17 lab=pb}
 T {gate line brought out at the diode (pbo) and at the mirrors (pb), joined at the top level, so that a testbench can break the core's loop there} -560 620 0 0 0.2 0.2 {}
+T {supply feed-forward} -100 3580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -20 3700 0 0 {name=MFT L=2 W=72 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {30 ua tail, a copy of the reference} 40 3736 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -40 3700 0 0 {name=l172 lab=pb}
+C {devices/lab_pin.sym} 0 3670 0 0 {name=l173 lab=vdd}
+C {devices/lab_pin.sym} 0 3700 0 0 {name=l174 lab=vdd}
+C {devices/lab_pin.sym} 0 3730 0 0 {name=l175 lab=ft}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -20 3880 0 0 {name=MFA L=1 W=50 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {feeds the vbn1 copy, less as the supply rises} 40 3916 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -40 3880 0 0 {name=l176 lab=sa}
+C {devices/lab_pin.sym} 0 3850 0 0 {name=l177 lab=ft}
+C {devices/lab_pin.sym} 0 3880 0 0 {name=l178 lab=ft}
+C {devices/lab_pin.sym} 0 3910 0 0 {name=l179 lab=vbn1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 3880 0 0 {name=MFA2 L=1 W=30 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {its share lifts vcasp with the supply, so the mirror keeps both margins} 540 3916 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 460 3880 0 0 {name=l180 lab=sa}
+C {devices/lab_pin.sym} 500 3850 0 0 {name=l181 lab=ft}
+C {devices/lab_pin.sym} 500 3880 0 0 {name=l182 lab=ft}
+C {devices/lab_pin.sym} 500 3910 0 0 {name=l183 lab=fn}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 3880 0 0 {name=MFB L=1 W=80 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {gate on vbn8, which has almost no temperature coefficient} 1040 3916 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 960 3880 0 0 {name=l184 lab=vbn8}
+C {devices/lab_pin.sym} 1000 3850 0 0 {name=l185 lab=ft}
+C {devices/lab_pin.sym} 1000 3880 0 0 {name=l186 lab=ft}
+C {devices/lab_pin.sym} 1000 3910 0 0 {name=l187 lab=vss}
+T {the a side carries two thirds of the tail, so it can add at most a third at low supply or slow devices} -100 3960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 4100 0 0 {name=MFN L=1 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {diode} 540 4136 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 460 4100 0 0 {name=l188 lab=fn}
+C {devices/lab_pin.sym} 500 4070 0 0 {name=l189 lab=fn}
+C {devices/lab_pin.sym} 500 4100 0 0 {name=l190 lab=vss}
+C {devices/lab_pin.sym} 500 4130 0 0 {name=l191 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 980 4100 0 0 {name=MFM L=1 W=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {1.5 x mfn, takes the share from the vcasp diode} 1040 4136 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 960 4100 0 0 {name=l192 lab=fn}
+C {devices/lab_pin.sym} 1000 4070 0 0 {name=l193 lab=vcasp}
+C {devices/lab_pin.sym} 1000 4100 0 0 {name=l194 lab=vss}
+C {devices/lab_pin.sym} 1000 4130 0 0 {name=l195 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1500 3700 0 0 {name=RFA1 W=0.35 L=246.8 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1500 3670 0 0 {name=l196 lab=vdd}
+C {devices/lab_pin.sym} 1500 3730 0 0 {name=l197 lab=sa}
+C {devices/lab_pin.sym} 1480 3700 0 0 {name=l198 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1500 3880 0 0 {name=RFA2 W=0.35 L=179.8 model=res_high_po spiceprefix=X mult=1}
+T {sa at 0.42 of the supply, 400 kohm in all} 1540 3916 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1500 3850 0 0 {name=l199 lab=sa}
+C {devices/lab_pin.sym} 1500 3910 0 0 {name=l200 lab=vss}
+C {devices/lab_pin.sym} 1480 3880 0 0 {name=l201 lab=vss}
+C {devices/capa.sym} 2550 3400 0 0 {name=Cw18 value=1f}
+C {devices/lab_pin.sym} 2550 3370 0 0 {name=l202 lab=ft}
+C {devices/lab_pin.sym} 2550 3430 0 0 {name=l203 lab=vss}
+C {devices/capa.sym} 2700 3400 0 0 {name=Cw19 value=2f}
+C {devices/lab_pin.sym} 2700 3370 0 0 {name=l204 lab=sa}
+C {devices/lab_pin.sym} 2700 3430 0 0 {name=l205 lab=vss}
+C {devices/capa.sym} 3000 3400 0 0 {name=Cw21 value=1f}
+C {devices/lab_pin.sym} 3000 3370 0 0 {name=l206 lab=fn}
+C {devices/lab_pin.sym} 3000 3430 0 0 {name=l207 lab=vss}

@@ -339,7 +339,8 @@ Changes after the revision
 The revision for the corners and the layout was built, and the build
 departed from it in the places below. The changes were then read by one
 more reviewer, who saw only the specification, the plan and these changes
-and worked the cases by hand (RC1 to RC5 below).
+and worked the cases by hand (RC1 to RC5 below). CH15 has not been
+reviewed yet.
 
 .. list-table::
    :header-rows: 1
@@ -425,6 +426,31 @@ and worked the cases by hand (RC1 to RC5 below).
      - A shorter power-up would need a stronger boost, which review case
        CH7 warns could act in operation.
      - ``supply`` at every corner (recorded below).
+   * - CH15
+     - A supply feed-forward in bias_gm. A PMOS pair (MFA and MFA2 against
+       MFB, L 1 um, bodies on their common source) on a 30 uA copy of the
+       reference compares 0.42 of the supply (RFA1, RFA2) with vbn8. MFA
+       feeds the vbn1 copy beside MCvbn1, so vbn1 and M1's current fall as
+       the supply rises. MFA2's share is mirrored by MFN and MFM out of the
+       vcasp diode, so vcasp rises with the supply and the mirror's diode
+       keeps the margins of its unit and its cascode. The MFA side carries
+       two thirds of the tail, which caps what it can add at low supply and
+       slow devices. MCvbn1 and MCvcasp are narrower by the currents that
+       the pair adds. The case: with the code frozen at 27 C and 1.8 V the
+       top-step gain rose about 3 dB/V, and gain_top_trimmed read 9.58 dB
+       at tt_hv and 9.82 dB at ff_zero_hv.
+     - serious
+     - The pair compares the supply with a diode voltage, so a process or
+       trim shift of vbn8 acts like a change of supply. At ff with
+       high-resistance passives the gain at 27 C and 1.8 V falls about
+       0.37 dB and the trim stops at code 15. M1 runs at less current at
+       fast transistors and 1.9 V, where the noise figure rises. Supply
+       ripple reaches vbn1 through the pair, filtered by Cvbn1. The new
+       devices add their mismatch to vbn1 and vcasp.
+     - ``trim`` and ``headroom`` at every corner, with MFT, MFA, MFA2, MFB
+       and MFM in the headroom list; ``steps``, ``startup``, ``bias_loop``,
+       ``tran``, ``supply`` and ``servo`` (recorded below). Not yet run over
+       mismatch samples.
 
 Review of the changes after the revision
 ----------------------------------------
@@ -601,3 +627,49 @@ Figures are rounded.
    * - joined against Magic's netlist
      - ``steps`` at tt: top step 7.375 dB and step error 0.2946 dB on
        both, with RB at ten units.
+
+Recorded runs of the supply feed-forward
+----------------------------------------
+
+From ``signoff sim signoff/bukas.toml BENCH --corner CORNER --samples 0``
+on change CH15, mirror_array extracted (joined), every other cell
+schematic. The figures before the change come from the same commands on
+its parent. Figures are rounded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Run
+     - Result
+   * - ``trim``, thirteen corners
+     - gain_top_trimmed 8.58 dB (ff_hot_rhigh) to 9.35 dB (tt_hv), before
+       8.54 dB (ff_hot_lv) to 9.82 dB (ff_zero_hv). gain_drift -0.88 dB at
+       worst (ff_hot_lv, trim code 15), before -0.97 dB. gain_rise
+       0.064 dB a code at worst (ss_hot_rlow), before 0.066 dB. nf_top
+       8.85 dB at worst (ff_hot_rhigh), before 8.51 dB. S11 -12.8 dB and
+       S22 -11.5 dB at worst, K 283 or more, delta 0.965 or less.
+   * - ``headroom``, thirteen corners
+     - Smallest margin +0.0036 V (ss_hot_rlow), before +0.0023 V
+       (ff_hot). mirror_budget_hot +0.0086 V at ss_hot_rlow, before
+       +0.0123 V. mirror_budget_cold +0.0146 V at ff_cold_rhigh, before
+       +0.0045 V.
+   * - ``steps`` at tt and ss_hot
+     - Step error 0.14 dB and 0.22 dB.
+   * - ``startup`` at tt and ff_hot_lv
+     - Reference 129 uA and 196 uA; start-up current 9e-7 and 2e-6
+       percent of the reference.
+   * - ``bias_loop`` at tt and ff_hot_lv
+     - Gain margin 6.0 dB and 5.2 dB.
+   * - ``tran`` at tt
+     - function_typical 0.35 dB, function 0.63 dB, gain 100 ns after a code
+       change within 0.020 dB.
+   * - ``supply`` and ``servo`` at tt
+     - 14.0 mA; phase margin 78 degrees.
+   * - Probe deck at 27 C, frozen code, 1.7, 1.8 and 1.9 V
+     - From 1.7 to 1.8 V and from 1.8 to 1.9 V the top-step gain rises
+       0.16 and 0.10 dB at tt (code 9),
+       before 0.34 and 0.30 dB; 0.19 and 0.10 dB at ss (code 13), before
+       0.35 and 0.32 dB; 0.24 and 0.17 dB at ff with high-resistance
+       passives (code 15), before 0.43 and 0.39 dB. From 27 C to -40 C and
+       to 105 C at 1.8 V the gain moves within 0.05 dB of its change before.

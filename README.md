@@ -16,7 +16,9 @@ code. M4 is copied from the same leg as M6, and the few percent by which M6
 exceeds M4 is taken by an always-on residue sink on the same gate line. A
 slow servo (sink_servo) trims that line so that node b sits on its
 reference, and a code change needs no servo action beyond the sinks'
-mismatch.
+mismatch. A supply feed-forward in bias_gm lowers the input stage's bias and
+lifts the mirror's cascode bias as the supply rises, which halves the rise
+of the trimmed gain with the supply.
 
 ```
 rfin -Cin-Lg-+                         gain[6:0]
@@ -83,9 +85,11 @@ stage and the sink servo), passes DRC and LVS and gives a step error of
 ![mirror array layout](doc/mirror_array_layout.png)
 
 The rows still open, with their figures, and the parts not built yet are
-listed in signoff/pending, which CI prints. The frozen-code gain falls at
-the low supply by about 3 dB/V, spread over the input stage, the mirror and
-the follower, so every corner at 1.7 V misses the drift row. The drawn
+listed in signoff/pending, which CI prints. With the supply feed-forward the
+frozen-code gain still moves 1.0 to 2.4 dB/V with the supply, down from 3.0
+to 4.3 dB/V, and it falls at the cold end and, at ff, at the hot end, so the
+drift row stays open (probe decks at tt, ss and ff, mirror_array extracted,
+on the change that added the feed-forward). The drawn
 array's wiring on the cascode nodes costs the small branches more than the
 large ones, which sets the step error at the slow corners.
 

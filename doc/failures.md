@@ -342,3 +342,64 @@ start-up passes 3.9 percent there and misses it. Once MS3 is off its
 channel current ([id]) is about 1e-19 percent of the reference, and its
 drain junction ([ibd], about 1.2 pA at tt) carries the rest, so the bench
 reads both.
+
+## Trimmed gain rising with the supply, third attempt
+
+With the code frozen at 27 C and 1.8 V, the trimmed top-step gain read
+9.58 dB at tt_hv and 9.82 dB at ff_zero_hv against 9.5 dB (``trim``,
+mirror_array extracted, before the supply feed-forward). At the frozen code
+the gain rose 0.30 to 0.34 dB per 0.1 V at tt, 0.32 to 0.35 dB at ss and 0.39
+to 0.43 dB at ff with high-resistance passives (probe deck at 27 C, 1.7 to
+1.9 V, same view). Current probes between the input stage and the array,
+between the array and the common-gate stage and in M5's drain split the
+0.30 dB of tt from 1.8 to 1.9 V into the input Gm (+0.11 dB), the array's
+transfer from node d to node a (+0.11 dB), the division at node a
+(+0.02 dB), node b (+0.02 dB) and the follower (+0.05 dB).
+
+Two mechanisms add up. Every current rises with the supply. The reference
+rises 1.5 percent per 0.1 V through the channel-length modulation of the
+core. M1 rises 1.9 percent, because node d follows the supply and M1's drain,
+under M2 at L 0.15 um, rises 8 mV with it. M5 rises 3.3 percent,
+because MCvbp6 adds its own modulation, and M8 rises 2.3 percent, because its
+drain follows node b as well. The node levels add the rest. The array's transfer
+rises by about 1 dB/V with vdd minus V(a), which grows 41 mV per 0.1 V, and
+node b gains through M6's output conductance as vdd minus V(b) grows. With
+the ground-referenced lines held and the supply-referenced lines held to the
+supply, 0.12 dB per 0.1 V was still left.
+
+Four designs were tried before the one that landed:
+
+- A differential pair lowering the vbn1 copy as the supply rises cut the
+  slope by about 0.25 dB per 0.1 V at every process and gave a trimmed gain
+  of 8.62 to 9.35 dB over the thirteen corners. It moved M1's current by -13
+  to +10 percent at the crossings, where the low-voltage cascode mirror has a
+  few millivolts, and ``headroom`` read -0.0065 V at ff_hot and -0.050 V at
+  ff_hot_rhigh (the diode's cascode, at low current), -0.011 V at
+  ss_hot_rlow (the diode unit, at high current) and mirror_budget_hot
+  -0.008 V.
+- The pair's other half fed straight into vcasp had no headroom at fast
+  transistors and 1.9 V, where vcasp sits too close to the supply for a
+  PMOS to feed it (-0.088 V at ff_hot_rhigh).
+- Raising the vbn1 copy's drain with the supply (MKvbn1's gate on a divider
+  between vdd and vcas) and a sink fed by a resistor from the supply each
+  moved the gain at 1.8 V by 0.3 to 0.9 dB between -40 and 105 C at tt. The
+  first took the copy off M1's drain voltage, and the second drew a current
+  with another temperature coefficient than the reference's.
+- The same pair acting on vbn8, the follower's current, needed about twice
+  the relative change of current and cost 0.09 to 0.28 dB at ff and 105 C.
+
+The feed-forward that landed is review case CH15. Its pair keeps two thirds
+of the tail on the side that feeds the vbn1 copy, which caps the rise of M1's
+current at low supply and slow devices, and a share of that side is taken
+from the vcasp diode so that vcasp rises with the supply and the mirror keeps
+both margins. At the frozen code the gain now rises 0.10 to 0.16 dB per
+0.1 V at tt, 0.10 to 0.19 dB at ss and 0.17 to 0.24 dB at ff, and its change
+from 27 C to -40 C and 105 C at 1.8 V moved by 0.05 dB at most (probe deck,
+this change). Over the thirteen corners the trimmed gain is 8.58 dB
+(ff_hot_rhigh) to 9.35 dB (tt_hv), so gain_top_trimmed is met, and
+gain_drift is -0.88 dB at worst (ff_hot_lv, trim code 15). The slope is
+halved, not removed. The noise figure at ff_hot_rhigh rose from 8.51 to
+8.85 dB, because M1 runs at less current there, and at ff with
+high-resistance passives the trim reaches only 8.85 dB at code 15 against
+its 9.33 dB target. The mismatch rows and the crossing benches were not run
+on this change.
