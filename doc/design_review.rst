@@ -448,9 +448,9 @@ reviewed yet.
        ripple reaches vbn1 through the pair, filtered by Cvbn1. The new
        devices add their mismatch to vbn1 and vcasp.
      - ``trim`` and ``headroom`` at every corner, with MFT, MFA, MFA2, MFB
-       and MFM in the headroom list; ``steps``, ``startup``, ``bias_loop``,
-       ``tran``, ``supply`` and ``servo`` (recorded below). Not yet run over
-       mismatch samples.
+       and MFM in the headroom list; ``steps``, ``startup``, ``bias_loop``
+       and ``tran`` at every corner; ``supply`` and ``servo`` (recorded below).
+       Not yet run over mismatch samples.
 
 Review of the changes after the revision
 ----------------------------------------
@@ -654,18 +654,21 @@ its parent. Figures are rounded.
        (ff_hot). mirror_budget_hot +0.0086 V at ss_hot_rlow, before
        +0.0123 V. mirror_budget_cold +0.0146 V at ff_cold_rhigh, before
        +0.0045 V.
-   * - ``steps`` at tt and ss_hot
-     - Step error 0.14 dB and 0.22 dB.
-   * - ``startup`` at tt and ff_hot_lv
-     - Reference 129 uA and 196 uA; start-up current 9e-7 and 2e-6
-       percent of the reference.
-   * - ``bias_loop`` at tt and ff_hot_lv
-     - Gain margin 6.0 dB and 5.2 dB.
-   * - ``tran`` at tt
-     - function_typical 0.35 dB, function 0.63 dB, gain 100 ns after a code
-       change within 0.020 dB.
-   * - ``supply`` and ``servo`` at tt
-     - 14.0 mA; phase margin 78 degrees.
+   * - ``steps``, thirteen corners
+     - Step error 0.14 dB at tt, 0.22 dB at worst (ss_hot).
+   * - ``startup``, thirteen corners
+     - Reference 129 uA at tt, 86 uA at worst (ss_cold, trim code 0);
+       start-up current 3.3e-6 percent of the reference at most.
+   * - ``bias_loop``, thirteen corners
+     - Gain margin 6.0 dB at tt, 5.0 dB at worst (ss_hot_rlow).
+   * - ``tran``, thirteen corners
+     - function_typical 0.35 dB at tt. function 0.63 dB at tt, 0.83 dB at
+       worst (ff_hot_rhigh). Gain 100 ns after a code change within
+       0.020 dB of its final value at tt, 0.053 dB at worst (ff_hot_lv).
+   * - ``supply`` at tt, ff_hot_lv and ss_hot_rlow
+     - 14.0 mA, 21.9 mA and 22.2 mA.
+   * - ``servo`` at tt
+     - Phase margin 78 degrees.
    * - Probe deck at 27 C, frozen code, 1.7, 1.8 and 1.9 V
      - From 1.7 to 1.8 V and from 1.8 to 1.9 V the top-step gain rises
        0.16 and 0.10 dB at tt (code 9),

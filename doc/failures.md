@@ -358,14 +358,14 @@ transfer from node d to node a (+0.11 dB), the division at node a
 
 Two mechanisms add up. Every current rises with the supply. The reference
 rises 1.5 percent per 0.1 V through the channel-length modulation of the
-core. M1 rises 1.9 percent, because node d follows the supply and M1's drain,
-under M2 at L 0.15 um, rises 8 mV with it. M5 rises 3.3 percent,
-because MCvbp6 adds its own modulation, and M8 rises 2.3 percent, because its
-drain follows node b as well. The node levels add the rest. The array's transfer
-rises by about 1 dB/V with vdd minus V(a), which grows 41 mV per 0.1 V, and
-node b gains through M6's output conductance as vdd minus V(b) grows. With
-the ground-referenced lines held and the supply-referenced lines held to the
-supply, 0.12 dB per 0.1 V was still left.
+core. M1 rises 1.9 percent, because node d follows the supply and M1's
+drain, under M2 at L 0.15 um, rises 8 mV with it. M5 rises 3.3 percent,
+because MCvbp6 adds its own modulation, and M8 rises 2.3 percent, because
+its drain follows node b as well. The node levels add the rest. The array's
+transfer rises by about 1 dB/V with vdd minus V(a), which grows 41 mV per
+0.1 V, and node b gains through M6's output conductance as vdd minus V(b)
+grows. With the ground-referenced lines held and the supply-referenced lines
+held to the supply, 0.12 dB per 0.1 V was still left.
 
 Four designs were tried before the one that landed:
 
@@ -401,5 +401,6 @@ gain_drift is -0.88 dB at worst (ff_hot_lv, trim code 15). The slope is
 halved, not removed. The noise figure at ff_hot_rhigh rose from 8.51 to
 8.85 dB, because M1 runs at less current there, and at ff with
 high-resistance passives the trim reaches only 8.85 dB at code 15 against
-its 9.33 dB target. The mismatch rows and the crossing benches were not run
-on this change.
+its 9.33 dB target. ``headroom``, ``steps``, ``startup``, ``bias_loop`` and
+``tran`` stay met at the thirteen corners. The mismatch rows were not run on
+this change.
