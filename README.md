@@ -16,7 +16,9 @@ code. M4 is copied from the same leg as M6, and the few percent by which M6
 exceeds M4 is taken by an always-on residue sink on the same gate line. A
 slow servo (sink_servo) trims that line so that node b sits on its
 reference, and a code change needs no servo action beyond the sinks'
-mismatch.
+mismatch. A supply feed-forward in bias_gm lowers the input stage's bias and
+lifts the mirror's cascode bias as the supply rises, which halves the rise
+of the trimmed gain with the supply.
 
 ```
 rfin -Cin-Lg-+                         gain[6:0]
@@ -97,12 +99,13 @@ in signoff/pending and described in doc/failures.md.
 ![mirror array layout](doc/mirror_array_layout.png)
 
 The rows still open, with their figures, and the parts not built yet are
-listed in signoff/pending, which CI prints. The frozen code's gain rises
-about 0.31 dB for each 0.1 V of supply at tt, spread over the mirror, the
-common-gate stage and the bias lines, so no production target keeps the
-trimmed gain in its window both at 1.7 V and hot and at 1.9 V near 0 C.
-The same drift spreads with mismatch, which moves some trimmed dies out of
-the window at the corners where it has least margin.
+listed in signoff/pending, which CI prints. A supply feed-forward in the
+bias (bias_gm) trims the input stage's current and the mirror's cascode
+bias as the supply moves, so the frozen code's gain now moves 1.0 to
+2.4 dB/V with the supply, down from 3.0 to 4.3 dB/V (probe decks at tt, ss
+and ff, 27 C, mirror_array extracted). It still falls at the cold end and,
+at ff, at the hot end, so the drift row stays open, and the drift spreads
+with mismatch, which moves some trimmed dies out of the window.
 
 ## Building and checking
 
