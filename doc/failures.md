@@ -476,3 +476,17 @@ high-resistance passives the trim reaches only 8.85 dB at code 15 against
 its 9.33 dB target. ``headroom``, ``steps``, ``startup``, ``bias_loop`` and
 ``tran`` stay met at the thirteen corners. The mismatch rows were not run on
 this change.
+
+## Servo bench on a railed operating point
+
+With the supply feed-forward in, ``servo`` gave no figure at tt_hv: the dc
+solution failed gmin and source stepping, and the transient fallback
+settled with the servo's output at 0.41 V and node b at 1.70 V against
+1.35 V of vrs, so the loop gain was below unity at 10 Hz (``signoff run``
+of the merge of the feed-forward, mirror_array extracted). ``tran`` powers
+the amplifier up at the same corner and meets its rows, so that state is
+not where the power-up lands. The bench now starts the dc solution with b
+at 0.712 of the supply, the level of vrs, and reads a phase margin of
+77.5 degrees at tt_hv (``servo`` at tt_hv, tt, ss_cold, ff_zero_hv and
+ff_hot_lv, same view). Whether the railed state can hold in the circuit
+was not run.
