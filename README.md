@@ -50,45 +50,48 @@ single-finger devices joined into instances of the same units and all of its
 parasitic capacitance, in place of the schematic. The other cells are
 simulated from their xschem schematics with junction areas and estimated
 wire loads. All figures below come from one
-`signoff run signoff/bukas.toml` in that view (commit "Records of the
-trimmed gain at 1.9 V and over mismatch"), at tt (1.8 V, 27 C) unless a
-corner is named. The thirteen corners are the five of the specification,
-six crossings of its ranges and two points inside them at
+`signoff run signoff/bukas.toml` in that view (commit "Merge the supply
+feed-forward in the bias"), at tt (1.8 V, 27 C) unless a corner is named,
+except the servo's, which come from `signoff sim signoff/bukas.toml servo`
+on the commit after it. The thirteen corners are the five of the
+specification, six crossings of its ranges and two points inside them at
 1.9 V (doc/corners.rst). There is no model yet.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| top-step gain after trim | 8.5 to 9.5 dB | 9.28 dB at tt; 8.54 (ff_hot_lv) to 9.45 dB (ss_cold_hv) at the corners and crossings; missed inside the supply range at ff_zero_hv (9.82) and tt_hv (9.58) | trim, thirteen corners |
-| the same, each of 30 mismatch dies trimmed on its own (a row of this project) | 8.5 to 9.5 dB | 8.35 to 9.60 dB; 26 of 90 dies outside at ff_hot_lv, ss_cold_hv and ff_cold_rhigh | trim, 30 samples at three corners |
-| gain drift at the frozen code (a row of this project) | -0.3 to +0.3 dB | -0.97 dB (ff_hot_lv) to +0.72 dB (ff_zero_hv); missed at seven corners | trim, thirteen corners |
-| gain rises with the trim code (a row of this project) | above 0 dB | 0.066 dB a code at worst (ss_hot_rlow) | trim, thirteen corners |
-| 3 dB step error, untrimmed | 0.4 dB | 0.13 dB at tt, 0.21 dB worst (ss_hot) | steps, thirteen corners |
-| 3-sigma step error, 30 mismatch samples | 0.7 dB | 0.24 dB | steps, tt mismatch |
+| top-step gain after trim | 8.5 to 9.5 dB | 9.25 dB at tt; 8.56 (ff_hot_rhigh) to 9.35 dB (tt_hv) | trim, thirteen corners |
+| the same, each of 30 mismatch dies trimmed on its own (a row of this project) | 8.5 to 9.5 dB | 7.98 to 9.47 dB; 9 of 30 dies low at ff_cold_rhigh, where the trim runs out of range, and 2 at ff_hot_lv | trim, 30 samples at three corners |
+| gain drift at the frozen code (a row of this project) | -0.3 to +0.3 dB | -0.88 dB (ff_hot_lv) to +0.40 dB (ff_zero_hv); missed at six corners | trim, thirteen corners |
+| gain rises with the trim code (a row of this project) | above 0 dB | 0.064 dB a code at worst (ss_hot_rlow) | trim, thirteen corners |
+| 3 dB step error, untrimmed | 0.4 dB | 0.16 dB at tt, 0.24 dB worst (ss_hot) | steps, thirteen corners |
+| 3-sigma step error, 30 mismatch samples | 0.7 dB | 0.29 dB | steps, tt mismatch |
 | S11, 2.40 to 2.4835 GHz, all codes | -10 dB | -16.3 dB at tt, -12.8 dB worst (ss_hot_rlow) | trim, thirteen corners |
-| S22, same conditions | -10 dB | -15.1 dB at tt, -11.7 dB worst (ff_cold) | trim, thirteen corners |
-| noise figure, top step | 9 dB | 6.9 dB at tt, 8.5 dB worst (ff_hot_rhigh) | trim, thirteen corners |
-| supply current, top code, mid trim | 18 mA | 14.4 mA | supply, tt |
-| Rollett K, 0.1 to 10 GHz | above 1 | 249 worst (ff_hot_lv) | trim, thirteen corners |
+| S22, same conditions | -10 dB | -14.8 dB at tt, -11.5 dB worst (ff_cold) | trim, thirteen corners |
+| noise figure, top step | 9 dB | 6.9 dB at tt, 8.9 dB worst (ff_hot_rhigh) | trim, thirteen corners |
+| supply current, top code, mid trim | 18 mA | 14.0 mA | supply, tt |
+| Rollett K, 0.1 to 10 GHz | above 1 | 283 worst (ff_hot_lv) | trim, thirteen corners |
 | delta, 0.1 to 10 GHz | below 1 | 0.965 worst (ff_hot) | trim, thirteen corners |
 | bias start-up, trim codes 0, 8, 15 | 40 uA | 129 uA at tt, 86 uA worst (ss_cold) | startup, 1 us and 1 ms ramps |
 | start-up current once running (a row of this project) | 0.1 % of the reference | 3.3e-6 % worst (ff_hot_rhigh) | startup, thirteen corners |
 | bias loop gain margin (a row of this project) | 3 dB | 6.0 dB at tt, 5.0 dB worst (ss_hot_rlow) | bias_loop, thirteen corners |
-| sink servo phase margin, codes 0 and 7 | 45 degrees | 78 degrees at tt, 71 worst (ff_cold_rhigh) | servo, thirteen corners |
-| headroom margin, trim codes 0, 8, 15 (a row of this project) | 0 V or more | +0.061 V at tt, +0.002 V worst (ff_hot) | headroom, thirteen corners |
-| mirror diode budget (rows of this project) | 0 V or more | +0.012 V (ss_hot_rlow, code 15), +0.004 V (ff_cold_rhigh, code 0) | headroom |
-| gain settled 100 ns after a code change (a row of this project) | 0.1 dB | 0.019 dB at tt, 0.051 dB worst (ff_hot) | tran, thirteen corners |
-| function at typical, from power-up | 1.5 dB | 0.57 dB | tran, tt |
-| function at every corner | 1.0 dB | 0.62 dB at tt, 0.82 dB worst (ff_hot_rhigh) | tran, thirteen corners |
+| sink servo phase margin, codes 0 and 7 | 45 degrees | 78 degrees at tt, 72 worst (ff_cold_rhigh) | servo, thirteen corners |
+| headroom margin, trim codes 0, 8, 15 (a row of this project) | 0 V or more | +0.068 V at tt, +0.004 V worst (ss_hot_rlow) | headroom, thirteen corners |
+| mirror diode budget (rows of this project) | 0 V or more | +0.009 V (ss_hot_rlow, code 15), +0.015 V (ff_cold_rhigh, code 0) | headroom |
+| gain settled 100 ns after a code change (a row of this project) | 0.1 dB | 0.020 dB at tt, 0.052 dB worst (ff_hot_lv) | tran, thirteen corners |
+| function at typical, from power-up | 1.5 dB | 0.36 dB | tran, tt |
+| function at every corner | 1.0 dB | 0.71 dB at tt, 0.92 dB worst (ff_hot_rhigh) | tran, thirteen corners |
 | model agreement | 0.3 dB | no model yet | none |
 | S11 spread across codes (stretch) | 0.5 dB | 0.006 dB | sparam, tt |
-| output 1 dB compression (stretch) | -15 dBm | -13.8 dBm | p1db, tt |
+| output 1 dB compression (stretch) | -15 dBm | -14.2 dBm | p1db, tt |
 
 The array alone, in its own configuration (signoff/mirror_array.toml, the
 extracted layout driven by the input stage and loaded by the common-gate
-stage and the sink servo), passes DRC and LVS. On the layout of the last
-change its step error is 0.14 dB at tt and 0.22 dB at ss_hot against
-0.4 dB (`signoff sim signoff/mirror_array.toml array`, capacitance-only
-extraction), and its area is 19,052 um2.
+stage and the sink servo), passes DRC and LVS, and both of its planted
+layout faults are caught (`signoff run signoff/mirror_array.toml`). Its
+step error is 0.15 dB at tt and 0.23 dB at worst (ss_hot) against 0.4 dB
+(`signoff sim signoff/mirror_array.toml array` on the commit after the
+supply feed-forward, capacitance-only extraction), and its area is
+19,052 um2.
 
 Wire resistance is not yet in the view that the rows run on. Magic's
 extraction with resistance, joined the same way, gives a step error of
