@@ -369,6 +369,44 @@ mismatch samples", mirror_array extracted, other cells schematic).
      - 9.23 to 9.43 dB
      - none
 
+With the supply feed-forward of change CH15 (doc/design_review.rst) the
+same row was run again in the ``signoff run`` of commit "Merge the supply
+feed-forward in the bias" (same view).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 12 18 18 18
+
+   * - Corner
+     - Gain at code 8, 27 C, 1.8 V
+     - Codes chosen
+     - Drift at the chosen code
+     - Trimmed gain
+     - Samples outside 8.5 to 9.5 dB
+   * - ff_hot_lv
+     - 8.70 to 9.50 dB
+     - 7 to 11
+     - -1.20 to -0.73 dB
+     - 8.45 to 8.78 dB
+     - 2 of 30, both low
+   * - ss_cold_hv
+     - 6.81 to 8.53 dB
+     - 11 to 15
+     - -0.34 to +0.11 dB
+     - 8.73 to 9.40 dB
+     - none
+   * - ff_cold_rhigh
+     - 6.09 to 7.61 dB
+     - 15 on every die
+     - -0.28 to +0.22 dB
+     - 7.98 to 9.47 dB
+     - 9 of 30, all low
+
+The feed-forward narrows the drift, but it lowers the gain at 27 C and
+1.8 V at fast transistors with high-resistance passives, where every die
+now needs the top code and a third of them cannot reach the window. The
+trim's reach, not only the drift, now sets the yield there.
+
 Two things push a die out. One trim step is 0.15 to 0.26 dB at 27 C and
 1.8 V, so a die can land up to half a step from the target, and the frozen
 code's drift itself spreads with mismatch (sigma 0.12 dB at ff_hot_lv and

@@ -618,9 +618,11 @@ Recorded runs of the revision
 
 From one ``signoff run`` of signoff/bukas.toml with mirror_array extracted
 (joined) and every other cell schematic, at the thirteen corners (commit
-"Records of the trimmed gain at 1.9 V and over mismatch"), and one of
+"Merge the supply feed-forward in the bias"), ``servo`` at the thirteen
+corners on the commit after it, and one ``signoff run`` of
 signoff/mirror_array.toml on the extracted array at the five corners of the
-specification (same commit). Figures are rounded.
+specification (commit "Merge the wire-resistance extraction and the widened
+array supply"). Figures are rounded.
 
 .. list-table::
    :header-rows: 1
@@ -629,32 +631,32 @@ specification (same commit). Figures are rounded.
    * - Run
      - Result
    * - ``trim``
-     - Trimmed top step 9.28 dB at tt, 8.54 to 9.45 dB at the corners and
-       crossings, 9.82 dB at ff_zero_hv and 9.58 dB at tt_hv. Frozen-code
-       drift from -0.97 dB (ff_hot_lv) to +0.72 dB (ff_zero_hv). Over 30
-       mismatch dies at each of ff_hot_lv, ss_cold_hv and ff_cold_rhigh
-       the trimmed gain runs from 8.35 to 9.60 dB, with 26 of the 90 dies
-       outside the window. The gain rises with the trim code by 0.066 dB a
-       code at worst (ss_hot_rlow).
+     - Trimmed top step 9.25 dB at tt, 8.56 dB (ff_hot_rhigh) to 9.35 dB
+       (tt_hv) over the thirteen corners. Frozen-code drift from -0.88 dB
+       (ff_hot_lv) to +0.40 dB (ff_zero_hv). Over 30 mismatch dies at each
+       of ff_hot_lv, ss_cold_hv and ff_cold_rhigh the trimmed gain runs
+       from 7.98 to 9.47 dB, with 11 of the 90 dies outside the window.
+       The gain rises with the trim code by 0.064 dB a code at worst
+       (ss_hot_rlow).
    * - ``headroom``
-     - Smallest margin +0.002 V (ff_hot), met at every corner; mirror
-       budget +0.012 V at ss_hot_rlow and +0.004 V at ff_cold_rhigh.
+     - Smallest margin +0.004 V (ss_hot_rlow), met at every corner; mirror
+       budget +0.009 V at ss_hot_rlow and +0.015 V at ff_cold_rhigh.
    * - ``steps``
-     - Step error 0.13 dB at tt, 0.21 dB at ss_hot; mean plus 3 sigma over
-       30 mismatch samples 0.24 dB.
+     - Step error 0.16 dB at tt, 0.24 dB at ss_hot; mean plus 3 sigma over
+       30 mismatch samples 0.29 dB.
    * - ``tran``
-     - Gain 100 ns after each code change within 0.051 dB of its final
-       value at every corner. Ladder error 0.62 dB at tt, 0.82 dB at
+     - Gain 100 ns after each code change within 0.052 dB of its final
+       value at every corner. Ladder error 0.71 dB at tt, 0.92 dB at
        ff_hot_rhigh.
    * - ``servo`` and ``bias_loop``
-     - Servo phase margin 71 degrees at worst (ff_cold_rhigh). Bias loop
+     - Servo phase margin 72 degrees at worst (ff_cold_rhigh). Bias loop
        gain margin 5.0 dB at worst (ss_hot_rlow).
    * - ``startup``
      - Reference 86 uA at worst (ss_cold); start-up current once running
        3.3e-6 percent of the reference at worst (ff_hot_rhigh).
    * - ``array``
-     - 0.13 dB at tt, 0.20 dB at ss_hot (extracted array, its own
-       configuration); both layout faults caught.
+     - 0.14 dB at tt, 0.22 dB at ss_hot (extracted array, its own
+       configuration); both layout faults caught, DRC and LVS clean.
 
 Recorded runs of the supply feed-forward
 ----------------------------------------
