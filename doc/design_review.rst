@@ -613,6 +613,71 @@ part, and the others are open.
        error 0.13 and 0.12 dB. All from ``signoff sim`` on this change,
        mirror_array extracted.
 
+Review of the supply feed-forward
+---------------------------------
+
+A reviewer who saw only the specification, the plan and change CH15 worked
+it through with decks of their own on the extracted array and reported these
+findings. The figures are the reviewer's, from a reconstruction of the
+circuit before the change set beside the circuit after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R3-1
+     - The pair compares the supply with vbn8, an NMOS gate voltage, which
+       is 38 mV lower at ff with high-resistance passives than at tt, so
+       MFA gives back less current there (7.4 against 11.2 uA). The gain
+       at 27 C and 1.8 V falls 0.37 dB at ff with high-resistance
+       passives, the trim stops at code 15 (8.84 dB), and the frozen code
+       reads 8.57 dB at ff, 105 C, 1.9 V. At the kit's sf corner with
+       high-resistance passives, -40 C, 1.9 V it reads 8.38 dB.
+     - serious
+     - Not mended. MCvbn1 at 128.4 um, which restores the copy of 63.7 uA
+       at tt, gave 9.55 dB at tt_hv and -3.9 mV of headroom at ss_hot_rlow
+       (``trim`` and ``headroom`` at thirteen corners), so it was not kept.
+       The crossing ff_hot_lv_rhigh (ff, 1.7 V, 105 C, high-resistance
+       passives) is now a corner, and gain_top_trimmed misses there with
+       8.15 dB (8.34 dB before the change). sf is not among the corners.
+     - ``trim`` at fourteen corners; row gain_top_trimmed in
+       signoff/pending.
+   * - R3-2
+     - At 1.9 V the change removes the supply rise that had hidden a fall
+       with temperature: at ff with high-resistance passives, 105 C, code
+       0 the drift is -0.38 dB (-0.06 dB before).
+     - serious
+     - Open, with the row gain_drift.
+     - ``trim`` at ff_hot_rhigh and ff_cold_rhigh (codes 0, 8, 15).
+   * - R3-3
+     - M1 runs about 9 percent lower, and the noise figure at ff with
+       high-resistance passives and 105 C reads 9.01 dB at 1.7 V on the
+       reviewer's bench, against 9 dB.
+     - serious
+     - The project's bench gives 8.93 dB at ff_hot_lv_rhigh (8.80 dB
+       before the change) and 8.86 dB at ff_hot_rhigh, both met, with
+       little margin.
+     - ``trim`` (nf_top) at ff_hot_lv_rhigh and ff_hot_rhigh.
+   * - R3-4
+     - The drift budget is still open at 1.7 V: -0.46 dB at tt, -40 C,
+       code 15 and -0.88 dB at ff_hot_lv, code 15.
+     - minor
+     - Open, with the row gain_drift.
+     - ``trim`` at every corner.
+   * - R3-5
+     - vbn8 rises with the reference, so MFA's share grows with the trim
+       code and the trim step grows from 0.25 to 0.29 dB at ff with
+       high-resistance passives. The steps stay monotonic.
+     - minor
+     - No change. The model must take M1's current from the bias bench at
+       each code.
+     - row gain_rise.
+
 Recorded runs of the revision
 -----------------------------
 

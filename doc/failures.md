@@ -490,3 +490,18 @@ at 0.712 of the supply, the level of vrs, and reads a phase margin of
 77.5 degrees at tt_hv (``servo`` at tt_hv, tt, ss_cold, ff_zero_hv and
 ff_hot_lv, same view). Whether the railed state can hold in the circuit
 was not run.
+
+## Trim out of reach at fast, hot, low-supply corners with high-resistance passives
+
+The crossings had paired fast transistors at 1.7 V and 105 C with
+low-resistance passives only. With high-resistance passives there
+(ff_hot_lv_rhigh) the production trim needs more than its top code: code 15
+gives 8.83 dB at 27 C and 1.8 V against the 9.33 dB target, and the frozen
+code then falls 0.68 dB, so the trimmed gain is 8.15 dB (``trim`` with
+``--at vdd=1.7`` at ff_hot_rhigh, mirror_array extracted). Before the supply
+feed-forward it was 8.34 dB at the same code, with a larger fall
+(-0.96 dB) but more reach (9.21 dB at code 15). A wider vbn1 copy (MCvbn1
+128.4 um in place of 120 um) gives the reach back, but raised the trimmed
+gain at tt_hv to 9.55 dB and left -3.9 mV of headroom at ss_hot_rlow
+(``trim`` and ``headroom`` at thirteen corners), so it was not kept. The
+crossing is now a corner, and the miss stands in signoff/pending.
