@@ -54,6 +54,13 @@ these crossings are where the design is most likely to fail:
      - 105 C
      - high
      - fast transistors with high-resistance passives, hot
+   * - ff_hot_lv_rhigh
+     - ff
+     - 1.7 V
+     - 105 C
+     - high
+     - fast and hot at the low supply with high-resistance passives, where
+       the trim needs its top code
 
 ``make crossings`` runs the block benches ``steps``, ``startup``,
 ``supply``, ``servo`` and ``headroom`` and the production trim (``trim``)
@@ -406,6 +413,13 @@ The feed-forward narrows the drift, but it lowers the gain at 27 C and
 1.8 V at fast transistors with high-resistance passives, where every die
 now needs the top code and a third of them cannot reach the window. The
 trim's reach, not only the drift, now sets the yield there.
+
+The same limit shows without mismatch at ff_hot_lv_rhigh, a crossing added
+after the feed-forward: the trim stops at code 15 with 8.83 dB at 27 C and
+1.8 V, and the trimmed gain at the crossing is 8.15 dB (8.34 dB before the
+feed-forward). Every other row holds there (``signoff sim`` of every bench
+at ff_hot_lv_rhigh, mirror_array extracted): step error 0.20 dB, noise
+figure 8.93 dB, headroom margin +0.008 V, function 0.82 dB.
 
 Two things push a die out. One trim step is 0.15 to 0.26 dB at 27 C and
 1.8 V, so a die can land up to half a step from the target, and the frozen

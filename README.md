@@ -53,13 +53,15 @@ wire loads. All figures below come from one
 `signoff run signoff/bukas.toml` in that view (commit "Merge the supply
 feed-forward in the bias"), at tt (1.8 V, 27 C) unless a corner is named,
 except the servo's, which come from `signoff sim signoff/bukas.toml servo`
-on the commit after it. The thirteen corners are the five of the
+on the commit after it. Those thirteen corners are the five of the
 specification, six crossings of its ranges and two points inside them at
-1.9 V (doc/corners.rst). There is no model yet.
+1.9 V (doc/corners.rst). A seventh crossing, ff_hot_lv_rhigh, was added
+after that run, and its figures come from `signoff sim` of every bench
+there. There is no model yet.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| top-step gain after trim | 8.5 to 9.5 dB | 9.25 dB at tt; 8.56 (ff_hot_rhigh) to 9.35 dB (tt_hv) | trim, thirteen corners |
+| top-step gain after trim | 8.5 to 9.5 dB | 9.25 dB at tt; 8.56 (ff_hot_rhigh) to 9.35 dB (tt_hv) over thirteen corners; missed at ff_hot_lv_rhigh (8.15 dB), where the trim runs out at code 15 | trim, fourteen corners |
 | the same, each of 30 mismatch dies trimmed on its own (a row of this project) | 8.5 to 9.5 dB | 7.98 to 9.47 dB; 9 of 30 dies low at ff_cold_rhigh, where the trim runs out of range, and 2 at ff_hot_lv | trim, 30 samples at three corners |
 | gain drift at the frozen code (a row of this project) | -0.3 to +0.3 dB | -0.88 dB (ff_hot_lv) to +0.40 dB (ff_zero_hv); missed at six corners | trim, thirteen corners |
 | gain rises with the trim code (a row of this project) | above 0 dB | 0.064 dB a code at worst (ss_hot_rlow) | trim, thirteen corners |
