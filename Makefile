@@ -81,7 +81,7 @@ typical: netlists extracted
 
 # block benches and the trim at the crossings kept as corners; a failing bench
 # is recorded and the run goes on
-CROSSINGS := ss_cold_hv ff_hot_lv ss_cold_rlow ss_hot_rlow ff_cold_rhigh ff_hot_rhigh
+CROSSINGS := ss_cold_hv ff_hot_lv ss_cold_rlow ss_hot_rlow ff_cold_rhigh ff_hot_rhigh ff_hot_lv_rhigh
 CROSSING_BENCHES := steps startup supply servo bias_loop headroom trim
 crossings: netlists extracted
 	@rm -rf build/crossings; mkdir -p build/crossings

@@ -130,7 +130,7 @@ build. The project also needs Magic and netgen for the layout, and
 KLayout's Python module ($PYTHON_EXE) for `make plot`, which redraws
 doc/mirror_array_layout.png from the layout. Longer runs stay outside CI
 and are recorded in doc/corners.rst: `make crossings` runs the block
-benches and the trim at the six crossings, and `make mismatch` runs the
+benches and the trim at the seven crossings, and `make mismatch` runs the
 steps over 300 mismatch samples. `make wires` runs the steps and
 headroom benches at tt, ss_hot, ss_hot_rlow and ff_hot_lv, and the array
 bench at tt and ss_hot, on the extraction with wire resistance.
