@@ -32,7 +32,7 @@ Cpadout rfout 0 100f
 * injection as on the sink line. The start-up pulls on pbo, so its own loop
 * through nb is cut as well
 Xdut rfin rfout gain0 gain1 gain2 gain3 gain4 gain5 gain6
-+ trim0 trim1 trim2 trim3 sg sg pbo pbi vdd 0 bukas_core
++ trim0 trim1 trim2 trim3 sg sg pbo pbi d d a a vdd 0 bukas_core
 Vbreak pbo pbi dc 0 ac 1
 Iinject 0 pbo dc 0 ac 0
 

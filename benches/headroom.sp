@@ -12,7 +12,7 @@ bukas headroom
 * extracted array (named by bukas.extract), because the wiring drops between
 * a unit, its cascode and the ports are tens of millivolts
 Erep_vdd rep_vdd 0 vdd 0 1
-Erep_d rep_d 0 xdut.xcore.d 0 1
+Erep_d rep_d 0 xdut.d 0 1
 Erep_vcasp rep_vcasp 0 xdut.xcore.vcasp 0 1
 Erep_s0 rep_s0 0 xdut.xcore.xmirror.vdd__in_x0 0 1
 Erep_u0 rep_u0 0 xdut.xcore.xmirror.x0__in_vdd 0 1
@@ -154,8 +154,8 @@ foreach code 0 8 15
   let iref = @m.xdut.xcore.xbias.xm3.msky130_fd_pr__nfet_01v8[id]
   let iin = @m.xdut.xcore.xvi.xm2.msky130_fd_pr__nfet_01v8[id]
   let vdd = v(xdut.xcore.xmirror.vdd__in_x0)
-  let d = v(xdut.xcore.d)
-  let a = v(xdut.xcore.a)
+  let d = v(xdut.d)
+  let a = v(xdut.a)
 
   * array units from the replicas
   let rd_id = @m.xrd.msky130_fd_pr__pfet_01v8[id]

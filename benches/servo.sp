@@ -13,7 +13,7 @@ Cpadout rfout 0 100f
 * sink gate. Both sides are high impedance, so one injection alone is not
 * exact: the loop gain comes from a voltage and a current injection together.
 Xdut rfin rfout gain0 gain1 gain2 gain3 gain4 gain5 gain6
-+ trim0 trim1 trim2 trim3 sgo sgi pb pb vdd 0 bukas_core
++ trim0 trim1 trim2 trim3 sgo sgi pb pb d d a a vdd 0 bukas_core
 Vbreak sgo sgi dc 0 ac 1
 Iinject 0 sgo dc 0 ac 0
 

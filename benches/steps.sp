@@ -37,6 +37,6 @@ let gmbs2 = @m.xdut.xcore.xvi.xm2.msky130_fd_pr__nfet_01v8[gmbs]
 let gds2 = @m.xdut.xcore.xvi.xm2.msky130_fd_pr__nfet_01v8[gds]
 wrdata steps_devices.txt gm5 gmbs5 gds5 gm2 gmbs2 gds2
 ac lin 1 2.44e9 2.44e9
-wrdata steps_ports.txt v(xdut.xcore.a) v(xdut.xcore.b) v(xdut.xcore.d) v(xdut.xcore.xvi.x)
+wrdata steps_ports.txt v(xdut.a) v(xdut.xcore.b) v(xdut.d) v(xdut.xcore.xvi.x)
 .endc
 .end

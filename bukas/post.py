@@ -54,7 +54,7 @@ def port_copy_ratio(folder):
     path = "steps_devices.txt"
     m5 = [single(devices, f"{name}5", path) for name in ("gm", "gmbs", "gds")]
     m2 = [single(devices, f"{name}2", path) for name in ("gm", "gmbs", "gds")]
-    names = ["v(xdut.xcore.a)", "v(xdut.xcore.b)", "v(xdut.xcore.d)", "v(xdut.xcore.xvi.x)"]
+    names = ["v(xdut.a)", "v(xdut.xcore.b)", "v(xdut.d)", "v(xdut.xcore.xvi.x)"]
     _, ports = table(folder, "steps_ports.txt", names)
     node_a, node_b, node_d, node_x = (single(ports, name, "steps_ports.txt") for name in names)
     into_m5 = rf.channel_current(*m5, source=node_a, drain=node_b)

@@ -27,7 +27,7 @@ def write_steps(folder, gains_db, offsets_mv, ratio=0.75):
           [[0, 25e-3, 3e-3, 2e-3, 40e-3, 0.0, 0.0]])
     node_a = cmath.rect(-0.1 * ratio / 0.75, 0.4)
     node_x = cmath.rect(-0.1, 0.4)
-    names = ["v(xdut.xcore.a)", "v(xdut.xcore.b)", "v(xdut.xcore.d)", "v(xdut.xcore.xvi.x)"]
+    names = ["v(xdut.a)", "v(xdut.xcore.b)", "v(xdut.d)", "v(xdut.xcore.xvi.x)"]
     header = ["frequency"] + [name for name in names for _ in range(2)]
     values = [node_a, 0j, 0j, node_x]
     write(folder / "steps_ports.txt", header,
