@@ -7,11 +7,11 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists deps test typical signoff check clean crossings mismatch layout extracted plot wires
+.PHONY: all netlists deps test typical signoff check clean crossings mismatch layout extracted plot wires model
 
-BENCHES := steps trim supply startup servo bias_loop headroom tran sparam p1db
+BENCHES := steps trim supply startup servo bias_loop headroom tran sparam p1db model
 
-all: netlists
+all: netlists model
 
 netlists: $(NETLISTS)
 
@@ -21,6 +21,13 @@ build/netlist/%.spice: cells/%.sch
 	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist -N $*.spice $<
 	@grep -q '^\.ends' $@ || { echo "netlist of $* is cut short"; rm -f $@; exit 1; }
+
+# the verilog-a model, compiled for ngspice's osdi
+model: build/model/bukas.osdi
+
+build/model/bukas.osdi: model/bukas.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # block testbench at one corner, in its own run folder
 block-%: build/netlist/%.spice
@@ -76,7 +83,7 @@ test: deps
 	python3 -m pytest -q tests
 
 # every bench once at the typical corner, with its figures
-typical: netlists extracted
+typical: netlists extracted model
 	@for bench in $(BENCHES); do signoff sim signoff/bukas.toml $$bench --corner tt || exit 1; done
 
 # block benches and the trim at the crossings kept as corners; a failing bench
@@ -97,7 +104,7 @@ mismatch: netlists extracted
 	  --out build/mismatch > build/mismatch.log 2>&1; status=$$?; \
 	  python3 -m bukas.spread build/mismatch 300 || status=1; exit $$status
 
-signoff: netlists extracted
+signoff: netlists extracted model
 	@status=0; \
 	  signoff run signoff/mirror_array.toml || status=1; \
 	  signoff run signoff/bukas.toml || status=1; \
