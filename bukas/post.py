@@ -451,8 +451,39 @@ def headroom(folder):
     return figures
 
 
+TRIM_CODES = range(16)
+TRIM_BITS = 4
+
+
+def reference(folder):
+    """Reference current of the constant-gm core at each trim code, top gain
+    code, and its smallest rise from one code to the next."""
+    currents = []
+    for code in TRIM_CODES:
+        name = f"reference_{code}.txt"
+        _, columns = table(folder, name)
+        supply = rf.finite(single(columns, "vsupply", name), "supply")
+        for bit in range(TRIM_BITS):
+            pin = rf.finite(single(columns, f"pin{bit}", name), f"trim{bit}")
+            if (pin > 0.5 * supply) != bool(code >> bit & 1):
+                raise MeasurementError(f"{name}: trim{bit} at {pin:.3f} V does not give code {code}")
+        current = rf.finite(single(columns, "iref", name), "reference current")
+        # a failed operating point can leave the core off, which must never pass
+        if current < IREF_MIN:
+            raise MeasurementError(f"{name}: reference current {1e6 * current:.2f} uA, the bias is off")
+        currents.append(current)
+    figures = {f"iref_code{code}_ua": 1e6 * current for code, current in zip(TRIM_CODES, currents)}
+    rises = [100 * (upper - lower) / lower for lower, upper in zip(currents, currents[1:])]
+    for code, rise in enumerate(rises):
+        figures[f"iref_rise_code{code}_pct"] = rise
+    figures["iref_rise_min_pct"] = min(rises)
+    figures["iref_span"] = currents[-1] / currents[0]
+    return figures
+
+
 BENCHES = {"bias_loop": bias_loop, "steps": steps, "array": array, "sparam": sparam, "servo": servo, "supply": supply,
-           "startup": startup, "tran": tran, "p1db": p1db, "headroom": headroom}
+           "startup": startup, "tran": tran, "p1db": p1db, "headroom": headroom,
+           "reference": reference}
 
 
 def main(argv):

@@ -556,3 +556,79 @@ def test_array_fails_without_signal(tmp_path):
     write(tmp_path / "array_0.txt", ["frequency", "isignal", "isignal"], [[2.44e9, 0.0, 0.0]])
     with pytest.raises(MeasurementError):
         post.array(str(tmp_path))
+
+
+def write_reference(folder, currents, supply=1.8, pins=None):
+    """One operating point per trim code; pins maps a code to the four pin
+    levels written in place of the code's own."""
+    pins = pins or {}
+    for code, current in enumerate(currents):
+        levels = pins.get(code, [supply * (code >> bit & 1) for bit in range(4)])
+        write(folder / f"reference_{code}.txt", ["supply", "iref", "pin0", "pin1", "pin2", "pin3", "vsupply"],
+              [[supply, current] + levels + [supply]])
+
+
+def reference_ladder(dips=None):
+    """2.5 percent a code from 130 uA, with each dip (code: percent) taken
+    from the code below it."""
+    currents = []
+    for code in range(16):
+        below = currents[-1] if currents else 130e-6 / 1.025
+        currents.append(below * (1 + (dips or {}).get(code, 2.5) / 100))
+    return currents
+
+
+def test_reference_known_answer(tmp_path):
+    write_reference(tmp_path, reference_ladder({6: -3.0}))
+    figures = post.reference(str(tmp_path))
+    assert figures["iref_code0_ua"] == pytest.approx(130.0)
+    assert figures["iref_code5_ua"] == pytest.approx(130.0 * 1.025 ** 5)
+    assert figures["iref_code6_ua"] == pytest.approx(130.0 * 1.025 ** 5 * 0.97)
+    assert figures["iref_rise_code5_pct"] == pytest.approx(-3.0)
+    assert figures["iref_rise_code6_pct"] == pytest.approx(2.5)
+    assert figures["iref_rise_min_pct"] == pytest.approx(-3.0)
+    assert figures["iref_span"] == pytest.approx(1.025 ** 14 * 0.97)
+
+
+def test_reference_takes_the_smallest_rise_in_either_order(tmp_path):
+    write_reference(tmp_path, reference_ladder({4: -6.0, 12: 1.0}))
+    figures = post.reference(str(tmp_path))
+    assert figures["iref_rise_code11_pct"] == pytest.approx(1.0)
+    assert figures["iref_rise_min_pct"] == pytest.approx(-6.0)
+    write_reference(tmp_path, reference_ladder({4: 1.0, 12: -6.0}))
+    figures = post.reference(str(tmp_path))
+    assert figures["iref_rise_code3_pct"] == pytest.approx(1.0)
+    assert figures["iref_rise_min_pct"] == pytest.approx(-6.0)
+
+
+def test_reference_fails_with_the_bias_off(tmp_path):
+    currents = reference_ladder()
+    currents[8] = 3e-9
+    write_reference(tmp_path, currents)
+    with pytest.raises(MeasurementError, match="bias is off"):
+        post.reference(str(tmp_path))
+
+
+def test_reference_fails_on_a_pin_that_missed_its_code(tmp_path):
+    write_reference(tmp_path, reference_ladder(), pins={9: [1.8, 0.0, 0.0, 0.0]})
+    with pytest.raises(MeasurementError, match="trim3"):
+        post.reference(str(tmp_path))
+
+
+def test_reference_fails_on_a_missing_code(tmp_path):
+    write_reference(tmp_path, reference_ladder())
+    (tmp_path / "reference_15.txt").unlink()
+    with pytest.raises(MeasurementError, match="missing"):
+        post.reference(str(tmp_path))
+
+
+def test_reference_fails_on_a_garbled_table(tmp_path):
+    write_reference(tmp_path, reference_ladder())
+    path = tmp_path / "reference_3.txt"
+    path.write_text(path.read_text().replace("e-04", "#-04", 1))
+    with pytest.raises(MeasurementError, match="unreadable"):
+        post.reference(str(tmp_path))
+    write_reference(tmp_path, reference_ladder())
+    path.write_text(path.read_text().replace(" iref ", " id "))
+    with pytest.raises(MeasurementError, match="no iref"):
+        post.reference(str(tmp_path))
