@@ -289,6 +289,8 @@ def procedure(folder):
         "trim_code_delta": abs(model_code - transistor_code),
         "production_gain_model_db": model_top[(TOP_CODE, model_code)],
         "production_gain_transistors_db": transistors_top[(TOP_CODE, transistor_code)],
+        "gain_after_db": model[(TOP_CODE, model_code)],
+        "gain_after_transistors_db": transistors[(TOP_CODE, transistor_code)],
         "term_product_error_db": product_db - transistors[(TOP_CODE, MID_TRIM)],
     }
     for code in trim_codes:
