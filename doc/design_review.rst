@@ -771,3 +771,113 @@ its parent. Figures are rounded.
        0.35 and 0.32 dB; 0.24 and 0.17 dB at ff with high-resistance
        passives (code 15), before 0.43 and 0.39 dB. From 27 C to -40 C and
        to 105 C at 1.8 V the gain moves within 0.05 dB of its change before.
+
+Review of the second build
+--------------------------
+
+The second build was read as netlists, layout script and benches, run on a
+clean clone through CI, and run at production points (27 C, 1.8 V) over
+every process (tt, ss, ff, sf, fs) and passive corner with the mirror array
+extracted (RS1 to RS5). The plan's revision for them, "Revision for the
+model, the trim reach and the datasheet", was read by one more reviewer who
+saw only the specification and the plan (RW1 to RW5). The model, its bench,
+the circuit faults and the railed-state bench are built. The trim reach
+(RS1 to RS3, RW3, RW4) is not built yet, and its rows stand in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - RS1
+     - At 27 C and 1.8 V, sf with high-resistance passives gives 3.91,
+       6.54 and 8.75 dB at trim codes 0, 8 and 15, so the trim stops at
+       code 15, 0.58 dB under its target. At fs with low-resistance
+       passives code 0 already gives 8.69 dB.
+     - serious
+     - Open. The trim reach of the revision (bias core at the signal
+       devices' length, a re-weighted ladder) is not built.
+     - gain_top_trimmed at every corner (missed at ff_hot_lv_rhigh, in
+       signoff/pending).
+   * - RS2
+     - The resistor corner alone moves the top-step gain at tt by about
+       2.0 dB, as R to the power -0.85, where R to the power -0.2 was
+       expected.
+     - serious
+     - Open, with RS1. The model's terms (Yin, c, Zt, I) at each
+       production point are the means of the decomposition by block.
+     - ``model`` prints the trim codes chosen at the production point of
+       each corner.
+   * - RS3
+     - On Magic's extraction with wire resistance the step error is
+       0.47 dB at ss_hot and the headroom margin -0.074 V at ss_hot_rlow.
+     - serious
+     - Open. The rows run on the capacitance-only extraction, and the
+       miss stands in signoff/pending (cascode_contact_resistance).
+     - ``make wires``.
+   * - RS4
+     - RAILED_CASE
+     - serious
+     - RAILED_FIX
+     - RAILED_RUN
+   * - RS5
+     - gain_drift was listed as out of reach with the plan's remedy for the
+       slope (a bias core at the signal devices' length) untried.
+     - minor
+     - The row stands in signoff/pending as a plain miss with its best
+       figure, -0.88 dB at ff_hot_lv.
+     - signoff/pending.
+   * - RW1
+     - A model with c(k) fixed over trim reads about 0.9 dB low at trim
+       code 0 and 0.65 dB high at code 15, because the mirror's poles
+       follow the bias, and it chooses code 15 where the transistors
+       choose 13.
+     - serious
+     - c(k, t) is taken at every gain code at trim codes 0, 8 and 15, like
+       Yin and Zt, and each term follows I(t) as a power law with one
+       exponent each side of code 8. The comparison runs at trim codes 0,
+       4, 8, 12, 15 and both chosen codes.
+     - ``model`` at every corner: the largest error is at trim code 4 or
+       12, where the power law interpolates (0.099 and 0.086 dB at tt).
+   * - RW2
+     - A Zt driven into node a beside the array's output capacitance
+       counts the split at node a twice, so the model reads about 0.9 dB
+       low.
+     - serious
+     - Each term is a ratio at one cut of the loaded amplifier, read by a
+       0 V source at the array's input and at the common-gate stage's
+       input (bukas_core brings both nodes out in pairs). At tt, gain code
+       7, trim code 8 the terms' product matches the amplifier's |S21|
+       within 2e-9 dB. The model's own error comes from Yin and Zt taken at
+       the top code (0.04 dB at gain code 0) and from the power law over
+       trim.
+     - ``model`` prints term_product_error_db at every corner (within
+       3e-8 dB at all fourteen, ``signoff sim`` of ``model``).
+   * - RW3
+     - With series sections the steps in dB grow as the resistance falls,
+       so fifteen steps of at most 0.30 dB cover about 3.3 dB after one at
+       each end, under the 3.6 dB spread.
+     - serious
+     - Open, with RS1.
+     - gain_top_trimmed and gain_top_trimmed_mismatch in signoff/pending.
+   * - RW4
+     - A bias core at M1's density adds about 0.47 dB of top-step gain per
+       sigma of its own offset.
+     - serious
+     - Open, with RS1. The core is not changed yet.
+     - gain_top_trimmed_mismatch.
+   * - RW5
+     - The model bench could not compare the chosen codes from the runs it
+       listed, because the transistors' choice needs the top step at all
+       16 trim codes.
+     - minor
+     - The bench runs the top step on the transistors at all 16 codes at
+       the production point and searches them with the trim procedure's
+       own choose_code, as it does for the model.
+     - ``model``: the two codes are equal at twelve corners and one apart
+       at tt and tt_hv (row model_trim_code).

@@ -505,3 +505,26 @@ feed-forward it was 8.34 dB at the same code, with a larger fall
 gain at tt_hv to 9.55 dB and left -3.9 mV of headroom at ss_hot_rlow
 (``trim`` and ``headroom`` at thirteen corners), so it was not kept. The
 crossing is now a corner, and the miss stands in signoff/pending.
+
+## Model bench off by 0.13 dB outside sign-off
+
+Run by hand on the models and netlist of a ``signoff sim`` run at tt, the
+model bench read the transistors' top step 0.13 dB high at trim code 8
+(8.90 against 8.77 dB) and the two chosen codes moved apart. The kit's
+models need ngspice's HSPICE compatibility mode (ngbehavior=hsa), which
+signoff's start-up file sets and a bare ngspice does not. The bench is run
+through ``signoff sim`` or ``signoff run``, whose start-up file every deck
+of the bench reads, and a hand run takes that file (SPICE_USERINIT_DIR).
+
+## Model low by 0.1 dB between the measured trim codes
+
+The first model, with each term a power law on the reference current
+between trim codes 0, 8 and 15, read up to 0.10 dB low at trim code 4 and
+0.09 dB low at codes 11 and 12 at tt, against 0.04 dB at the measured codes
+(``model`` at tt, mirror_array extracted). Between those codes the gain
+does not follow the reference exactly as a power law, and which block
+departs from it was not isolated. At tt the model then chose
+trim code 11 where the transistors chose 10, both about 0.1 dB from the
+target. The error stays within 0.14 dB at the fourteen corners, under the
+0.3 dB of model_agreement, and the chosen codes within one code (``signoff
+sim`` of ``model`` at every corner), so the law of the plan was kept.
