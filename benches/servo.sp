@@ -17,11 +17,11 @@ Xdut rfin rfout gain0 gain1 gain2 gain3 gain4 gain5 gain6
 Vbreak sgo sgi dc 0 ac 1
 Iinject 0 sgo dc 0 ac 0
 
-* the dc solution is started with node b on its reference (vrs is 0.712 of the
-* supply). Left alone, the solver's fallback at tt and 1.9 V settled with the
-* servo railed and b at 1.70 V, which the power-up of tran at that corner
-* does not reach, and the loop gain read below unity
-.nodeset v(xdut.b)={0.712*vdd}
+* the dc solution starts with the sink line at 1 V, about where the sinks
+* carry their current at every corner. From 0 V the solver fails gmin and
+* source stepping, and ngspice's transient fallback stops after 10 us with
+* the integrator still slewing (b at 1.70 V at tt_hv), which is no dc solution
+.nodeset v(sgo)=1.0
 
 .control
 set num_threads=1

@@ -390,6 +390,64 @@ def p1db(folder, settle=4e-9):
     return {"op1db_dbm": op1db, "small_signal_gain_db": small_signal, "levels": float(len(inputs))}
 
 
+RAILED_MIN = 0.1
+RECOVERED = 10e-3
+SETTLE_MIN = 30e-6
+END_WINDOW = 1e-6
+
+
+def last_change(times, values, tolerance):
+    """Time of the last sample that differs from its predecessor by more than
+    tolerance, or None for a flat waveform."""
+    last = None
+    for index in range(1, len(values)):
+        if abs(values[index] - values[index - 1]) > tolerance:
+            last = times[index]
+    return last
+
+
+def recovery(folder):
+    """Node b against vrs after a start with the servo railed, a supply step
+    and a gain code change. The run must start railed and leave the loop at
+    least SETTLE_MIN after its last disturbance. rail_exit_us, the first time
+    that b comes within RECOVERED of vrs, is left out when it never does."""
+    times, columns = table(folder, "recovery.txt")
+    names = ["v(xdut.xcore.b)", "v(xdut.xcore.vrs)", "v(xdut.sg)", "v(supply)", "v(gain6)"]
+    missing = [name for name in names if name not in columns]
+    if missing:
+        raise MeasurementError(f"recovery.txt: no {', '.join(missing)}")
+    offsets = [rf.finite(b, "v(b)") - rf.finite(vrs, "vrs")
+               for b, vrs in zip(columns["v(xdut.xcore.b)"], columns["v(xdut.xcore.vrs)"])]
+    if abs(offsets[0]) < RAILED_MIN:
+        raise MeasurementError(
+            f"recovery.txt: node b starts {1e3 * offsets[0]:.1f} mV from vrs, so the servo was not railed")
+
+    supply = columns["v(supply)"]
+    if max(supply) - min(supply) < 0.05:
+        raise MeasurementError("recovery.txt: the supply does not step")
+    level = 0.5 * max(supply)
+    pin = columns["v(gain6)"]
+    if not (any(value > level for value in pin) and any(value < level for value in pin)):
+        raise MeasurementError("recovery.txt: the gain code does not change")
+    events = [t for t in (last_change(times, supply, 1e-3), last_change(times, pin, 1e-3)) if t is not None]
+    stop = times[-1]
+    if stop - max(events) < SETTLE_MIN:
+        raise MeasurementError(
+            f"recovery.txt: {1e6 * (stop - max(events)):.1f} us after the last disturbance, "
+            f"{1e6 * SETTLE_MIN:g} us needed")
+
+    figures = {
+        "offset_start_mv": 1e3 * offsets[0],
+        "sg_start_v": columns["v(xdut.sg)"][0],
+        "offset_end_mv": 1e3 * abs(settled_mean(times, offsets, stop - END_WINDOW, stop)),
+        "sg_end_v": settled_mean(times, columns["v(xdut.sg)"], stop - END_WINDOW, stop),
+    }
+    exit_time = next((t for t, offset in zip(times, offsets) if abs(offset) < RECOVERED), None)
+    if exit_time is not None:
+        figures["rail_exit_us"] = 1e6 * exit_time
+    return figures
+
+
 HEADROOM_CODES = (0, 8, 15)
 DIODE_UNITS = 191
 SATURATION_MARGIN = 0.05
@@ -452,7 +510,7 @@ def headroom(folder):
 
 
 BENCHES = {"bias_loop": bias_loop, "steps": steps, "array": array, "sparam": sparam, "servo": servo, "supply": supply,
-           "startup": startup, "tran": tran, "p1db": p1db, "headroom": headroom}
+           "startup": startup, "tran": tran, "p1db": p1db, "headroom": headroom, "recovery": recovery}
 
 
 def main(argv):

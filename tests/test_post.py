@@ -224,6 +224,77 @@ def test_servo_fails_on_a_garbled_table(tmp_path):
         post.servo(str(tmp_path))
 
 
+def write_recovery(folder, start_mv, end_mv, tau=5e-6, stop=120e-6, supply_step=-0.1):
+    """b - vrs decays from start_mv to end_mv with tau, under a supply step
+    from 2 to 12 us and gain code 7 from 50 to 70 us; tau None holds the start."""
+    names = ["time", "v(xdut.xcore.b)", "v(xdut.xcore.vrs)", "v(xdut.sg)", "v(supply)", "v(gain6)"]
+    rows = []
+    for index in range(int(round(stop / 1e-7)) + 1):
+        t = index * 1e-7
+        share = 1.0 if tau is None else math.exp(-t / tau)
+        offset = 1e-3 * (end_mv + (start_mv - end_mv) * share)
+        supply = 1.9 + (supply_step if 2.05e-6 < t < 12.05e-6 else 0.0)
+        pin = 1.9 if 50e-6 < t < 70e-6 else 0.0
+        rows.append([t, 1.35 + offset, 1.35, 0.95 - 0.54 * share, supply, pin])
+    write(folder / "recovery.txt", names, rows)
+
+
+# 4 + 296 exp(-t / 5 us) falls under 10 mV at 5 ln(296 / 6) = 19.5 us
+def test_recovery_known_answer(tmp_path):
+    write_recovery(tmp_path, 300.0, 4.0)
+    figures = post.recovery(str(tmp_path))
+    assert figures["offset_start_mv"] == pytest.approx(300.0)
+    assert figures["offset_end_mv"] == pytest.approx(4.0, abs=1e-3)
+    assert figures["rail_exit_us"] == pytest.approx(19.5, abs=0.11)
+    assert figures["sg_start_v"] == pytest.approx(0.41)
+    assert figures["sg_end_v"] == pytest.approx(0.95, abs=1e-3)
+
+
+def test_recovery_takes_the_distance_on_either_side(tmp_path):
+    write_recovery(tmp_path, -300.0, -6.0)
+    figures = post.recovery(str(tmp_path))
+    assert figures["offset_end_mv"] == pytest.approx(6.0, abs=1e-3)
+    assert figures["offset_start_mv"] == pytest.approx(-300.0)
+
+
+def test_recovery_of_a_loop_that_stays_railed(tmp_path):
+    write_recovery(tmp_path, 330.0, 330.0, tau=None)
+    figures = post.recovery(str(tmp_path))
+    assert figures["offset_end_mv"] == pytest.approx(330.0)
+    assert "rail_exit_us" not in figures
+
+
+def test_recovery_fails_on_a_start_that_is_not_railed(tmp_path):
+    write_recovery(tmp_path, 50.0, 2.0)
+    with pytest.raises(MeasurementError, match="not railed"):
+        post.recovery(str(tmp_path))
+
+
+def test_recovery_fails_without_a_disturbance_or_time_to_settle(tmp_path):
+    write_recovery(tmp_path, 300.0, 2.0, supply_step=0.0)
+    with pytest.raises(MeasurementError, match="supply does not step"):
+        post.recovery(str(tmp_path))
+    write_recovery(tmp_path, 300.0, 2.0, stop=90e-6)
+    with pytest.raises(MeasurementError, match="after the last disturbance"):
+        post.recovery(str(tmp_path))
+
+
+def test_recovery_fails_on_a_missing_column_or_a_garbled_table(tmp_path):
+    write_recovery(tmp_path, 300.0, 2.0)
+    path = tmp_path / "recovery.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:1] + [line.rsplit(" ", 1)[0] for line in lines[1:]]).replace(" v(gain6)", "") + "\n")
+    with pytest.raises(MeasurementError, match="gain6"):
+        post.recovery(str(tmp_path))
+    lines[700] = lines[700].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError, match="unreadable"):
+        post.recovery(str(tmp_path))
+    path.unlink()
+    with pytest.raises(MeasurementError, match="missing"):
+        post.recovery(str(tmp_path))
+
+
 def test_supply_reads_a_settled_current_in_milliamps(tmp_path):
     rows = [[t * 1e-7, 13.5e-3 * (1 - math.exp(-t * 1e-7 / 1e-6))] for t in range(201)]
     write(tmp_path / "supply.txt", ["time", "idd"], rows)

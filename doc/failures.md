@@ -491,6 +491,30 @@ at 0.712 of the supply, the level of vrs, and reads a phase margin of
 ff_hot_lv, same view). Whether the railed state can hold in the circuit
 was not run.
 
+## Railed servo state from an unfinished operating point
+
+The railed state of the previous entry was not a dc solution. From the sink
+line at 0 V the solver fails gmin and source stepping on the servo bench,
+and ngspice's transient operating point, which runs for 10 us by default,
+stopped while the integrator was still slewing. At that point ML3 drove
+0.70 uA into the sink line and MN2 took 0.20 uA out of it, and the same
+fallback run for 50 us ended with node b 3 mV under vrs (operating-point
+decks at tt_hv, mirror_array extracted). The servo bench now starts the dc
+solution with the sink line at 1 V in place of node b at vrs. Its operating
+point converges without the fallback at all fourteen corners, and the phase
+margin is unchanged (78.0 degrees at tt, 71.7 degrees at ff_cold_rhigh,
+``servo`` at every corner, same view).
+
+The recovery bench starts the whole amplifier at those levels (node b 0.2 V
+under the supply, the sink line at 0.41 V), then steps the supply by 0.1 V
+and back and the gain code from 0 to 7 and back. Node b comes within 10 mV
+of vrs 5.7 to 40.5 us after the start and ends within 5.3 mV of it at every
+corner, the largest at ss_hot_rlow (``recovery`` at every corner, same
+view). Decks started with the sink line at 0 V (tt_hv and ss_hot_rlow) and
+at the other rail, with the sink line at the supply and node b at 0.6 V (tt
+and ss_hot_rlow), returned within 50 us as well. The servo has no second
+stable state in these runs, so sink_servo is unchanged.
+
 ## Trim out of reach at fast, hot, low-supply corners with high-resistance passives
 
 The crossings had paired fast transistors at 1.7 V and 105 C with
