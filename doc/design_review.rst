@@ -821,10 +821,20 @@ signoff/pending.
        miss stands in signoff/pending (cascode_contact_resistance).
      - ``make wires``.
    * - RS4
-     - RAILED_CASE
+     - The servo bench at tt_hv, started without a value for node b,
+       showed node b at 1.70 V against 1.35 V of vrs with the sink line at
+       0.41 V. That was ngspice's 10 us transient operating point stopped
+       while the integrator still slewed, not a dc solution: the same
+       fallback run for 50 us ends 3 mV under vrs.
      - serious
-     - RAILED_FIX
-     - RAILED_RUN
+     - The servo bench starts its dc solution with the sink line at 1 V and
+       converges without the fallback at all fourteen corners. The recovery
+       bench starts the whole amplifier railed (node b 0.2 V under the
+       supply, the sink line at 0.41 V), steps the supply and the gain code,
+       and node b ends within 5.3 mV of vrs at every corner; sink_servo is
+       unchanged, as no second stable state was found.
+     - ``recovery`` and servo_recovery (10 mV max) at every corner; the
+       fault servo_inputs_swapped (330.97 mV at tt) is caught by that row.
    * - RS5
      - gain_drift was listed as out of reach with the plan's remedy for the
        slope (a bias core at the signal devices' length) untried.
