@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists deps test typical signoff check clean crossings mismatch layout extracted plot wires
+.PHONY: all netlists deps test typical signoff check clean crossings mismatch layout extracted plot wires datasheet
 
 BENCHES := steps trim supply startup servo bias_loop headroom tran sparam p1db
 
@@ -68,6 +68,22 @@ plot: doc/mirror_array_layout.png
 
 doc/mirror_array_layout.png: build/layout/mirror_array.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
+
+# plots of doc/datasheet.rst, from the trim bench at the specification's
+# five corners, the compression bench at tt and decks on the same netlists;
+# outside CI, and the PNG files are committed. signoff sim exits 1 when a
+# row misses (gain_drift does at ss_cold), so a run goes on only where the
+# log shows a missed row, and the plot script fails on any bench that left
+# no figures
+DATASHEET_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+datasheet: netlists extracted doc/mirror_array_layout.png
+	@python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --no-cache-dir -q matplotlib
+	@rm -rf build/datasheet; mkdir -p build/datasheet
+	signoff sim signoff/bukas.toml trim --corner $(DATASHEET_CORNERS) --samples 0 -j 2 \
+	  --out build/datasheet/trim > build/datasheet/trim.log 2>&1 || grep '^row .*missed' build/datasheet/trim.log
+	signoff sim signoff/bukas.toml p1db --corner tt --samples 0 -j 2 \
+	  --out build/datasheet/p1db > build/datasheet/p1db.log 2>&1 || grep '^row .*missed' build/datasheet/p1db.log
+	python3 -m bukas.datasheet plots build/datasheet doc
 
 deps:
 	@python3 -c 'import pytest' 2>/dev/null || python3 -m pip install --no-cache-dir -q pytest

@@ -371,7 +371,9 @@ def compression_point(input_dbm, output_dbm, drop_db=1.0):
     raise MeasurementError(f"no {drop_db:g} dB compression up to {input_dbm[-1]:.1f} dBm input")
 
 
-def p1db(folder, settle=4e-9):
+def p1db_levels(folder, settle=4e-9):
+    """Available source power and output power, both in dBm, at each level
+    of the p1db deck's stepped tone."""
     _, slot_columns = table(folder, "slot.txt")
     slot = rf.finite(single(slot_columns, "slot", "slot.txt"), "slot")
     times, columns = table(folder, "p1db.txt")
@@ -386,6 +388,11 @@ def p1db(folder, settle=4e-9):
         inputs.append(rf.db10(emf ** 2 / (8 * 50) / 1e-3))
         outputs.append(rf.db10(out ** 2 / (2 * 50) / 1e-3))
         start += slot
+    return inputs, outputs
+
+
+def p1db(folder, settle=4e-9):
+    inputs, outputs = p1db_levels(folder, settle)
     op1db, small_signal = compression_point(inputs, outputs)
     return {"op1db_dbm": op1db, "small_signal_gain_db": small_signal, "levels": float(len(inputs))}
 

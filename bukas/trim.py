@@ -142,6 +142,11 @@ def top_gains(folder, temp, vdd, trim_codes, name="top"):
         control += set_point(temp, vdd, TOP_CODE, code)
         control += [f"sp lin 1 {F0} {F0}", f"wrdata {name}_{code}.txt s_2_1"]
     spice.run(deck("bukas top-step gain", two_port(), control), folder, f"{name}_{temp:g}_{vdd:g}")
+    return read_top_gains(folder, trim_codes, name)
+
+
+def read_top_gains(folder, trim_codes, name="top"):
+    """Top-step gains in dB that top_gains left in folder, by trim code."""
     gains = {}
     for code in trim_codes:
         _, columns = spice.read_table(os.path.join(folder, f"{name}_{code}.txt"), ["s_2_1"])

@@ -1,0 +1,130 @@
+import cmath
+import math
+import os
+
+import pytest
+
+from bukas import datasheet, post, trim
+from bukas.rf import MeasurementError
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def write_gain(folder, name, code, gain_db):
+    s21 = cmath.rect(10 ** (gain_db / 20), 0.7)
+    with open(folder / f"{name}_{code}.txt", "w") as handle:
+        handle.write(" frequency s_2_1 s_2_1\n")
+        handle.write(f" 2.44e9 {s21.real:.12e} {s21.imag:.12e}\n")
+
+
+def test_top_gains_known_answer(tmp_path):
+    for code in range(16):
+        write_gain(tmp_path, "top", code, 6.0 + 0.25 * code)
+    gains = trim.read_top_gains(str(tmp_path), range(16))
+    assert gains[0] == pytest.approx(6.0)
+    assert gains[15] == pytest.approx(9.75)
+
+
+def test_top_gains_fail_on_a_missing_code(tmp_path):
+    for code in range(15):
+        write_gain(tmp_path, "top", code, 9.0)
+    with pytest.raises(MeasurementError, match="top_15.txt"):
+        trim.read_top_gains(str(tmp_path), range(16))
+
+
+def test_figures_of_a_bench_log():
+    figures = datasheet.read_figures(os.path.join(CASES, "trim_figures.log"))
+    assert figures == {"gain_before_db": pytest.approx(8.76577), "trim_code": 10.0,
+                       "nf_top_db": pytest.approx(6.91359)}
+    with pytest.raises(MeasurementError, match="no figure gain_after_db"):
+        datasheet.figure(figures, "gain_after_db", "trim")
+
+
+def test_garbled_or_missing_log_fails():
+    with pytest.raises(MeasurementError, match="trim_code"):
+        datasheet.read_figures(os.path.join(CASES, "trim_figures_garbled.log"))
+    with pytest.raises(MeasurementError, match="missing log"):
+        datasheet.read_figures(os.path.join(CASES, "no_such.log"))
+
+
+def test_decks_must_reproduce_the_bench():
+    datasheet.agree(9.245, 9.25, "gain")
+    with pytest.raises(MeasurementError, match="gain"):
+        datasheet.agree(9.27, 9.25, "gain")
+    with pytest.raises(MeasurementError):
+        datasheet.agree(-9.25, 9.25, "gain")
+    with pytest.raises(MeasurementError):
+        datasheet.agree(float("nan"), 9.25, "gain")
+
+
+def test_trim_folder_needs_the_models_and_cells(tmp_path):
+    folder = tmp_path / "trim" / "spec" / "trim" / "tt"
+    folder.mkdir(parents=True)
+    for name in ("header.spice", "command.log"):
+        (folder / name).write_text("* x\n")
+    with pytest.raises(MeasurementError, match="cells.spice"):
+        datasheet.trim_folder(str(tmp_path), "tt")
+    (folder / "cells.spice").write_text("* x\n")
+    assert datasheet.trim_folder(str(tmp_path), "tt") == str(folder)
+
+
+def test_spread_picks_both_ends_in_either_order():
+    low, typical, high = datasheet.spread({"tt": 0.16, "ss_hot": 0.24, "ff_hot_lv": 0.12})
+    assert low == (0.12, "ff_hot_lv") and high == (0.24, "ss_hot") and typical == 0.16
+    low, typical, high = datasheet.spread({"tt": 0.16, "ss_hot": 0.12, "ff_hot_lv": 0.24})
+    assert low == (0.12, "ss_hot") and high == (0.24, "ff_hot_lv")
+    low, typical, high = datasheet.spread({"ss_hot": -0.5, "ff_hot": 0.3})
+    assert low == (-0.5, "ss_hot") and high == (0.3, "ff_hot") and typical is None
+    with pytest.raises(MeasurementError):
+        datasheet.spread({})
+
+
+def test_values_and_table_known_answer():
+    values = datasheet.read_values(os.path.join(CASES, "values.csv"))
+    assert values["step_error"] == {"tt": 0.16, "ss_hot": 0.24, "ff_hot_lv": 0.12}
+    text = datasheet.table(CASES)
+    lines = text.splitlines()
+    start = lines.index("   * - 3 dB step error, untrimmed")
+    assert lines[start + 1:start + 8] == [
+        "     - 0.12 (ff_hot_lv)", "     - 0.16", "     - 0.24 (ss_hot)", "     - dB",
+        "     - 0.4 max", "     - steps.step_error_max_db", "     - 3"]
+    assert "     - supply.idd_ma" in lines
+
+
+def test_garbled_or_missing_values_fail(tmp_path):
+    with pytest.raises(MeasurementError, match="values_garbled.csv:3"):
+        datasheet.read_values(os.path.join(CASES, "values_garbled.csv"))
+    with pytest.raises(MeasurementError, match="missing"):
+        datasheet.read_values(str(tmp_path / "values.csv"))
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\nno_such_row,tt,1.0,dB,schematic\n")
+    with pytest.raises(MeasurementError, match="no_such_row"):
+        datasheet.table(str(tmp_path))
+
+
+def test_compression_levels_known_answer(tmp_path):
+    # 9 dB of gain, linear, six levels 6 dB apart from -30 dBm
+    slot, step = 12e-9, 2e-12
+    rows = []
+    for index in range(int(6 * slot / step) + 1):
+        t = index * step
+        level = -30 + 6 * min(5, int(t / slot))
+        emf = math.sqrt(8 * 50 * 1e-3) * 10 ** (level / 20) * math.sin(2 * math.pi * 2.44e9 * t)
+        rows.append(f" {t:.12e} {emf:.12e} {0.5 * emf * 10 ** (9 / 20):.12e}")
+    (tmp_path / "p1db.txt").write_text(" time v(emf) v(rfout)\n" + "\n".join(rows) + "\n")
+    (tmp_path / "slot.txt").write_text(f" index slot\n 0 {slot:.12e}\n")
+    inputs, outputs = post.p1db_levels(str(tmp_path))
+    assert inputs == pytest.approx([-30, -24, -18, -12, -6, 0], abs=0.01)
+    assert [out - level for level, out in zip(inputs, outputs)] == pytest.approx([9.0] * 6, abs=0.01)
+
+
+def test_decks_take_signoffs_start_up_file(tmp_path, monkeypatch):
+    for name in ("SPICE_USERINIT_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    folder = tmp_path / "trim" / "spec" / "trim" / "tt"
+    with pytest.raises(MeasurementError, match="spiceinit"):
+        datasheet.use_models_of(str(tmp_path), str(folder))
+    (tmp_path / "trim" / "spice").mkdir(parents=True)
+    (tmp_path / "trim" / "spice" / ".spiceinit").write_text("set ngbehavior=hsa\n")
+    datasheet.use_models_of(str(tmp_path), str(folder))
+    assert os.environ["SPICE_USERINIT_DIR"] == str(tmp_path / "trim" / "spice")
+    assert os.environ["SIGNOFF_NETLIST"] == str(folder / "cells.spice")
