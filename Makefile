@@ -77,19 +77,24 @@ doc/mirror_array_layout.png: build/layout/mirror_array.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
 
 # plots of doc/datasheet.rst, from the trim bench at the specification's
-# five corners, the compression bench at tt and decks on the same netlists;
-# outside CI, and the PNG files are committed. signoff sim exits 1 when a
+# five corners, the compression bench at tt, decks on the same netlists and
+# the model bench at every process of the kit (doc/datasheet.toml) over
+# temperature; outside CI, and the PNG files are committed. signoff sim exits 1 when a
 # row misses (gain_drift does at ss_cold), so a run goes on only where the
 # log shows a missed row, and the plot script fails on any bench that left
 # no figures
 DATASHEET_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
-datasheet: netlists extracted doc/mirror_array_layout.png
+DATASHEET_PROCESSES := tt,ss_nominal,ff_nominal,sf_nominal,fs_nominal
+datasheet: netlists extracted model doc/mirror_array_layout.png
 	@python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --no-cache-dir -q matplotlib
 	@rm -rf build/datasheet; mkdir -p build/datasheet
 	signoff sim signoff/bukas.toml trim --corner $(DATASHEET_CORNERS) --samples 0 -j 2 \
 	  --out build/datasheet/trim > build/datasheet/trim.log 2>&1 || grep '^row .*missed' build/datasheet/trim.log
 	signoff sim signoff/bukas.toml p1db --corner tt --samples 0 -j 2 \
 	  --out build/datasheet/p1db > build/datasheet/p1db.log 2>&1 || grep '^row .*missed' build/datasheet/p1db.log
+	signoff sim doc/datasheet.toml model --corner $(DATASHEET_PROCESSES) --at vdd=1.8 \
+	  --at temp=-40,-10,27,60,105 --samples 0 -j 3 \
+	  --out build/datasheet/model > build/datasheet/model.log 2>&1 || grep '^row .*missed' build/datasheet/model.log
 	python3 -m bukas.datasheet plots build/datasheet doc
 
 deps:

@@ -4,7 +4,9 @@
     python3 -m bukas.datasheet table SPEC       print the table as reStructuredText
 
 RUNS holds the --out folders of `signoff sim signoff/bukas.toml trim` at
-the corners below (RUNS/trim) and of the p1db bench at tt (RUNS/p1db).
+the corners below (RUNS/trim), of the p1db bench at tt (RUNS/p1db) and of
+`signoff sim doc/datasheet.toml model` at each process and temperature
+of the model's plot (RUNS/model).
 SPEC is the spec folder of any signoff sim or run.
 """
 import csv
@@ -25,6 +27,11 @@ AGREEMENT_DB = 0.01
 SIZE = (5.0, 3.2)
 DPI = 90
 LARGEST_PNG = 150_000
+# the model's trimmed gain against temperature: one corner of
+# doc/datasheet.toml for each process, all at 1.8 V
+PROCESSES = {"tt": "tt", "ss": "ss_nominal", "ff": "ff_nominal", "sf": "sf_nominal", "fs": "fs_nominal"}
+TEMPERATURES = (-40, -10, 27, 60, 105)
+MODEL_VDD = 1.8
 FIGURE_LINE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$")
 
 
@@ -144,6 +151,33 @@ def compression(runs):
     return inputs, outputs, op1db, small_signal
 
 
+def model_folder(runs, corner, temp, vdd=MODEL_VDD):
+    """The model bench's run folder at corner, moved to temp and vdd by
+    signoff's --at."""
+    folder = os.path.join(runs, "model", "spec", "model", f"{corner}_temp_{float(temp):.1f}_vdd_{vdd:g}")
+    if not os.path.exists(os.path.join(folder, "command.log")):
+        raise MeasurementError(f"{folder}: no command.log; run the model bench at {corner}, {temp:g} C first")
+    return folder
+
+
+def model_temperature(runs):
+    """By process, the trimmed top-step gain at each temperature, on the
+    model and on the transistors, each at its own frozen trim code."""
+    curves = {}
+    for process, corner in PROCESSES.items():
+        model, transistors, codes = [], [], set()
+        for temp in TEMPERATURES:
+            folder = model_folder(runs, corner, temp)
+            bench = read_figures(os.path.join(folder, "command.log"))
+            model.append(figure(bench, "gain_after_db", folder))
+            transistors.append(figure(bench, "gain_after_transistors_db", folder))
+            codes.add(int(figure(bench, "trim_code", folder)))
+        if len(codes) != 1:
+            raise MeasurementError(f"{process}: the model froze trim codes {sorted(codes)} at 27 C, one expected")
+        curves[process] = (model, transistors, codes.pop())
+    return curves
+
+
 # plots
 
 def new_figure(panels=1):
@@ -243,7 +277,22 @@ def compression_plot(runs, work, doc):
     save(figure, os.path.join(doc, "datasheet_compression.png"))
 
 
-PLOTS = (gain_plot, trim_plot, noise_plot, compression_plot)
+def model_temperature_plot(runs, work, doc):
+    curves = model_temperature(runs)
+    figure, axes = new_figure()
+    axes.axhspan(8.5, 9.5, color="0.9")
+    for index, (process, (model, transistors, code)) in enumerate(curves.items()):
+        axes.plot(TEMPERATURES, model, marker=".", color=f"C{index}", label=f"{process}, code {code}")
+        axes.plot(TEMPERATURES, transistors, linestyle="none", marker="x", markersize=4, color=f"C{index}")
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("trimmed top-step |S21| (dB)")
+    axes.set_xticks(TEMPERATURES)
+    axes.grid(alpha=0.3)
+    axes.legend(ncol=2, loc="lower left", frameon=False)
+    save(figure, os.path.join(doc, "datasheet_temperature.png"))
+
+
+PLOTS = (gain_plot, trim_plot, noise_plot, compression_plot, model_temperature_plot)
 
 
 # characteristics table

@@ -128,3 +128,47 @@ def test_decks_take_signoffs_start_up_file(tmp_path, monkeypatch):
     datasheet.use_models_of(str(tmp_path), str(folder))
     assert os.environ["SPICE_USERINIT_DIR"] == str(tmp_path / "trim" / "spice")
     assert os.environ["SIGNOFF_NETLIST"] == str(folder / "cells.spice")
+
+
+def write_model_log(runs, corner, temp, model_db, transistors_db, code):
+    folder = runs / "model" / "spec" / "model" / f"{corner}_temp_{float(temp):.1f}_vdd_1.8"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(
+        f"gain_error_max_db = 0.09\ntrim_code = {code}\ngain_after_db = {model_db}\n"
+        f"gain_after_transistors_db = {transistors_db}\n")
+
+
+def test_model_temperature_known_answer(tmp_path):
+    # the model's gain falls 0.01 dB per C from 9.3 dB at 27 C; the
+    # transistors read 0.2 dB under it
+    for process, corner in datasheet.PROCESSES.items():
+        for temp in datasheet.TEMPERATURES:
+            gain = 9.3 - 0.01 * (temp - 27)
+            write_model_log(tmp_path, corner, temp, gain, gain - 0.2, 10)
+    curves = datasheet.model_temperature(str(tmp_path))
+    model, transistors, code = curves["sf"]
+    assert code == 10
+    assert model[0] == pytest.approx(9.97) and model[-1] == pytest.approx(8.52)
+    assert transistors[0] == pytest.approx(9.77)
+
+
+def test_model_temperature_fails_on_a_missing_run_or_two_codes(tmp_path):
+    for process, corner in datasheet.PROCESSES.items():
+        for temp in datasheet.TEMPERATURES[:-1]:
+            write_model_log(tmp_path, corner, temp, 9.3, 9.2, 10)
+    with pytest.raises(MeasurementError, match="105"):
+        datasheet.model_temperature(str(tmp_path))
+    for process, corner in datasheet.PROCESSES.items():
+        write_model_log(tmp_path, corner, 105, 9.3, 9.2, 11 if process == "ff" else 10)
+    with pytest.raises(MeasurementError, match="ff: the model froze trim codes \\[10, 11\\]"):
+        datasheet.model_temperature(str(tmp_path))
+
+
+def test_model_temperature_fails_on_a_garbled_log(tmp_path):
+    for process, corner in datasheet.PROCESSES.items():
+        for temp in datasheet.TEMPERATURES:
+            write_model_log(tmp_path, corner, temp, 9.3, 9.2, 10)
+    log = tmp_path / "model" / "spec" / "model" / "tt_temp_60.0_vdd_1.8" / "command.log"
+    log.write_text("trim_code = 10\ngain_after_db = nan\n")
+    with pytest.raises(MeasurementError):
+        datasheet.model_temperature(str(tmp_path))
