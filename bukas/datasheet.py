@@ -299,7 +299,7 @@ PLOTS = (gain_plot, trim_plot, noise_plot, compression_plot, model_temperature_p
 
 LABELS = {
     "gain_top_trimmed": "top-step gain after trim",
-    "gain_top_trimmed_mismatch": "the same, 30 mismatch dies each trimmed",
+    "gain_top_trimmed_mismatch": "the same, 30 mismatch dies at each of three corners, each trimmed",
     "gain_drift": "gain drift at the frozen trim code",
     "gain_rise": "smallest gain rise per trim code",
     "step_error": "3 dB step error, untrimmed",
@@ -313,6 +313,19 @@ LABELS = {
     "bias_startup": "reference current after power-up",
     "startup_current": "start-up current once running",
     "servo_stability": "sink servo phase margin",
+    "function_typical": "gain ladder error from power-up, untrimmed",
+    "function": "step ladder error from power-up",
+    "model_agreement": "model against transistors, every gain code",
+    "model_trim_code": "model's trim code against the transistors'",
+    "s11_spread": "S11 spread across gain codes",
+    "op1db": "output 1 dB compression, top step",
+    "headroom": "mirror headroom margin, trim codes 0, 8, 15",
+    "mirror_budget_hot": "mirror diode budget, hot crossings",
+    "mirror_budget_cold": "mirror diode budget, fast cold crossing",
+    "bias_loop": "bias loop gain margin",
+    "gain_settling": "gain error 100 ns after a code change",
+    "reference_rise": "smallest reference rise per trim code",
+    "servo_recovery": "servo offset after a railed start",
 }
 
 
@@ -356,10 +369,38 @@ def spread(places):
     return (places[least], least), places.get(TYPICAL), (places[greatest], greatest)
 
 
+def columns(places, row):
+    """Minimum, typical and maximum cells of one row. A row run at one
+    place only gives its value under Typical where that place is tt, and
+    else under the side that its limit bounds."""
+    (least, low), typical, (greatest, high) = spread(places)
+    if len(places) == 1:
+        where, value = next(iter(places.items()))
+        if where.startswith(TYPICAL):
+            return "", number(value), ""
+        if "max" in row:
+            return "", "", f"{number(value)} ({where})"
+        return f"{number(value)} ({where})", "", ""
+    return (f"{number(least)} ({low})", number(typical) if typical is not None else "",
+            f"{number(greatest)} ({high})")
+
+
+def places_of(places):
+    if len(places) == 1:
+        return next(iter(places))
+    if any("sample" in where for where in places):
+        return f"{len(places)} samples"
+    return str(len(places))
+
+
 def number(value):
-    if value != 0 and abs(value) < 1e-2:
-        return f"{value:.2g}"
+    if value != 0 and abs(value) < 1:
+        return f"{value:.3g}"
     return f"{value:.0f}" if abs(value) >= 100 else f"{value:.2f}"
+
+
+def cell(text):
+    return f"     - {text}" if text else "     -"
 
 
 def bound(row):
@@ -392,16 +433,16 @@ def table(spec_folder):
         if name not in rows:
             raise MeasurementError(f"row {name} is not in the configuration")
         row = rows[name]
-        (least, low), typical, (greatest, high) = spread(places)
+        least, typical, greatest = columns(places, row)
         lines += [
             f"   * - {LABELS.get(name, name.replace('_', ' '))}",
-            f"     - {number(least)} ({low})",
-            f"     - {number(typical) if typical is not None else 'not run'}",
-            f"     - {number(greatest)} ({high})",
-            f"     - {row.get('unit', '')}",
-            f"     - {bound(row)}",
-            f"     - {row['figure']}",
-            f"     - {len(places) if len(places) > 1 else next(iter(places))}",
+            cell(least),
+            cell(typical),
+            cell(greatest),
+            cell(row.get("unit", "")),
+            cell(bound(row)),
+            cell(row["figure"]),
+            cell(places_of(places)),
         ]
     return "\n".join(lines)
 

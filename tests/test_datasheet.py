@@ -1,10 +1,9 @@
 import cmath
-import math
 import os
 
 import pytest
 
-from bukas import datasheet, post, trim
+from bukas import datasheet, trim
 from bukas.rf import MeasurementError
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -101,22 +100,6 @@ def test_garbled_or_missing_values_fail(tmp_path):
         datasheet.table(str(tmp_path))
 
 
-def test_compression_levels_known_answer(tmp_path):
-    # 9 dB of gain, linear, six levels 6 dB apart from -30 dBm
-    slot, step = 12e-9, 2e-12
-    rows = []
-    for index in range(int(6 * slot / step) + 1):
-        t = index * step
-        level = -30 + 6 * min(5, int(t / slot))
-        emf = math.sqrt(8 * 50 * 1e-3) * 10 ** (level / 20) * math.sin(2 * math.pi * 2.44e9 * t)
-        rows.append(f" {t:.12e} {emf:.12e} {0.5 * emf * 10 ** (9 / 20):.12e}")
-    (tmp_path / "p1db.txt").write_text(" time v(emf) v(rfout)\n" + "\n".join(rows) + "\n")
-    (tmp_path / "slot.txt").write_text(f" index slot\n 0 {slot:.12e}\n")
-    inputs, outputs = post.p1db_levels(str(tmp_path))
-    assert inputs == pytest.approx([-30, -24, -18, -12, -6, 0], abs=0.01)
-    assert [out - level for level, out in zip(inputs, outputs)] == pytest.approx([9.0] * 6, abs=0.01)
-
-
 def test_decks_take_signoffs_start_up_file(tmp_path, monkeypatch):
     for name in ("SPICE_USERINIT_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
@@ -172,3 +155,12 @@ def test_model_temperature_fails_on_a_garbled_log(tmp_path):
     log.write_text("trim_code = 10\ngain_after_db = nan\n")
     with pytest.raises(MeasurementError):
         datasheet.model_temperature(str(tmp_path))
+
+
+def test_a_row_of_one_place_goes_under_its_bound():
+    assert datasheet.columns({"tt": 13.99}, {"max": 18}) == ("", "13.99", "")
+    assert datasheet.columns({"ff_cold_rhigh": 0.0146}, {"min": 0}) == ("0.0146 (ff_cold_rhigh)", "", "")
+    assert datasheet.columns({"ss_hot": 0.24}, {"max": 0.4}) == ("", "", "0.24 (ss_hot)")
+    assert datasheet.columns({"tt": -1.0, "ss_hot": 2.5}, {"max": 3}) == ("-1.00 (tt)", "-1.00", "2.50 (ss_hot)")
+    assert datasheet.places_of({"ff sample 1": 1.0, "ff sample 2": 2.0}) == "2 samples"
+    assert datasheet.number(9.15e-7) == "9.15e-07" and datasheet.number(421.7) == "422"

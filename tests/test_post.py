@@ -481,22 +481,34 @@ def test_compression_point_fails_without_compression():
         post.compression_point([-30.0, -20.0], [-21.0, -11.0])
 
 
-def test_p1db_from_a_clipped_tone(tmp_path):
-    # output follows the input with 9 dB of gain up to a hard clip of 0.2 V
+def write_stepped_tone(folder, clip):
+    """Six levels 6 dB apart from -30 dBm, and an output that follows the
+    source with 9 dB of gain up to a hard clip."""
     slot, step = 12e-9, 2e-12
     rows = []
     for index in range(int(6 * slot / step) + 1):
         t = index * step
         level = -30 + 6 * min(5, int(t / slot))
         emf = math.sqrt(8 * 50 * 1e-3) * 10 ** (level / 20) * math.sin(2 * math.pi * 2.44e9 * t)
-        out = max(-0.2, min(0.2, 0.5 * emf * 10 ** (9 / 20)))
+        out = max(-clip, min(clip, 0.5 * emf * 10 ** (9 / 20)))
         rows.append([t, emf, out])
-    write(tmp_path / "p1db.txt", ["time", "v(emf)", "v(rfout)"], rows)
-    write(tmp_path / "slot.txt", ["index", "slot"], [[0, slot]])
+    write(folder / "p1db.txt", ["time", "v(emf)", "v(rfout)"], rows)
+    write(folder / "slot.txt", ["index", "slot"], [[0, slot]])
+
+
+def test_p1db_from_a_clipped_tone(tmp_path):
+    write_stepped_tone(tmp_path, clip=0.2)
     figures = post.p1db(str(tmp_path))
     assert figures["small_signal_gain_db"] == pytest.approx(9.0, abs=0.01)
     # a clip at 0.2 V peak gives 1 dB compression near 0.2 V / 0.75 of the tone
     assert -3.5 < figures["op1db_dbm"] < -1.0
+
+
+def test_p1db_levels_of_a_linear_tone(tmp_path):
+    write_stepped_tone(tmp_path, clip=10.0)
+    inputs, outputs = post.p1db_levels(str(tmp_path))
+    assert inputs == pytest.approx([-30, -24, -18, -12, -6, 0], abs=0.01)
+    assert [out - level for level, out in zip(inputs, outputs)] == pytest.approx([9.0] * 6, abs=0.01)
 
 
 HEADROOM_POINT = {

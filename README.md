@@ -6,7 +6,9 @@ Its gain runs from +9 dB down to -12 dB in eight steps of 3 dB, set by the
 static thermometer pins gain[6:0], and its input and output match stay put
 at every code. A 4-bit production trim, trim[3:0], is set once at 27 C and 1.8 V
 (target 9.33 dB, which centres the frozen code's drift in the 8.5 to 9.5 dB
-window), and the trim procedure is Python code in this repository.
+window), and the trim procedure is Python code in this repository. The
+macro's reference manual is the datasheet, doc/datasheet.rst, and
+model/bukas.va is its behavioural model in Verilog-A.
 
 The steps come from device ratios. The input stage turns the RF voltage into
 a current, a low-voltage cascode PMOS mirror array scales it in 3 dB steps,
@@ -49,51 +51,60 @@ amplifier is run with its extraction: Magic's netlist of the array, with its
 single-finger devices joined into instances of the same units and all of its
 parasitic capacitance, in place of the schematic. The other cells are
 simulated from their xschem schematics with junction areas and estimated
-wire loads. All figures below come from one
-`signoff run signoff/bukas.toml` in that view (commit "Merge the supply
-feed-forward in the bias"), at tt (1.8 V, 27 C) unless a corner is named,
-except the servo's, which come from `signoff sim signoff/bukas.toml servo`
-on the commit after it. Those thirteen corners are the five of the
-specification, six crossings of its ranges and two points inside them at
-1.9 V (doc/corners.rst). A seventh crossing, ff_hot_lv_rhigh, was added
-after that run, and its figures come from `signoff sim` of every bench
-there. There is no model yet.
+wire loads. All figures below come from one `make check` on a clean clone
+with an empty HOME (`.ci/run`, commit "Datasheet plots: the model's trimmed
+gain against temperature at every process, and make datasheet"), in that
+view, at tt (1.8 V, 27 C) unless a corner is named. Its fourteen corners
+are the five of the specification, seven crossings of its ranges and two
+points inside them at 1.9 V (doc/corners.rst). The model's figures come
+from the Verilog-A model against the same transistors. The run took
+26 minutes on 8 cores, and the datasheet (doc/datasheet.rst) gives the
+same figures with their least and greatest values.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | top-step gain after trim | 8.5 to 9.5 dB | 9.25 dB at tt; 8.56 (ff_hot_rhigh) to 9.35 dB (tt_hv) over thirteen corners; missed at ff_hot_lv_rhigh (8.15 dB), where the trim runs out at code 15 | trim, fourteen corners |
 | the same, each of 30 mismatch dies trimmed on its own (a row of this project) | 8.5 to 9.5 dB | 7.98 to 9.47 dB; 9 of 30 dies low at ff_cold_rhigh, where the trim runs out of range, and 2 at ff_hot_lv | trim, 30 samples at three corners |
-| gain drift at the frozen code (a row of this project) | -0.3 to +0.3 dB | -0.88 dB (ff_hot_lv) to +0.40 dB (ff_zero_hv); missed at six corners | trim, thirteen corners |
-| gain rises with the trim code (a row of this project) | above 0 dB | 0.064 dB a code at worst (ss_hot_rlow) | trim, thirteen corners |
-| 3 dB step error, untrimmed | 0.4 dB | 0.16 dB at tt, 0.24 dB worst (ss_hot) | steps, thirteen corners |
+| gain drift at the frozen code (a row of this project) | -0.3 to +0.3 dB | -0.88 dB (ff_hot_lv) to +0.40 dB (ff_zero_hv); missed at seven corners | trim, fourteen corners |
+| gain rises with the trim code (a row of this project) | above 0 dB | 0.064 dB a code at worst (ss_hot_rlow) | trim, fourteen corners |
+| 3 dB step error, untrimmed | 0.4 dB | 0.16 dB at tt, 0.24 dB worst (ss_hot) | steps, fourteen corners |
 | 3-sigma step error, 30 mismatch samples | 0.7 dB | 0.29 dB | steps, tt mismatch |
-| S11, 2.40 to 2.4835 GHz, all codes | -10 dB | -16.3 dB at tt, -12.8 dB worst (ss_hot_rlow) | trim, thirteen corners |
-| S22, same conditions | -10 dB | -14.8 dB at tt, -11.5 dB worst (ff_cold) | trim, thirteen corners |
-| noise figure, top step | 9 dB | 6.9 dB at tt, 8.9 dB worst (ff_hot_rhigh) | trim, thirteen corners |
+| S11, 2.40 to 2.4835 GHz, all codes | -10 dB | -16.3 dB at tt, -12.8 dB worst (ss_hot_rlow) | trim, fourteen corners |
+| S22, same conditions | -10 dB | -14.8 dB at tt, -11.5 dB worst (ff_cold) | trim, fourteen corners |
+| noise figure, top step | 9 dB | 6.9 dB at tt, 8.9 dB worst (ff_hot_lv_rhigh) | trim, fourteen corners |
 | supply current, top code, mid trim | 18 mA | 14.0 mA | supply, tt |
-| Rollett K, 0.1 to 10 GHz | above 1 | 283 worst (ff_hot_lv) | trim, thirteen corners |
-| delta, 0.1 to 10 GHz | below 1 | 0.965 worst (ff_hot) | trim, thirteen corners |
+| Rollett K, 0.1 to 10 GHz | above 1 | 283 worst (ff_hot_lv) | trim, fourteen corners |
+| delta, 0.1 to 10 GHz | below 1 | 0.965 worst (ff_hot) | trim, fourteen corners |
 | bias start-up, trim codes 0, 8, 15 | 40 uA | 129 uA at tt, 86 uA worst (ss_cold) | startup, 1 us and 1 ms ramps |
-| start-up current once running (a row of this project) | 0.1 % of the reference | 3.3e-6 % worst (ff_hot_rhigh) | startup, thirteen corners |
-| bias loop gain margin (a row of this project) | 3 dB | 6.0 dB at tt, 5.0 dB worst (ss_hot_rlow) | bias_loop, thirteen corners |
-| sink servo phase margin, codes 0 and 7 | 45 degrees | 78 degrees at tt, 72 worst (ff_cold_rhigh) | servo, thirteen corners |
-| headroom margin, trim codes 0, 8, 15 (a row of this project) | 0 V or more | +0.068 V at tt, +0.004 V worst (ss_hot_rlow) | headroom, thirteen corners |
+| start-up current once running (a row of this project) | 0.1 % of the reference | 3.3e-6 % worst (ff_hot_rhigh) | startup, fourteen corners |
+| reference rises with every trim code (a row of this project) | above 0 % | 2.28 % a code at tt, 2.11 % worst (ff_cold_rhigh) | reference, fourteen corners |
+| bias loop gain margin (a row of this project) | 3 dB | 6.0 dB at tt, 5.0 dB worst (ss_hot_rlow) | bias_loop, fourteen corners |
+| sink servo phase margin, codes 0 and 7 | 45 degrees | 78 degrees at tt, 72 worst (ff_cold_rhigh) | servo, fourteen corners |
+| servo offset after a railed start, a supply step and a code change (a row of this project) | 10 mV | 2.0 mV at tt, 5.3 mV worst (ss_hot_rlow) | recovery, fourteen corners |
+| headroom margin, trim codes 0, 8, 15 (a row of this project) | 0 V or more | +0.068 V at tt, +0.004 V worst (ss_hot_rlow) | headroom, fourteen corners |
 | mirror diode budget (rows of this project) | 0 V or more | +0.009 V (ss_hot_rlow, code 15), +0.015 V (ff_cold_rhigh, code 0) | headroom |
-| gain settled 100 ns after a code change (a row of this project) | 0.1 dB | 0.020 dB at tt, 0.052 dB worst (ff_hot_lv) | tran, thirteen corners |
+| gain settled 100 ns after a code change (a row of this project) | 0.1 dB | 0.020 dB at tt, 0.052 dB worst (ff_hot_lv) | tran, fourteen corners |
 | function at typical, from power-up | 1.5 dB | 0.36 dB | tran, tt |
-| function at every corner | 1.0 dB | 0.71 dB at tt, 0.92 dB worst (ff_hot_rhigh) | tran, thirteen corners |
-| model agreement | 0.3 dB | no model yet | none |
+| function at every corner | 1.0 dB | 0.71 dB at tt, 0.92 dB worst (ff_hot_rhigh) | tran, fourteen corners |
+| model agreement, every gain code at trim codes 0, 4, 8, 12, 15 and the chosen codes | 0.3 dB | 0.099 dB at tt, 0.133 dB worst (ss_hot_rlow), model against transistors | model, fourteen corners |
+| model's trim code against the transistors' (a row of this project) | 1 code | equal at twelve corners, one code apart at tt and tt_hv | model, fourteen corners |
 | S11 spread across codes (stretch) | 0.5 dB | 0.006 dB | sparam, tt |
 | output 1 dB compression (stretch) | -15 dBm | -14.2 dBm | p1db, tt |
+
+Two planted circuit faults are caught in that run, each by a row of a
+short bench at every corner: the trim switches of sections 1 and 2
+exchanged in bias_gm, which makes the reference fall between two trim
+codes (reference_rise, and the model's I(t) with it), and the sink servo's
+two inputs exchanged in the top level, which turns its feedback positive
+(servo_recovery). Their patches are in tests/faults.
 
 The array alone, in its own configuration (signoff/mirror_array.toml, the
 extracted layout driven by the input stage and loaded by the common-gate
 stage and the sink servo), passes DRC and LVS, and both of its planted
-layout faults are caught (`signoff run signoff/mirror_array.toml`). Its
-step error is 0.15 dB at tt and 0.23 dB at worst (ss_hot) against 0.4 dB
-(`signoff sim signoff/mirror_array.toml array` on the commit after the
-supply feed-forward, capacitance-only extraction), and its area is
-19,052 um2.
+layout faults are caught (`signoff run signoff/mirror_array.toml`, SIGNOFF
+PASS in the same `make check`). Its step error is 0.15 dB at tt and 0.23 dB
+at worst (ss_hot) against 0.4 dB on the capacitance-only extraction, and
+its area is 19,052 um2.
 
 Wire resistance is not yet in the view that the rows run on. Magic's
 extraction with resistance, joined the same way, gives a step error of
@@ -126,7 +137,14 @@ The project also needs ngspice 45, xschem, Python 3 and the sky130A kit under
     make check      # unit tests, then signoff run on both configurations
 
 `.ci/run` installs what the project uses and calls `make check` on a clean
-build. The project also needs Magic and netgen for the layout, and
+build. `make model` compiles the Verilog-A model with OpenVAF into
+build/model/bukas.osdi, and every sign-off run does so first. `make
+datasheet` runs the benches that the datasheet plots (the trim bench at the
+five corners of the specification, the compression bench at tt and the
+model bench at every process of the kit over temperature, from
+doc/datasheet.toml) and redraws its PNG files in doc/, installing
+matplotlib from PyPI if it is missing; it stays outside CI and takes about
+8 minutes on 3 cores. The project also needs Magic and netgen for the layout, and
 KLayout's Python module ($PYTHON_EXE) for `make plot`, which redraws
 doc/mirror_array_layout.png from the layout. Longer runs stay outside CI
 and are recorded in doc/corners.rst: `make crossings` runs the block
@@ -146,7 +164,8 @@ bench at tt and ss_hot, on the extraction with wire resistance.
 | layout/ | the Magic script that draws the mirror array, and the plot script |
 | spice/ | the hand-written top level and the coil model |
 | benches/ | ngspice testbenches, one per row group, and block testbenches |
-| bukas/ | the trim procedure and the measurements that the benches print |
-| tests/ | unit tests of the measurements and the trim procedure; tests/faults holds the planted layout faults |
+| bukas/ | the trim procedure, the model bench, the measurements that the benches print and the datasheet's plot script |
+| model/ | the Verilog-A model of the amplifier |
+| tests/ | unit tests of the measurements, the trim procedure, the model and the datasheet script; tests/faults holds the planted faults, two in the layout and two in the circuits |
 | signoff/ | the sign-off configuration, the specification's limits and the open items |
-| doc/ | the design review, the corner and mismatch record, the log of design failures and the layout plot |
+| doc/ | the datasheet with its plots, the design review, the corner and mismatch record, the log of design failures and the layout plot |
