@@ -14,13 +14,11 @@ from .rf import MeasurementError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-# Where the chosen code lies inside the trim range, the frozen code's gain
-# falls by up to 0.67 dB (ff_hot_lv) and rises by up to 0.10 dB (tt_hv)
-# between 27 C, 1.8 V and the corners, so the production target sits about
-# half the difference above 9 dB, which centres that span in the 8.5 to
-# 9.5 dB window. At ff with high-resistance passives the search stops at
-# code 15, short of the target, whatever its value.
-TARGET_DB = 9.33
+# The frozen code's gain falls by up to 0.8 dB at the hot corners at 1.7 V
+# and rises by up to 0.3 dB at ff, 0 C, 1.9 V between 27 C, 1.8 V and the
+# corners, so the production target sits near the middle of that span in
+# the 8.5 to 9.5 dB window.
+TARGET_DB = 9.25
 MID_TRIM = 8
 TRIM_CODES = range(16)
 GAIN_CODES = range(8)
@@ -71,6 +69,21 @@ def drift_figures(production, here, code):
     figures["gain_drift_db"] = rf.worst_abs([drifts[each] for each in codes], "gain drifts")
     figures["gain_rise_min_db"] = min(rises)
     return figures
+
+
+def step_figures(*curves):
+    """Largest and smallest rise of the top-step gain from one trim code to
+    the next, over every curve given; each maps all 16 trim codes to dB."""
+    steps = []
+    for gains in curves:
+        missing = [code for code in TRIM_CODES if code not in gains]
+        if missing:
+            raise MeasurementError(f"no top-step gain for trim codes {missing}")
+        values = [rf.finite(gains[code], f"gain at trim code {code}") for code in TRIM_CODES]
+        steps += [high - low for low, high in zip(values, values[1:])]
+    if not steps:
+        raise MeasurementError("no gain curve to take the trim steps from")
+    return {"trim_step_max_db": max(steps), "trim_step_min_db": min(steps)}
 
 
 def pin_levels(prefix, count, ones, vdd):
@@ -206,6 +219,7 @@ def procedure(folder):
     }
     figures.update({f"gain_code{each}_db": here[each] for each in DRIFT_CODES})
     figures.update(drift_figures(production, here, code))
+    figures.update(step_figures(production, here))
     figures.update(trimmed_figures(folder, temp, vdd, code))
     return figures
 

@@ -10,27 +10,26 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {diode, low vov for copy headroom, long for supply rejection} 40 36 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 0 0 0 {name=l1 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} -20 180 0 0 {name=M4 L=2 W=190 nf=38 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -20 180 0 0 {name=M4 L=0.15 W=380 nf=76 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {5x m3 at 1/4 current, long so that the reference holds over supply} 40 216 0 0 0.2 0.2 {}
+T {4.75x m3 at 1/4 current, 5 um fingers as m1} 40 216 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 180 0 0 {name=l2 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 360 0 0 {name=R1a W=5.73 L=13.0 model=res_high_po spiceprefix=X mult=1}
-T {fixed part, five units of the rb unit, 4.05 kohm} 40 396 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 360 0 0 {name=R1a W=5.73 L=7.215 model=res_high_po spiceprefix=X mult=1}
+T {fixed part, five sections, 2.4 kohm} 40 396 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -20 360 0 0 {name=l3 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 540 0 0 {name=R1b W=5.73 L=13.0 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 540 0 0 {name=R1b W=5.73 L=7.215 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -20 540 0 0 {name=l4 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 720 0 0 {name=R1c W=5.73 L=13.0 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 720 0 0 {name=R1c W=5.73 L=7.215 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -20 720 0 0 {name=l5 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 900 0 0 {name=R1d W=5.73 L=13.0 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 900 0 0 {name=R1d W=5.73 L=7.215 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l6 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 1080 0 0 {name=R1e W=5.73 L=13.0 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 1080 0 0 {name=R1e W=5.73 L=7.215 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -20 1080 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l8 lab=vdd}
 C {devices/lab_pin.sym} 0 1110 0 0 {name=l9 lab=n3}
 N 0 30 0 90 {}
-N 0 90 0 150 {}
 C {devices/lab_pin.sym} 0 90 0 0 {name=l10 lab=pbo}
 N 0 210 0 270 {}
 N 0 270 0 330 {}
@@ -52,13 +51,13 @@ N -40 0 -60 0 {}
 N -60 0 -60 90 {}
 N -60 90 0 90 {}
 C {devices/lab_pin.sym} -40 180 0 0 {name=l16 lab=nb}
-C {sky130_fd_pr/res_high_po.sym} 0 1260 0 0 {name=RT3 W=5.73 L=10.51 model=res_high_po spiceprefix=X mult=1}
-T {section 669 ohm} 40 1296 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1260 0 0 {name=RT3 W=5.73 L=9.25 model=res_high_po spiceprefix=X mult=1}
+T {section 600 ohm} 40 1296 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 120 1260 0 0 {name=MT3 L=0.15 W=80 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {ron under 2 percent of its section at ss, 105 c, 1.7 v} 180 1296 0 0 0.2 0.2 {}
+T {ron under 3 percent of its section at ss, 105 c, 1.7 v} 180 1296 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -20 1260 0 0 {name=l17 lab=vss}
 C {devices/lab_pin.sym} 140 1260 0 0 {name=l18 lab=vss}
 C {devices/lab_pin.sym} 100 1260 0 0 {name=l19 lab=trim3}
@@ -68,13 +67,13 @@ N 0 1230 140 1230 {}
 N 0 1290 140 1290 {}
 C {devices/lab_pin.sym} 0 1310 0 0 {name=l20 lab=n2}
 N 0 1290 0 1310 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1440 0 0 {name=RT2 W=5.73 L=4.62 model=res_high_po spiceprefix=X mult=1}
-T {section 335 ohm} 40 1476 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1440 0 0 {name=RT2 W=5.73 L=4.01 model=res_high_po spiceprefix=X mult=1}
+T {section 300 ohm} 40 1476 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 120 1440 0 0 {name=MT2 L=0.15 W=160 nf=32 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {ron under 2 percent of its section at ss, 105 c, 1.7 v} 180 1476 0 0 0.2 0.2 {}
+T {ron under 3 percent of its section at ss, 105 c, 1.7 v} 180 1476 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -20 1440 0 0 {name=l21 lab=vss}
 C {devices/lab_pin.sym} 140 1440 0 0 {name=l22 lab=vss}
 C {devices/lab_pin.sym} 100 1440 0 0 {name=l23 lab=trim2}
@@ -84,13 +83,13 @@ N 0 1410 140 1410 {}
 N 0 1470 140 1470 {}
 C {devices/lab_pin.sym} 0 1490 0 0 {name=l24 lab=n1}
 N 0 1470 0 1490 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1620 0 0 {name=RT1 W=5.73 L=1.68 model=res_high_po spiceprefix=X mult=1}
-T {section 168 ohm} 40 1656 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1620 0 0 {name=RT1 W=5.73 L=1.38 model=res_high_po spiceprefix=X mult=1}
+T {section 150 ohm} 40 1656 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 120 1620 0 0 {name=MT1 L=0.15 W=320 nf=64 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {ron under 2 percent of its section at ss, 105 c, 1.7 v} 180 1656 0 0 0.2 0.2 {}
+T {ron under 3 percent of its section at ss, 105 c, 1.7 v} 180 1656 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -20 1620 0 0 {name=l25 lab=vss}
 C {devices/lab_pin.sym} 140 1620 0 0 {name=l26 lab=vss}
 C {devices/lab_pin.sym} 100 1620 0 0 {name=l27 lab=trim1}
@@ -100,13 +99,13 @@ N 0 1590 140 1590 {}
 N 0 1650 140 1650 {}
 C {devices/lab_pin.sym} 0 1670 0 0 {name=l28 lab=n0}
 N 0 1650 0 1670 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1800 0 0 {name=RT0 W=5.73 L=1.68 model=res_high_po spiceprefix=X mult=1}
-T {section 84 ohm with rt0b} 40 1836 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1800 0 0 {name=RT0 W=5.73 L=1.38 model=res_high_po spiceprefix=X mult=1}
+T {section 75 ohm with rt0b} 40 1836 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 120 1800 0 0 {name=MT0 L=0.15 W=640 nf=128 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {ron under 2 percent of its section at ss, 105 c, 1.7 v} 180 1836 0 0 0.2 0.2 {}
+T {ron under 3 percent of its section at ss, 105 c, 1.7 v} 180 1836 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l29 lab=vss}
 C {devices/lab_pin.sym} 140 1800 0 0 {name=l30 lab=vss}
 C {devices/lab_pin.sym} 100 1800 0 0 {name=l31 lab=trim0}
@@ -114,7 +113,7 @@ N 0 1670 0 1720 {}
 N 0 1720 0 1770 {}
 N 0 1770 140 1770 {}
 N 0 1830 140 1830 {}
-C {sky130_fd_pr/res_high_po.sym} -140 1800 0 0 {name=RT0b W=5.73 L=1.68 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -140 1800 0 0 {name=RT0b W=5.73 L=1.38 model=res_high_po spiceprefix=X mult=1}
 T {other half of the lsb section} -260 1860 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -160 1800 0 0 {name=l32 lab=vss}
 N -140 1770 0 1770 {}
@@ -126,16 +125,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {4x m1} 540 36 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l34 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 480 180 0 0 {name=M3 L=2 W=40 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 480 180 0 0 {name=M3 L=0.15 W=80 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {reference 157 ua at tt} 540 216 0 0 0.2 0.2 {}
+T {157 ua at tt, a fifth of m1's density for matching} 540 216 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 500 180 0 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 500 -30 0 0 {name=l36 lab=vdd}
 C {devices/lab_pin.sym} 500 210 0 0 {name=l37 lab=vss}
 N 500 30 500 90 {}
-N 500 90 500 150 {}
 C {devices/lab_pin.sym} 500 90 0 0 {name=l38 lab=nb}
 C {devices/lab_pin.sym} 460 0 0 0 {name=l39 lab=pb}
 N 460 180 440 180 {}
@@ -147,11 +145,11 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {always on, about 1 ua} 1040 36 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1000 0 0 0 {name=l40 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 980 180 0 0 {name=MS2 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 980 180 0 0 {name=MS2 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {pulls su low once running} 1040 216 0 0 0.2 0.2 {}
+T {holds ms3 off at ff, -40 c} 1040 216 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1000 180 0 0 {name=l41 lab=vss}
 C {devices/lab_pin.sym} 1000 -30 0 0 {name=l42 lab=vdd}
 C {devices/lab_pin.sym} 1000 210 0 0 {name=l43 lab=vss}
@@ -165,11 +163,11 @@ C {sky130_fd_pr/nfet_01v8.sym} 1120 90 0 0 {name=MS3 L=0.5 W=1 nf=1 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {kick from pbo into nb, off once nb is up} 1180 126 0 0 0.2 0.2 {}
+T {pulls pbo down until nb is up, which starts the mirrors and vcas} 1180 126 0 0 0.2 0.2 {}
 T {on the diode side, so that a break of the gate line also cuts the start-up's loop} 1180 156 0 0 0.2 0.2 {}
 N 1100 90 1000 90 {}
 C {devices/lab_pin.sym} 1140 60 0 0 {name=l47 lab=pbo}
-C {devices/lab_pin.sym} 1140 120 0 0 {name=l48 lab=nb}
+C {devices/lab_pin.sym} 1140 120 0 0 {name=l48 lab=vss}
 C {devices/lab_pin.sym} 1140 90 0 0 {name=l49 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -20 1900 0 0 {name=MCvbn1 L=2 W=120 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -586,3 +584,24 @@ C {devices/lab_pin.sym} 2700 3430 0 0 {name=l205 lab=vss}
 C {devices/capa.sym} 3000 3400 0 0 {name=Cw21 value=1f}
 C {devices/lab_pin.sym} 3000 3370 0 0 {name=l206 lab=fn}
 C {devices/lab_pin.sym} 3000 3430 0 0 {name=l207 lab=vss}
+C {devices/lab_pin.sym} 0 150 0 0 {name=l300 lab=n4d}
+C {devices/lab_pin.sym} 500 150 0 0 {name=l301 lab=n3d}
+T {core cascodes, so that m3 and m4 sit near m1's vds and hold over supply} 1440 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1520 180 0 0 {name=MC4 L=0.15 W=380 nf=76 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {as m4} 1580 216 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1540 150 0 0 {name=l302 lab=pbo}
+C {devices/lab_pin.sym} 1500 180 0 0 {name=l303 lab=vcas}
+C {devices/lab_pin.sym} 1540 210 0 0 {name=l304 lab=n4d}
+C {devices/lab_pin.sym} 1540 180 0 0 {name=l305 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1720 180 0 0 {name=MC3 L=0.15 W=80 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {as m3, diode taken at its drain} 1780 216 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1740 150 0 0 {name=l306 lab=nb}
+C {devices/lab_pin.sym} 1700 180 0 0 {name=l307 lab=vcas}
+C {devices/lab_pin.sym} 1740 210 0 0 {name=l308 lab=n3d}
+C {devices/lab_pin.sym} 1740 180 0 0 {name=l309 lab=vss}

@@ -5,21 +5,28 @@ from bukas.rf import MeasurementError
 
 
 def gain_curve(offset_db):
-    # about 0.3 dB a code, the slope of the bias trim, 9.33 dB at code 8
-    return {code: 9.33 + offset_db + 0.3 * (code - 8) for code in range(16)}
+    # 0.3 dB a code, the largest step of the ladder, the target at code 8
+    return {code: 9.25 + offset_db + 0.3 * (code - 8) for code in range(16)}
+
+
+def stepped_curve(steps):
+    gains = {0: 7.0}
+    for code, step in enumerate(steps, start=1):
+        gains[code] = gains[code - 1] + step
+    return gains
 
 
 def test_known_gain_curve_picks_the_code_nearest_the_target():
-    assert trim.TARGET_DB == pytest.approx(9.33)
+    assert trim.TARGET_DB == pytest.approx(9.25)
     assert trim.choose_code(gain_curve(0.0)) == 8
-    # 1.0 dB high: code 8 - 3.33 -> code 5 gives 9.43 dB
+    # 1.0 dB high: code 8 - 3.33 -> code 5 gives 9.35 dB
     assert trim.choose_code(gain_curve(1.0)) == 5
-    # 1.6 dB low: the target lies between codes 13 (9.23) and 14 (9.53)
+    # 1.6 dB low: the target lies between codes 13 (9.15) and 14 (9.45)
     assert trim.choose_code(gain_curve(-1.6)) == 13
 
 
 def test_a_die_at_9_db_is_trimmed_up_to_the_target():
-    # 9.0 dB at code 8: code 9 (9.3 dB) is nearest 9.33 dB, not code 8
+    # 9.0 dB at code 8: code 9 (9.3 dB) is nearest 9.25 dB, not code 8
     assert trim.choose_code({code: 9.0 + 0.3 * (code - 8) for code in range(16)}) == 9
 
 
@@ -101,3 +108,32 @@ def test_drift_fails_on_a_missing_or_garbled_gain():
         trim.drift_figures(production, here, 8)
     with pytest.raises(MeasurementError, match="production"):
         trim.drift_figures({}, dict(production), 8)
+
+
+def test_steps_are_the_largest_and_smallest_rise_over_both_curves():
+    production = stepped_curve([0.2] * 7 + [0.29] + [0.2] * 7)
+    here = stepped_curve([0.25] * 14 + [0.12])
+    figures = trim.step_figures(production, here)
+    assert figures["trim_step_max_db"] == pytest.approx(0.29)
+    assert figures["trim_step_min_db"] == pytest.approx(0.12)
+    swapped = trim.step_figures(here, production)
+    assert swapped == pytest.approx(figures)
+
+
+def test_a_falling_step_is_kept_with_its_sign():
+    gains = stepped_curve([0.3] * 3 + [-0.1] + [0.3] * 11)
+    assert trim.step_figures(gains)["trim_step_min_db"] == pytest.approx(-0.1)
+    assert trim.step_figures(gains)["trim_step_max_db"] == pytest.approx(0.3)
+
+
+def test_steps_fail_on_a_missing_or_garbled_gain():
+    gains = stepped_curve([0.25] * 15)
+    del gains[9]
+    with pytest.raises(MeasurementError, match="trim codes \\[9\\]"):
+        trim.step_figures(gains)
+    gains = stepped_curve([0.25] * 15)
+    gains[4] = float("nan")
+    with pytest.raises(MeasurementError, match="trim code 4"):
+        trim.step_figures(gains)
+    with pytest.raises(MeasurementError):
+        trim.step_figures()
