@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists deps test typical signoff check clean crossings mismatch layout extracted plot wires model datasheet
+.PHONY: all netlists deps test typical signoff check clean crossings mismatch layout extracted plot wires model datasheet reach
 
 BENCHES := steps trim supply startup servo recovery bias_loop headroom tran sparam p1db reference model
 
@@ -96,6 +96,17 @@ datasheet: netlists extracted model doc/mirror_array_layout.png
 	  --at temp=-40,-10,27,60,105 --samples 0 -j 3 \
 	  --out build/datasheet/model > build/datasheet/model.log 2>&1 || grep '^row .*missed' build/datasheet/model.log
 	python3 -m bukas.datasheet plots build/datasheet doc
+
+# the trim's reach at the production point, 27 C and 1.8 V, at every process
+# with low, nominal and high passives (doc/reach.toml), and the untrimmed
+# gain split by block; outside CI, and the tables go into doc/corners.rst
+REACH_POINTS = $(shell python3 -m bukas.reach corners)
+reach: netlists extracted
+	@rm -rf build/reach
+	signoff sim doc/reach.toml reach --corner $(REACH_POINTS) --samples 0 -j 2 \
+	  --out build/reach > build/reach.log 2>&1 || { tail -20 build/reach.log; exit 1; }
+	python3 -m bukas.reach table build/reach > build/reach/tables.rst; status=$$?; \
+	  cat build/reach/tables.rst; exit $$status
 
 deps:
 	@python3 -c 'import pytest' 2>/dev/null || python3 -m pip install --no-cache-dir -q pytest
