@@ -428,6 +428,410 @@ code's drift itself spreads with mismatch (sigma 0.12 dB at ff_hot_lv and
 across the eleven corners. The span alone is wider than the 1 dB window
 once the points inside the supply range are counted.
 
+Trim reach at the production points
+-----------------------------------
+
+The production trim chooses its code at 27 C and 1.8 V, so whether a die
+can be trimmed depends on its untrimmed gain there and on the range of the
+4-bit ladder in bias_gm. ``make reach`` runs the bench ``reach``
+(bukas/reach.py) of doc/reach.toml at the fifteen production points, every
+process of the kit with low, nominal and high passives (res and cap
+together), all at 27 C and 1.8 V. Each point takes the top-step gain at all
+16 trim codes and, at trim code 8, the block terms of the model, whose
+product is the top-step gain::
+
+    |S21|(7, 8) = 2 |Yin(8)| |c(7, 8)| |Zt(8)|
+
+The span is the gain at code 15 less that at code 0, and the reach leaves
+out one step at each end (code 14 less code 1), since a die can land half a
+step from the target. A point reaches the 9.33 dB target when the target
+lies between its gains at codes 0 and 15. The tables are printed by ``make
+reach`` into build/reach/tables.rst and are copied here unchanged, so a new
+run replaces them whole. The figures below come from ``make reach`` on
+commit 04841f2, with mirror_array extracted (capacitance only) and the
+other cells schematic, nominal devices without mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 10 10 9 9 10 10 14
+
+   * - Point
+     - Code 8
+     - Code 0
+     - Code 15
+     - Span
+     - Reach
+     - Largest step
+     - Smallest step
+     - Reaches 9.33 dB
+   * - tt_rlow
+     - 9.74 dB
+     - 8.16 dB
+     - 11.02 dB
+     - 2.86 dB
+     - 2.48 dB
+     - 0.207 dB
+     - 0.173 dB
+     - yes
+   * - tt
+     - 8.77 dB
+     - 6.79 dB
+     - 10.41 dB
+     - 3.62 dB
+     - 3.14 dB
+     - 0.253 dB
+     - 0.229 dB
+     - yes
+   * - tt_rhigh
+     - 7.49 dB
+     - 5.16 dB
+     - 9.46 dB
+     - 4.31 dB
+     - 3.73 dB
+     - 0.295 dB
+     - 0.277 dB
+     - yes
+   * - ss_rlow
+     - 9.85 dB
+     - 8.31 dB
+     - 11.03 dB
+     - 2.72 dB
+     - 2.36 dB
+     - 0.202 dB
+     - 0.157 dB
+     - yes
+   * - ss_nominal
+     - 8.96 dB
+     - 7.02 dB
+     - 10.55 dB
+     - 3.54 dB
+     - 3.07 dB
+     - 0.251 dB
+     - 0.218 dB
+     - yes
+   * - ss_rhigh
+     - 7.75 dB
+     - 5.43 dB
+     - 9.68 dB
+     - 4.26 dB
+     - 3.69 dB
+     - 0.296 dB
+     - 0.269 dB
+     - yes
+   * - ff_rlow
+     - 9.12 dB
+     - 7.52 dB
+     - 10.45 dB
+     - 2.93 dB
+     - 2.54 dB
+     - 0.207 dB
+     - 0.184 dB
+     - yes
+   * - ff_nominal
+     - 8.12 dB
+     - 6.16 dB
+     - 9.79 dB
+     - 3.63 dB
+     - 3.15 dB
+     - 0.249 dB
+     - 0.235 dB
+     - yes
+   * - ff_rhigh
+     - 6.86 dB
+     - 4.57 dB
+     - 8.83 dB
+     - 4.26 dB
+     - 3.69 dB
+     - 0.287 dB
+     - 0.279 dB
+     - no, 0.50 dB short
+   * - sf_rlow
+     - 9.25 dB
+     - 7.48 dB
+     - 10.67 dB
+     - 3.18 dB
+     - 2.76 dB
+     - 0.231 dB
+     - 0.191 dB
+     - yes
+   * - sf_nominal
+     - 8.05 dB
+     - 5.83 dB
+     - 9.88 dB
+     - 4.05 dB
+     - 3.51 dB
+     - 0.284 dB
+     - 0.254 dB
+     - yes
+   * - sf_rhigh
+     - 6.53 dB
+     - 3.91 dB
+     - 8.74 dB
+     - 4.83 dB
+     - 4.19 dB
+     - 0.332 dB
+     - 0.310 dB
+     - no, 0.59 dB short
+   * - fs_rlow
+     - 10.12 dB
+     - 8.68 dB
+     - 11.28 dB
+     - 2.59 dB
+     - 2.25 dB
+     - 0.187 dB
+     - 0.156 dB
+     - yes
+   * - fs_nominal
+     - 9.33 dB
+     - 7.55 dB
+     - 10.82 dB
+     - 3.27 dB
+     - 2.84 dB
+     - 0.227 dB
+     - 0.208 dB
+     - yes
+   * - fs_rhigh
+     - 8.25 dB
+     - 6.16 dB
+     - 10.03 dB
+     - 3.87 dB
+     - 3.35 dB
+     - 0.264 dB
+     - 0.250 dB
+     - yes
+
+The terms at trim code 8 follow, Yin in dB of 1 S and Zt in dB of 1 ohm,
+with each term's shift from tt. The shifts of Yin, c(7) and Zt add up to
+the shift of the gain, because the terms' product matches the top-step gain
+to within 0.0001 dB at every point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 10 10 10 10 10 10 10
+
+   * - Point
+     - Yin (dB S)
+     - c(7) (dB)
+     - Zt (dB ohm)
+     - I(8)
+     - Yin shift
+     - c shift
+     - Zt shift
+     - Gain shift
+   * - tt_rlow
+     - -27.61
+     - -2.19
+     - 33.52
+     - 200.1 uA
+     - +1.15
+     - +0.53
+     - -0.70
+     - +0.98
+   * - tt
+     - -28.76
+     - -2.72
+     - 34.22
+     - 156.8 uA
+     - +0.00
+     - +0.00
+     - +0.00
+     - +0.00
+   * - tt_rhigh
+     - -29.86
+     - -3.33
+     - 34.66
+     - 129.9 uA
+     - -1.10
+     - -0.61
+     - +0.44
+     - -1.28
+   * - ss_rlow
+     - -27.47
+     - -2.11
+     - 33.40
+     - 200.4 uA
+     - +1.29
+     - +0.61
+     - -0.82
+     - +1.08
+   * - ss_nominal
+     - -28.54
+     - -2.61
+     - 34.10
+     - 156.7 uA
+     - +0.21
+     - +0.11
+     - -0.12
+     - +0.20
+   * - ss_rhigh
+     - -29.59
+     - -3.20
+     - 34.52
+     - 129.6 uA
+     - -0.83
+     - -0.48
+     - +0.30
+     - -1.02
+   * - ff_rlow
+     - -28.10
+     - -2.43
+     - 33.62
+     - 199.8 uA
+     - +0.66
+     - +0.29
+     - -0.60
+     - +0.35
+   * - ff_nominal
+     - -29.26
+     - -2.97
+     - 34.34
+     - 156.9 uA
+     - -0.51
+     - -0.25
+     - +0.11
+     - -0.65
+   * - ff_rhigh
+     - -30.37
+     - -3.58
+     - 34.79
+     - 130.2 uA
+     - -1.61
+     - -0.86
+     - +0.56
+     - -1.91
+   * - sf_rlow
+     - -27.87
+     - -2.40
+     - 33.51
+     - 196.9 uA
+     - +0.89
+     - +0.32
+     - -0.72
+     - +0.49
+   * - sf_nominal
+     - -29.11
+     - -3.05
+     - 34.19
+     - 154.4 uA
+     - -0.35
+     - -0.33
+     - -0.03
+     - -0.72
+   * - sf_rhigh
+     - -30.29
+     - -3.82
+     - 34.62
+     - 127.9 uA
+     - -1.53
+     - -1.10
+     - +0.40
+     - -2.23
+   * - fs_rlow
+     - -27.39
+     - -2.04
+     - 33.53
+     - 203.6 uA
+     - +1.36
+     - +0.68
+     - -0.69
+     - +1.35
+   * - fs_nominal
+     - -28.45
+     - -2.49
+     - 34.25
+     - 159.5 uA
+     - +0.30
+     - +0.23
+     - +0.03
+     - +0.56
+   * - fs_rhigh
+     - -29.48
+     - -3.00
+     - 34.71
+     - 132.1 uA
+     - -0.72
+     - -0.28
+     - +0.48
+     - -0.51
+
+The last table splits the spread by block: between the highest and lowest
+point, between the highest and lowest process at nominal passives, and from
+low to high passives at each process.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 13 13 13 13
+
+   * - Spread
+     - Points
+     - Gain
+     - Yin
+     - c(7)
+     - Zt
+   * - all points
+     - fs_rlow less sf_rhigh
+     - +3.59
+     - +2.89
+     - +1.78
+     - -1.08
+   * - process, nominal passives
+     - fs_nominal less sf_nominal
+     - +1.28
+     - +0.66
+     - +0.56
+     - +0.06
+   * - passives at tt
+     - tt_rhigh less tt_rlow
+     - -2.25
+     - -2.25
+     - -1.14
+     - +1.14
+   * - passives at ss
+     - ss_rhigh less ss_rlow
+     - -2.10
+     - -2.12
+     - -1.09
+     - +1.12
+   * - passives at ff
+     - ff_rhigh less ff_rlow
+     - -2.26
+     - -2.27
+     - -1.15
+     - +1.16
+   * - passives at sf
+     - sf_rhigh less sf_rlow
+     - -2.72
+     - -2.42
+     - -1.41
+     - +1.11
+   * - passives at fs
+     - fs_rhigh less fs_rlow
+     - -1.87
+     - -2.08
+     - -0.96
+     - +1.17
+
+The untrimmed gain at code 8 spreads 3.59 dB, from 6.53 dB (sf_rhigh) to
+10.12 dB (fs_rlow). The passives carry most of it. From low to high
+passives the gain falls by 1.87 dB (fs) to 2.72 dB (sf), with the reference
+current, which falls from about 200 uA to about 130 uA. Yin falls by 2.1 to
+2.4 dB and c(7) by 1.0 to 1.4 dB, while Zt rises by 1.1 to 1.2 dB with RB,
+the poly load of the common-gate stage, and takes back about a third of the
+loss. Over process at nominal passives the gain spreads 1.28 dB, from sf
+(8.05 dB) to fs (9.33 dB), of which Yin carries 0.66 dB, c(7) 0.56 dB and
+Zt 0.06 dB. The reference current moves by less than 4 percent with
+process (154.4 to 159.5 uA at nominal passives).
+
+The ladder cannot reach the target at ff_rhigh and sf_rhigh, where code 15
+gives 8.83 dB and 8.74 dB, 0.50 dB and 0.59 dB short. At tt_rhigh code 15
+is only 0.13 dB above the target. At the other end no point needs a code
+below 0, since the highest gain at code 0 is 8.68 dB (fs_rlow), 0.65 dB
+under the target. The span grows with the resistance, from 2.59 dB
+(fs_rlow) to 4.83 dB (sf_rhigh), but the gain at code 15 still falls by
+1.25 dB (fs) to 1.93 dB (sf) from low to high passives. The range therefore
+falls short on the high-resistance side and has margin to spare on the
+low-resistance side.
+
 Mismatch
 --------
 

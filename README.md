@@ -152,6 +152,11 @@ benches and the trim at the seven crossings, and `make mismatch` runs the
 steps over 300 mismatch samples. `make wires` runs the steps and
 headroom benches at tt, ss_hot, ss_hot_rlow and ff_hot_lv, and the array
 bench at tt and ss_hot, on the extraction with wire resistance.
+`make reach` takes the top-step gain at every trim code and the model's
+block terms at trim code 8 at the fifteen production points (every process
+with low, nominal and high passives at 27 C and 1.8 V, doc/reach.toml) and
+prints the tables of the trim's reach in doc/corners.rst, in about 5
+minutes on 2 cores.
 `make block-vi_stage` and
 `make block-bias_gm` run the block testbenches at one corner
 (`CORNER=ss` and so on).
