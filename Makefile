@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 
 .PHONY: all netlists deps test typical signoff check clean crossings mismatch layout extracted plot wires model datasheet reach
 
-BENCHES := steps trim supply startup servo recovery bias_loop headroom tran sparam p1db reference model
+BENCHES := steps trim supply startup servo recovery bias_loop headroom tran sparam p1db reference restart model
 
 all: netlists model
 

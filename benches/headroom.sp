@@ -224,6 +224,12 @@ foreach code 0 8 15
   let bias_m2_vdsat = @m.xdut.xcore.xbias.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
   let bias_m4_vds = @m.xdut.xcore.xbias.xm4.msky130_fd_pr__nfet_01v8[vds]
   let bias_m4_vdsat = @m.xdut.xcore.xbias.xm4.msky130_fd_pr__nfet_01v8[vdsat]
+  let bias_m3_vds = @m.xdut.xcore.xbias.xm3.msky130_fd_pr__nfet_01v8[vds]
+  let bias_m3_vdsat = @m.xdut.xcore.xbias.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+  let bias_mc3_vds = @m.xdut.xcore.xbias.xmc3.msky130_fd_pr__nfet_01v8[vds]
+  let bias_mc3_vdsat = @m.xdut.xcore.xbias.xmc3.msky130_fd_pr__nfet_01v8[vdsat]
+  let bias_mc4_vds = @m.xdut.xcore.xbias.xmc4.msky130_fd_pr__nfet_01v8[vds]
+  let bias_mc4_vdsat = @m.xdut.xcore.xbias.xmc4.msky130_fd_pr__nfet_01v8[vdsat]
   let bias_mcvbn1_vds = @m.xdut.xcore.xbias.xmcvbn1.msky130_fd_pr__pfet_01v8_lvt[vds]
   let bias_mcvbn1_vdsat = @m.xdut.xcore.xbias.xmcvbn1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
   let bias_mkvbn1_vds = @m.xdut.xcore.xbias.xmkvbn1.msky130_fd_pr__nfet_01v8[vds]
@@ -261,7 +267,7 @@ foreach code 0 8 15
   let bias_mfm_vds = @m.xdut.xcore.xbias.xmfm.msky130_fd_pr__nfet_01v8[vds]
   let bias_mfm_vdsat = @m.xdut.xcore.xbias.xmfm.msky130_fd_pr__nfet_01v8[vdsat]
 
-  wrdata headroom_{$code}.txt iref iin vdd d a rd_id rd_vth rd_vds rd_vdsat rc_vgs rc_vth rc_vds rc_vdsat rb0_vds rb0_vdsat ra0_vds ra0_vdsat rb1_vds rb1_vdsat ra1_vds ra1_vdsat rb2_vds rb2_vdsat ra2_vds ra2_vdsat rb3_vds rb3_vdsat ra3_vds ra3_vdsat rb4_vds rb4_vdsat ra4_vds ra4_vdsat rb5_vds rb5_vdsat ra5_vds ra5_vdsat rb6_vds rb6_vdsat ra6_vds ra6_vdsat rb7_vds rb7_vdsat ra7_vds ra7_vdsat m1_vds m1_vdsat m2_vds m2_vdsat m4_vds m4_vdsat m5_vds m5_vdsat m6_vds m6_vdsat m7_vds m7_vdsat m8_vds m8_vdsat bias_m2_vds bias_m2_vdsat bias_m4_vds bias_m4_vdsat bias_mcvbn1_vds bias_mcvbn1_vdsat bias_mkvbn1_vds bias_mkvbn1_vdsat bias_mrvbn1_vds bias_mrvbn1_vdsat bias_mcvcas_vds bias_mcvcas_vdsat bias_mcvbn4_vds bias_mcvbn4_vdsat bias_mkvbn4_vds bias_mkvbn4_vdsat bias_mrvbn4_vds bias_mrvbn4_vdsat bias_mcgs_vds bias_mcgs_vdsat bias_mcvbn8_vds bias_mcvbn8_vdsat bias_mcsink_vds bias_mcsink_vdsat bias_mcvbp6_vds bias_mcvbp6_vdsat bias_mcvcasp_vds bias_mcvcasp_vdsat bias_mft_vds bias_mft_vdsat bias_mfa_vds bias_mfa_vdsat bias_mfb_vds bias_mfb_vdsat bias_mfa2_vds bias_mfa2_vdsat bias_mfm_vds bias_mfm_vdsat
+  wrdata headroom_{$code}.txt iref iin vdd d a rd_id rd_vth rd_vds rd_vdsat rc_vgs rc_vth rc_vds rc_vdsat rb0_vds rb0_vdsat ra0_vds ra0_vdsat rb1_vds rb1_vdsat ra1_vds ra1_vdsat rb2_vds rb2_vdsat ra2_vds ra2_vdsat rb3_vds rb3_vdsat ra3_vds ra3_vdsat rb4_vds rb4_vdsat ra4_vds ra4_vdsat rb5_vds rb5_vdsat ra5_vds ra5_vdsat rb6_vds rb6_vdsat ra6_vds ra6_vdsat rb7_vds rb7_vdsat ra7_vds ra7_vdsat m1_vds m1_vdsat m2_vds m2_vdsat m4_vds m4_vdsat m5_vds m5_vdsat m6_vds m6_vdsat m7_vds m7_vdsat m8_vds m8_vdsat bias_m2_vds bias_m2_vdsat bias_m4_vds bias_m4_vdsat bias_m3_vds bias_m3_vdsat bias_mc3_vds bias_mc3_vdsat bias_mc4_vds bias_mc4_vdsat bias_mcvbn1_vds bias_mcvbn1_vdsat bias_mkvbn1_vds bias_mkvbn1_vdsat bias_mrvbn1_vds bias_mrvbn1_vdsat bias_mcvcas_vds bias_mcvcas_vdsat bias_mcvbn4_vds bias_mcvbn4_vdsat bias_mkvbn4_vds bias_mkvbn4_vdsat bias_mrvbn4_vds bias_mrvbn4_vdsat bias_mcgs_vds bias_mcgs_vdsat bias_mcvbn8_vds bias_mcvbn8_vdsat bias_mcsink_vds bias_mcsink_vdsat bias_mcvbp6_vds bias_mcvbp6_vdsat bias_mcvcasp_vds bias_mcvcasp_vdsat bias_mft_vds bias_mft_vdsat bias_mfa_vds bias_mfa_vdsat bias_mfb_vds bias_mfb_vdsat bias_mfa2_vds bias_mfa2_vdsat bias_mfm_vds bias_mfm_vdsat
 end
 .endc
 .end

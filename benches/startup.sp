@@ -41,7 +41,7 @@ set level = "$&level"
 * reference (m3) and start-up device (ms3). ms3's current from pbo is its
 * channel plus its drain junction, and the junction dominates once it is off
 save @m.xdut.xcore.xbias.xm3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xbias.xms3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xbias.xms3.msky130_fd_pr__nfet_01v8[ibd] @m.xdut.xcore.xbias.xms3.msky130_fd_pr__nfet_01v8[vth]
-save xdut.xcore.xbias.su xdut.xcore.xbias.nb
+save xdut.xcore.xbias.su
 
 * trim code 0, 1us ramp
 alter @vsupply[pwl] = [ 0 0 1e-6 $level ]
@@ -53,7 +53,7 @@ alter @vtrim3[pwl] = [ 0 0 1e-6 0 ]
 tran 10n 10u
 let iref = @m.xdut.xcore.xbias.xm3.msky130_fd_pr__nfet_01v8[id]
 let istart = @m.xdut.xcore.xbias.xms3.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xcore.xbias.xms3.msky130_fd_pr__nfet_01v8[ibd]
-let vgs = v(xdut.xcore.xbias.su) - v(xdut.xcore.xbias.nb)
+let vgs = v(xdut.xcore.xbias.su)
 let vth = @m.xdut.xcore.xbias.xms3.msky130_fd_pr__nfet_01v8[vth]
 wrdata startup_0_1u.txt iref istart vgs vth
 
@@ -67,7 +67,7 @@ alter @vtrim3[pwl] = [ 0 0 1e-6 $level ]
 tran 10n 10u
 let iref = @m.xdut.xcore.xbias.xm3.msky130_fd_pr__nfet_01v8[id]
 let istart = @m.xdut.xcore.xbias.xms3.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xcore.xbias.xms3.msky130_fd_pr__nfet_01v8[ibd]
-let vgs = v(xdut.xcore.xbias.su) - v(xdut.xcore.xbias.nb)
+let vgs = v(xdut.xcore.xbias.su)
 let vth = @m.xdut.xcore.xbias.xms3.msky130_fd_pr__nfet_01v8[vth]
 wrdata startup_8_1u.txt iref istart vgs vth
 
@@ -81,7 +81,7 @@ alter @vtrim3[pwl] = [ 0 0 1e-6 $level ]
 tran 10n 10u
 let iref = @m.xdut.xcore.xbias.xm3.msky130_fd_pr__nfet_01v8[id]
 let istart = @m.xdut.xcore.xbias.xms3.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xcore.xbias.xms3.msky130_fd_pr__nfet_01v8[ibd]
-let vgs = v(xdut.xcore.xbias.su) - v(xdut.xcore.xbias.nb)
+let vgs = v(xdut.xcore.xbias.su)
 let vth = @m.xdut.xcore.xbias.xms3.msky130_fd_pr__nfet_01v8[vth]
 wrdata startup_15_1u.txt iref istart vgs vth
 
@@ -95,7 +95,7 @@ alter @vtrim3[pwl] = [ 0 0 1e-3 0 ]
 tran 1u 1.1m
 let iref = @m.xdut.xcore.xbias.xm3.msky130_fd_pr__nfet_01v8[id]
 let istart = @m.xdut.xcore.xbias.xms3.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xcore.xbias.xms3.msky130_fd_pr__nfet_01v8[ibd]
-let vgs = v(xdut.xcore.xbias.su) - v(xdut.xcore.xbias.nb)
+let vgs = v(xdut.xcore.xbias.su)
 let vth = @m.xdut.xcore.xbias.xms3.msky130_fd_pr__nfet_01v8[vth]
 wrdata startup_0_1m.txt iref istart vgs vth
 
@@ -109,7 +109,7 @@ alter @vtrim3[pwl] = [ 0 0 1e-3 $level ]
 tran 1u 1.1m
 let iref = @m.xdut.xcore.xbias.xm3.msky130_fd_pr__nfet_01v8[id]
 let istart = @m.xdut.xcore.xbias.xms3.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xcore.xbias.xms3.msky130_fd_pr__nfet_01v8[ibd]
-let vgs = v(xdut.xcore.xbias.su) - v(xdut.xcore.xbias.nb)
+let vgs = v(xdut.xcore.xbias.su)
 let vth = @m.xdut.xcore.xbias.xms3.msky130_fd_pr__nfet_01v8[vth]
 wrdata startup_8_1m.txt iref istart vgs vth
 
@@ -123,7 +123,7 @@ alter @vtrim3[pwl] = [ 0 0 1e-3 $level ]
 tran 1u 1.1m
 let iref = @m.xdut.xcore.xbias.xm3.msky130_fd_pr__nfet_01v8[id]
 let istart = @m.xdut.xcore.xbias.xms3.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xcore.xbias.xms3.msky130_fd_pr__nfet_01v8[ibd]
-let vgs = v(xdut.xcore.xbias.su) - v(xdut.xcore.xbias.nb)
+let vgs = v(xdut.xcore.xbias.su)
 let vth = @m.xdut.xcore.xbias.xms3.msky130_fd_pr__nfet_01v8[vth]
 wrdata startup_15_1m.txt iref istart vgs vth
 .endc

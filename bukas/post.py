@@ -214,6 +214,8 @@ def supply(folder):
     return {"idd_ma": 1e3 * late}
 
 
+RESTART_START_MAX = 0.1
+RESTART_GAP_MIN = 1.0
 STARTUP_CASES = [(0, "1u"), (8, "1u"), (15, "1u"), (0, "1m"), (8, "1m"), (15, "1m")]
 
 
@@ -413,6 +415,23 @@ def last_change(times, values, tolerance):
     return last
 
 
+def restart(folder):
+    """Reference current at the end of a run that starts the core with its
+    diode node at the supply and its cascode line at 0 V. The run must start
+    in that state, and the figure is the mean over its last 5 percent."""
+    times, columns = table(folder, "restart.txt")
+    missing = [name for name in ("iref", "nb", "vcas") if name not in columns]
+    if missing:
+        raise MeasurementError(f"restart.txt: no {', '.join(missing)}")
+    nb, vcas = rf.finite(columns["nb"][0], "nb"), rf.finite(columns["vcas"][0], "vcas")
+    if vcas > RESTART_START_MAX or nb - vcas < RESTART_GAP_MIN:
+        raise MeasurementError(
+            f"restart.txt: the run starts with nb at {nb:.2f} V and vcas at {vcas:.2f} V, not in the stuck state")
+    stop = times[-1]
+    reference = settled_mean(times, columns["iref"], 0.95 * stop, stop)
+    return {"restart_iref_ua": 1e6 * reference, "restart_nb_start_v": nb}
+
+
 def recovery(folder):
     """Node b against vrs after a start with the servo railed, a supply step
     and a gain code change. The run must start railed and leave the loop at
@@ -548,7 +567,7 @@ def reference(folder):
 
 BENCHES = {"bias_loop": bias_loop, "steps": steps, "array": array, "sparam": sparam, "servo": servo, "supply": supply,
            "startup": startup, "tran": tran, "p1db": p1db, "headroom": headroom,
-           "reference": reference, "recovery": recovery}
+           "reference": reference, "recovery": recovery, "restart": restart}
 
 
 def main(argv):

@@ -18,7 +18,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # and rises by up to 0.3 dB at ff, 0 C, 1.9 V between 27 C, 1.8 V and the
 # corners, so the production target sits near the middle of that span in
 # the 8.5 to 9.5 dB window.
-TARGET_DB = 9.25
+TARGET_DB = 9.20
 MID_TRIM = 8
 TRIM_CODES = range(16)
 GAIN_CODES = range(8)

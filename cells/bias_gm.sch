@@ -16,16 +16,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {4.75x m3 at 1/4 current, 5 um fingers as m1} 40 216 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 180 0 0 {name=l2 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 360 0 0 {name=R1a W=5.73 L=7.215 model=res_high_po spiceprefix=X mult=1}
-T {fixed part, five sections, 2.4 kohm} 40 396 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 360 0 0 {name=R1a W=5.73 L=7.82 model=res_high_po spiceprefix=X mult=1}
+T {fixed part, five sections, 2.6 kohm} 40 396 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -20 360 0 0 {name=l3 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 540 0 0 {name=R1b W=5.73 L=7.215 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 540 0 0 {name=R1b W=5.73 L=7.82 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -20 540 0 0 {name=l4 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 720 0 0 {name=R1c W=5.73 L=7.215 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 720 0 0 {name=R1c W=5.73 L=7.82 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -20 720 0 0 {name=l5 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 900 0 0 {name=R1d W=5.73 L=7.215 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 900 0 0 {name=R1d W=5.73 L=7.82 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l6 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 1080 0 0 {name=R1e W=5.73 L=7.215 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 1080 0 0 {name=R1e W=5.73 L=7.82 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -20 1080 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l8 lab=vdd}
 C {devices/lab_pin.sym} 0 1110 0 0 {name=l9 lab=n3}
@@ -149,7 +149,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 980 180 0 0 {name=MS2 L=0.5 W=4 nf=1 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {holds ms3 off at ff, -40 c} 1040 216 0 0 0.2 0.2 {}
+T {senses vcas, so that the core cascodes are on before ms3 lets go} 1040 216 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1000 180 0 0 {name=l41 lab=vss}
 C {devices/lab_pin.sym} 1000 -30 0 0 {name=l42 lab=vdd}
 C {devices/lab_pin.sym} 1000 210 0 0 {name=l43 lab=vss}
@@ -158,12 +158,12 @@ N 1000 90 1000 150 {}
 C {devices/lab_pin.sym} 1000 90 0 0 {name=l44 lab=su}
 T {start-up} 900 -120 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 960 0 0 0 {name=l45 lab=vss}
-C {devices/lab_pin.sym} 960 180 0 0 {name=l46 lab=nb}
+C {devices/lab_pin.sym} 960 180 0 0 {name=l46 lab=vcas}
 C {sky130_fd_pr/nfet_01v8.sym} 1120 90 0 0 {name=MS3 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {pulls pbo down until nb is up, which starts the mirrors and vcas} 1180 126 0 0 0.2 0.2 {}
+T {pulls pbo down, which starts the mirrors and vcas} 1180 126 0 0 0.2 0.2 {}
 T {on the diode side, so that a break of the gate line also cuts the start-up's loop} 1180 156 0 0 0.2 0.2 {}
 N 1100 90 1000 90 {}
 C {devices/lab_pin.sym} 1140 60 0 0 {name=l47 lab=pbo}
@@ -383,10 +383,10 @@ N 3640 1900 3640 1990 {}
 N 3640 1990 3700 1990 {}
 C {devices/lab_pin.sym} 3660 2080 0 0 {name=l109 lab=nl}
 C {sky130_fd_pr/res_high_po.sym} 4300 0 0 0 {name=RDT W=0.69 L=17.9 model=res_high_po spiceprefix=X mult=1}
-T {0.28 of divider} 4340 36 0 0 0.2 0.2 {}
+T {0.34 of divider, room for m6 at 1.7 v, 105 c} 4340 36 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 4280 0 0 0 {name=l110 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 4300 180 0 0 {name=RDB W=0.69 L=45.95 model=res_high_po spiceprefix=X mult=1}
-T {0.72 of divider} 4340 216 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4300 180 0 0 {name=RDB W=0.69 L=34.8 model=res_high_po spiceprefix=X mult=1}
+T {0.66 of divider} 4340 216 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 4280 180 0 0 {name=l111 lab=vss}
 C {devices/lab_pin.sym} 4300 -30 0 0 {name=l112 lab=vdd}
 C {devices/lab_pin.sym} 4300 210 0 0 {name=l113 lab=vss}
@@ -396,7 +396,7 @@ C {devices/lab_pin.sym} 4300 90 0 0 {name=l114 lab=vrb}
 T {common-gate reference} 4200 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 4800 0 0 0 {name=RST W=0.69 L=17.9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 4780 0 0 0 {name=l115 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 4800 180 0 0 {name=RSB W=0.69 L=45.95 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 4800 180 0 0 {name=RSB W=0.69 L=34.8 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 4780 180 0 0 {name=l116 lab=vss}
 C {devices/lab_pin.sym} 4800 -30 0 0 {name=l117 lab=vdd}
 C {devices/lab_pin.sym} 4800 210 0 0 {name=l118 lab=vss}
@@ -586,7 +586,7 @@ C {devices/lab_pin.sym} 3000 3370 0 0 {name=l206 lab=fn}
 C {devices/lab_pin.sym} 3000 3430 0 0 {name=l207 lab=vss}
 C {devices/lab_pin.sym} 0 150 0 0 {name=l300 lab=n4d}
 C {devices/lab_pin.sym} 500 150 0 0 {name=l301 lab=n3d}
-T {core cascodes, so that m3 and m4 sit near m1's vds and hold over supply} 1440 -120 0 0 0.2 0.2 {}
+T {core cascodes, so that the core holds over supply} 1440 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1520 180 0 0 {name=MC4 L=0.15 W=380 nf=76 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -602,6 +602,33 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {as m3, diode taken at its drain} 1780 216 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1740 150 0 0 {name=l306 lab=nb}
-C {devices/lab_pin.sym} 1700 180 0 0 {name=l307 lab=vcas}
+C {devices/lab_pin.sym} 1700 180 0 0 {name=l307 lab=vcc}
 C {devices/lab_pin.sym} 1740 210 0 0 {name=l308 lab=n3d}
 C {devices/lab_pin.sym} 1740 180 0 0 {name=l309 lab=vss}
+T {cascode line of m3, m3's drain about 0.25 v at tt} 1900 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1950 0 0 0 {name=MCvcc L=2 W=24 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {10 ua copy} 2010 36 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1970 -30 0 0 {name=l310 lab=vdd}
+C {devices/lab_pin.sym} 1930 0 0 0 {name=l311 lab=pb}
+C {devices/lab_pin.sym} 1970 0 0 0 {name=l312 lab=vdd}
+C {devices/lab_pin.sym} 1970 30 0 0 {name=l313 lab=vcc}
+C {sky130_fd_pr/nfet_01v8.sym} 1950 180 0 0 {name=MRvcc L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {at mc3's density} 2010 216 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1970 150 0 0 {name=l314 lab=vcc}
+C {devices/lab_pin.sym} 1930 180 0 0 {name=l315 lab=vcc}
+C {devices/lab_pin.sym} 1970 180 0 0 {name=l316 lab=vss}
+C {devices/lab_pin.sym} 1970 210 0 0 {name=l317 lab=ccs}
+C {sky130_fd_pr/res_high_po.sym} 1970 360 0 0 {name=RCC W=0.69 L=56 model=res_high_po spiceprefix=X mult=1}
+T {sets m3's drain, 27 kohm} 2010 396 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1970 330 0 0 {name=l318 lab=ccs}
+C {devices/lab_pin.sym} 1970 390 0 0 {name=l319 lab=vss}
+C {devices/lab_pin.sym} 1950 360 0 0 {name=l320 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 180 0 0 {name=Cvcc W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 2200 150 0 0 {name=l321 lab=vcc}
+C {devices/lab_pin.sym} 2200 210 0 0 {name=l322 lab=vss}

@@ -93,8 +93,8 @@ def test_terms_fail_on_a_dead_reference_or_no_signal():
 def test_reach_of_the_target():
     gains = {f"top_gain_code{code}_db": 7.0 + 0.25 * code for code in range(16)}
     assert reach.reaches(gains) == 0.0
-    # code 15 at 9.00 dB: 0.33 dB short
-    assert reach.reaches(gains, target=trim.TARGET_DB + 1.75) == pytest.approx(-0.33)
+    # code 15 at 10.75 dB: 0.33 dB short
+    assert reach.reaches(gains, target=11.08) == pytest.approx(-0.33)
     # code 0 at 7.00 dB, above a target of 6.5 dB
     assert reach.reaches(gains, target=6.5) == pytest.approx(0.5)
 

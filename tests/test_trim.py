@@ -6,7 +6,7 @@ from bukas.rf import MeasurementError
 
 def gain_curve(offset_db):
     # 0.3 dB a code, the largest step of the ladder, the target at code 8
-    return {code: 9.25 + offset_db + 0.3 * (code - 8) for code in range(16)}
+    return {code: 9.20 + offset_db + 0.3 * (code - 8) for code in range(16)}
 
 
 def stepped_curve(steps):
@@ -17,16 +17,16 @@ def stepped_curve(steps):
 
 
 def test_known_gain_curve_picks_the_code_nearest_the_target():
-    assert trim.TARGET_DB == pytest.approx(9.25)
+    assert trim.TARGET_DB == pytest.approx(9.20)
     assert trim.choose_code(gain_curve(0.0)) == 8
-    # 1.0 dB high: code 8 - 3.33 -> code 5 gives 9.35 dB
+    # 1.0 dB high: code 8 - 3.33 -> code 5 gives 9.30 dB
     assert trim.choose_code(gain_curve(1.0)) == 5
-    # 1.6 dB low: the target lies between codes 13 (9.15) and 14 (9.45)
+    # 1.6 dB low: the target lies between codes 13 (9.10) and 14 (9.40)
     assert trim.choose_code(gain_curve(-1.6)) == 13
 
 
 def test_a_die_at_9_db_is_trimmed_up_to_the_target():
-    # 9.0 dB at code 8: code 9 (9.3 dB) is nearest 9.25 dB, not code 8
+    # 9.0 dB at code 8: code 9 (9.3 dB) is nearest 9.20 dB, not code 8
     assert trim.choose_code({code: 9.0 + 0.3 * (code - 8) for code in range(16)}) == 9
 
 
