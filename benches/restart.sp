@@ -10,7 +10,7 @@ Cpadout rfout 0 100f
 Xdut rfin rfout gain0 gain1 gain2 gain3 gain4 gain5 gain6
 + trim0 trim1 trim2 trim3 vdd 0 bukas
 
-* start the core with its diode node at the supply and its cascode line and
+* start the core, supply up, with its diode node at the supply and its cascode line and
 * mirrors off, the state that a supply glitch can leave, where a start-up that
 * senses the diode node sees a running core
 .ic v(xdut.xcore.xbias.nb)={vdd} v(xdut.xcore.vcas)=0 v(xdut.pb)={vdd}
@@ -20,7 +20,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save @m.xdut.xcore.xbias.xm3.msky130_fd_pr__nfet_01v8[id] xdut.xcore.xbias.nb xdut.xcore.vcas
-tran 10n 20u
+tran 10n 20u uic
 let iref = @m.xdut.xcore.xbias.xm3.msky130_fd_pr__nfet_01v8[id]
 let nb = v(xdut.xcore.xbias.nb)
 let vcas = v(xdut.xcore.vcas)

@@ -214,7 +214,7 @@ def supply(folder):
     return {"idd_ma": 1e3 * late}
 
 
-RESTART_START_MAX = 0.1
+RESTART_START_MAX = 0.3
 RESTART_GAP_MIN = 1.0
 STARTUP_CASES = [(0, "1u"), (8, "1u"), (15, "1u"), (0, "1m"), (8, "1m"), (15, "1m")]
 

@@ -715,3 +715,44 @@ def test_reference_fails_on_a_garbled_table(tmp_path):
     path.write_text(path.read_text().replace(" iref ", " id "))
     with pytest.raises(MeasurementError, match="no iref"):
         post.reference(str(tmp_path))
+
+
+def write_restart(folder, final_ua, nb_start=1.8, vcas_start=0.0, stop=20e-6):
+    """reference rising from 0 to final_ua with a 2 us time constant, nb
+    falling from nb_start and vcas rising from vcas_start"""
+    rows = []
+    for index in range(201):
+        t = index * stop / 200
+        share = 1 - math.exp(-t / 2e-6)
+        rows.append([t, 1e-6 * final_ua * share, nb_start + (0.7 - nb_start) * share,
+                     vcas_start + (1.1 - vcas_start) * share])
+    write(folder / "restart.txt", ["time", "iref", "nb", "vcas"], rows)
+
+
+# the mean of 1 - exp(-t / 2 us) over 19 to 20 us is 1 - 1.1e-4
+def test_restart_known_answer(tmp_path):
+    write_restart(tmp_path, 170.0)
+    figures = post.restart(str(tmp_path))
+    assert figures["restart_iref_ua"] == pytest.approx(170.0, rel=1e-3)
+    assert figures["restart_nb_start_v"] == pytest.approx(1.8)
+
+
+def test_restart_of_a_core_that_stays_off(tmp_path):
+    write_restart(tmp_path, 0.0)
+    assert post.restart(str(tmp_path))["restart_iref_ua"] == pytest.approx(0.0)
+
+
+def test_restart_fails_on_a_start_that_is_not_stuck(tmp_path):
+    write_restart(tmp_path, 170.0, nb_start=0.7, vcas_start=1.1)
+    with pytest.raises(MeasurementError, match="not in the stuck state"):
+        post.restart(str(tmp_path))
+
+
+def test_restart_fails_on_a_missing_or_garbled_column(tmp_path):
+    write(tmp_path / "restart.txt", ["time", "iref", "nb"], [[0.0, 0.0, 1.8], [1e-6, 1e-4, 0.7]])
+    with pytest.raises(MeasurementError, match="no vcas"):
+        post.restart(str(tmp_path))
+    write(tmp_path / "restart.txt", ["time", "iref", "nb", "vcas"],
+          [[0.0, 0.0, float("nan"), 0.0], [1e-6, 1e-4, 0.7, 1.1]])
+    with pytest.raises(MeasurementError):
+        post.restart(str(tmp_path))
