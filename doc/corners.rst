@@ -444,12 +444,15 @@ product is the top-step gain::
 
 The span is the gain at code 15 less that at code 0, and the reach leaves
 out one step at each end (code 14 less code 1), since a die can land half a
-step from the target. A point reaches the 9.33 dB target when the target
-lies between its gains at codes 0 and 15. The tables are printed by ``make
-reach`` into build/reach/tables.rst and are copied here unchanged, so a new
-run replaces them whole. The figures below come from ``make reach`` on
-commit 04841f2, with mirror_array extracted (capacitance only) and the
-other cells schematic, nominal devices without mismatch.
+step from the target. A point reaches the production target (TARGET_DB in
+bukas/trim.py, 9.20 dB) when the target lies between its gains at codes 0
+and 15. The tables are printed by ``make reach`` into
+build/reach/tables.rst and are copied here unchanged, so a new run replaces
+them whole. The figures below come from ``make reach`` on the design with
+the bias core at the signal devices' length and the re-weighted ladder
+(commit named in the README's run list), with mirror_array extracted
+(capacitance only) and the other cells schematic, nominal devices without
+mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -463,141 +466,141 @@ other cells schematic, nominal devices without mismatch.
      - Reach
      - Largest step
      - Smallest step
-     - Reaches 9.33 dB
+     - Reaches 9.2 dB
    * - tt_rlow
-     - 9.74 dB
-     - 8.16 dB
-     - 11.02 dB
-     - 2.86 dB
-     - 2.48 dB
-     - 0.207 dB
-     - 0.173 dB
+     - 9.65 dB
+     - 8.26 dB
+     - 10.83 dB
+     - 2.57 dB
+     - 2.23 dB
+     - 0.181 dB
+     - 0.155 dB
      - yes
    * - tt
-     - 8.77 dB
-     - 6.79 dB
-     - 10.41 dB
-     - 3.62 dB
-     - 3.14 dB
-     - 0.253 dB
-     - 0.229 dB
+     - 9.31 dB
+     - 7.63 dB
+     - 10.75 dB
+     - 3.13 dB
+     - 2.71 dB
+     - 0.216 dB
+     - 0.196 dB
      - yes
    * - tt_rhigh
-     - 7.49 dB
-     - 5.16 dB
-     - 9.46 dB
-     - 4.31 dB
-     - 3.73 dB
-     - 0.295 dB
-     - 0.277 dB
+     - 8.71 dB
+     - 6.74 dB
+     - 10.40 dB
+     - 3.65 dB
+     - 3.17 dB
+     - 0.250 dB
+     - 0.233 dB
      - yes
    * - ss_rlow
-     - 9.85 dB
-     - 8.31 dB
-     - 11.03 dB
-     - 2.72 dB
-     - 2.36 dB
-     - 0.202 dB
-     - 0.157 dB
+     - 9.41 dB
+     - 7.99 dB
+     - 10.60 dB
+     - 2.61 dB
+     - 2.26 dB
+     - 0.186 dB
+     - 0.158 dB
      - yes
    * - ss_nominal
-     - 8.96 dB
-     - 7.02 dB
-     - 10.55 dB
-     - 3.54 dB
-     - 3.07 dB
-     - 0.251 dB
-     - 0.218 dB
+     - 9.11 dB
+     - 7.37 dB
+     - 10.56 dB
+     - 3.19 dB
+     - 2.76 dB
+     - 0.223 dB
+     - 0.200 dB
      - yes
    * - ss_rhigh
-     - 7.75 dB
-     - 5.43 dB
-     - 9.68 dB
-     - 4.26 dB
-     - 3.69 dB
-     - 0.296 dB
-     - 0.269 dB
+     - 8.51 dB
+     - 6.49 dB
+     - 10.23 dB
+     - 3.75 dB
+     - 3.25 dB
+     - 0.259 dB
+     - 0.239 dB
      - yes
    * - ff_rlow
-     - 9.12 dB
-     - 7.52 dB
-     - 10.45 dB
-     - 2.93 dB
-     - 2.54 dB
-     - 0.207 dB
-     - 0.184 dB
+     - 9.41 dB
+     - 8.12 dB
+     - 10.52 dB
+     - 2.39 dB
+     - 2.07 dB
+     - 0.165 dB
+     - 0.144 dB
      - yes
    * - ff_nominal
-     - 8.12 dB
-     - 6.16 dB
-     - 9.79 dB
-     - 3.63 dB
-     - 3.15 dB
-     - 0.249 dB
-     - 0.235 dB
+     - 9.10 dB
+     - 7.55 dB
+     - 10.44 dB
+     - 2.89 dB
+     - 2.51 dB
+     - 0.196 dB
+     - 0.181 dB
      - yes
    * - ff_rhigh
-     - 6.86 dB
-     - 4.57 dB
-     - 8.83 dB
-     - 4.26 dB
-     - 3.69 dB
-     - 0.287 dB
-     - 0.279 dB
-     - no, 0.50 dB short
+     - 8.53 dB
+     - 6.74 dB
+     - 10.11 dB
+     - 3.37 dB
+     - 2.92 dB
+     - 0.226 dB
+     - 0.215 dB
+     - yes
    * - sf_rlow
-     - 9.25 dB
-     - 7.48 dB
-     - 10.67 dB
-     - 3.18 dB
-     - 2.76 dB
-     - 0.231 dB
-     - 0.191 dB
+     - 9.22 dB
+     - 7.67 dB
+     - 10.51 dB
+     - 2.84 dB
+     - 2.46 dB
+     - 0.201 dB
+     - 0.171 dB
      - yes
    * - sf_nominal
-     - 8.05 dB
-     - 5.83 dB
-     - 9.88 dB
-     - 4.05 dB
-     - 3.51 dB
-     - 0.284 dB
-     - 0.254 dB
+     - 8.74 dB
+     - 6.86 dB
+     - 10.33 dB
+     - 3.47 dB
+     - 3.00 dB
+     - 0.241 dB
+     - 0.217 dB
      - yes
    * - sf_rhigh
-     - 6.53 dB
-     - 3.91 dB
-     - 8.74 dB
-     - 4.83 dB
-     - 4.19 dB
-     - 0.332 dB
-     - 0.310 dB
-     - no, 0.59 dB short
+     - 7.99 dB
+     - 5.80 dB
+     - 9.86 dB
+     - 4.06 dB
+     - 3.52 dB
+     - 0.279 dB
+     - 0.259 dB
+     - yes
    * - fs_rlow
-     - 10.12 dB
-     - 8.68 dB
-     - 11.28 dB
-     - 2.59 dB
-     - 2.25 dB
-     - 0.187 dB
-     - 0.156 dB
+     - 9.97 dB
+     - 8.70 dB
+     - 11.04 dB
+     - 2.35 dB
+     - 2.03 dB
+     - 0.165 dB
+     - 0.142 dB
      - yes
    * - fs_nominal
-     - 9.33 dB
-     - 7.55 dB
-     - 10.82 dB
-     - 3.27 dB
+     - 9.75 dB
+     - 8.22 dB
+     - 11.06 dB
      - 2.84 dB
-     - 0.227 dB
-     - 0.208 dB
+     - 2.46 dB
+     - 0.196 dB
+     - 0.178 dB
      - yes
    * - fs_rhigh
-     - 8.25 dB
-     - 6.16 dB
-     - 10.03 dB
-     - 3.87 dB
-     - 3.35 dB
-     - 0.264 dB
-     - 0.250 dB
+     - 9.26 dB
+     - 7.49 dB
+     - 10.80 dB
+     - 3.31 dB
+     - 2.87 dB
+     - 0.225 dB
+     - 0.211 dB
      - yes
 
 The terms at trim code 8 follow, Yin in dB of 1 S and Zt in dB of 1 ohm,
@@ -619,140 +622,140 @@ to within 0.0001 dB at every point.
      - Zt shift
      - Gain shift
    * - tt_rlow
-     - -27.61
-     - -2.19
-     - 33.52
-     - 200.1 uA
-     - +1.15
-     - +0.53
-     - -0.70
-     - +0.98
+     - -27.67
+     - -2.24
+     - 33.54
+     - 197.1 uA
+     - +0.80
+     - +0.35
+     - -0.81
+     - +0.34
    * - tt
-     - -28.76
-     - -2.72
-     - 34.22
-     - 156.8 uA
+     - -28.47
+     - -2.59
+     - 34.35
+     - 167.1 uA
      - +0.00
      - +0.00
      - +0.00
      - +0.00
    * - tt_rhigh
-     - -29.86
-     - -3.33
-     - 34.66
-     - 129.9 uA
-     - -1.10
+     - -29.27
+     - -2.96
+     - 34.91
+     - 146.0 uA
+     - -0.80
+     - -0.37
+     - +0.56
      - -0.61
-     - +0.44
-     - -1.28
    * - ss_rlow
-     - -27.47
-     - -2.11
-     - 33.40
-     - 200.4 uA
-     - +1.29
-     - +0.61
-     - -0.82
-     - +1.08
-   * - ss_nominal
-     - -28.54
-     - -2.61
-     - 34.10
-     - 156.7 uA
-     - +0.21
-     - +0.11
-     - -0.12
-     - +0.20
-   * - ss_rhigh
-     - -29.59
-     - -3.20
-     - 34.52
-     - 129.6 uA
-     - -0.83
-     - -0.48
-     - +0.30
-     - -1.02
-   * - ff_rlow
-     - -28.10
-     - -2.43
-     - 33.62
-     - 199.8 uA
-     - +0.66
-     - +0.29
-     - -0.60
+     - -27.72
+     - -2.24
+     - 33.35
+     - 187.8 uA
+     - +0.75
      - +0.35
-   * - ff_nominal
-     - -29.26
-     - -2.97
-     - 34.34
-     - 156.9 uA
-     - -0.51
-     - -0.25
-     - +0.11
-     - -0.65
-   * - ff_rhigh
-     - -30.37
-     - -3.58
-     - 34.79
-     - 130.2 uA
-     - -1.61
-     - -0.86
-     - +0.56
-     - -1.91
-   * - sf_rlow
-     - -27.87
-     - -2.40
-     - 33.51
-     - 196.9 uA
-     - +0.89
-     - +0.32
-     - -0.72
-     - +0.49
-   * - sf_nominal
-     - -29.11
-     - -3.05
-     - 34.19
-     - 154.4 uA
-     - -0.35
-     - -0.33
-     - -0.03
-     - -0.72
-   * - sf_rhigh
-     - -30.29
-     - -3.82
-     - 34.62
-     - 127.9 uA
-     - -1.53
-     - -1.10
-     - +0.40
-     - -2.23
-   * - fs_rlow
-     - -27.39
-     - -2.04
-     - 33.53
-     - 203.6 uA
-     - +1.36
-     - +0.68
-     - -0.69
-     - +1.35
-   * - fs_nominal
-     - -28.45
-     - -2.49
-     - 34.25
+     - -1.00
+     - +0.10
+   * - ss_nominal
+     - -28.47
+     - -2.59
+     - 34.14
      - 159.5 uA
-     - +0.30
-     - +0.23
-     - +0.03
-     - +0.56
-   * - fs_rhigh
-     - -29.48
-     - -3.00
-     - 34.71
-     - 132.1 uA
-     - -0.72
+     - +0.00
+     - -0.00
+     - -0.21
+     - -0.21
+   * - ss_rhigh
+     - -29.22
+     - -2.97
+     - 34.69
+     - 139.6 uA
+     - -0.75
+     - -0.38
+     - +0.34
+     - -0.80
+   * - ff_rlow
+     - -27.94
+     - -2.39
+     - 33.71
+     - 208.0 uA
+     - +0.53
+     - +0.20
+     - -0.64
+     - +0.09
+   * - ff_nominal
+     - -28.75
+     - -2.72
+     - 34.55
+     - 175.9 uA
      - -0.28
-     - +0.48
-     - -0.51
+     - -0.14
+     - +0.20
+     - -0.22
+   * - ff_rhigh
+     - -29.54
+     - -3.07
+     - 35.13
+     - 153.6 uA
+     - -1.07
+     - -0.49
+     - +0.78
+     - -0.78
+   * - sf_rlow
+     - -27.90
+     - -2.44
+     - 33.54
+     - 195.8 uA
+     - +0.57
+     - +0.14
+     - -0.81
+     - -0.10
+   * - sf_nominal
+     - -28.77
+     - -2.86
+     - 34.34
+     - 165.9 uA
+     - -0.30
+     - -0.27
+     - -0.00
+     - -0.58
+   * - sf_rhigh
+     - -29.62
+     - -3.31
+     - 34.90
+     - 145.0 uA
+     - -1.15
+     - -0.73
+     - +0.55
+     - -1.33
+   * - fs_rlow
+     - -27.48
+     - -2.10
+     - 33.53
+     - 198.6 uA
+     - +0.99
+     - +0.49
+     - -0.82
+     - +0.66
+   * - fs_nominal
+     - -28.22
+     - -2.40
+     - 34.35
+     - 168.4 uA
+     - +0.25
+     - +0.19
+     - +0.00
+     - +0.44
+   * - fs_rhigh
+     - -28.97
+     - -2.71
+     - 34.92
+     - 147.2 uA
+     - -0.50
+     - -0.13
+     - +0.57
+     - -0.05
 
 The last table splits the spread by block: between the highest and lowest
 point, between the highest and lowest process at nominal passives, and from
@@ -770,67 +773,126 @@ low to high passives at each process.
      - Zt
    * - all points
      - fs_rlow less sf_rhigh
-     - +3.59
-     - +2.89
-     - +1.78
-     - -1.08
+     - +1.98
+     - +2.14
+     - +1.21
+     - -1.38
    * - process, nominal passives
      - fs_nominal less sf_nominal
-     - +1.28
-     - +0.66
-     - +0.56
-     - +0.06
+     - +1.01
+     - +0.55
+     - +0.46
+     - +0.00
    * - passives at tt
      - tt_rhigh less tt_rlow
-     - -2.25
-     - -2.25
-     - -1.14
-     - +1.14
+     - -0.94
+     - -1.60
+     - -0.72
+     - +1.38
    * - passives at ss
      - ss_rhigh less ss_rlow
-     - -2.10
-     - -2.12
-     - -1.09
-     - +1.12
+     - -0.90
+     - -1.51
+     - -0.73
+     - +1.34
    * - passives at ff
      - ff_rhigh less ff_rlow
-     - -2.26
-     - -2.27
-     - -1.15
-     - +1.16
+     - -0.87
+     - -1.61
+     - -0.69
+     - +1.42
    * - passives at sf
      - sf_rhigh less sf_rlow
-     - -2.72
-     - -2.42
-     - -1.41
-     - +1.11
+     - -1.23
+     - -1.72
+     - -0.87
+     - +1.36
    * - passives at fs
      - fs_rhigh less fs_rlow
-     - -1.87
-     - -2.08
-     - -0.96
-     - +1.17
+     - -0.70
+     - -1.49
+     - -0.62
+     - +1.40
 
-The untrimmed gain at code 8 spreads 3.59 dB, from 6.53 dB (sf_rhigh) to
-10.12 dB (fs_rlow). The passives carry most of it. From low to high
-passives the gain falls by 1.87 dB (fs) to 2.72 dB (sf), with the reference
-current, which falls from about 200 uA to about 130 uA. Yin falls by 2.1 to
-2.4 dB and c(7) by 1.0 to 1.4 dB, while Zt rises by 1.1 to 1.2 dB with RB,
-the poly load of the common-gate stage, and takes back about a third of the
-loss. Over process at nominal passives the gain spreads 1.28 dB, from sf
-(8.05 dB) to fs (9.33 dB), of which Yin carries 0.66 dB, c(7) 0.56 dB and
-Zt 0.06 dB. The reference current moves by less than 4 percent with
-process (154.4 to 159.5 uA at nominal passives).
+The untrimmed gain at code 8 spreads 1.98 dB, from 7.99 dB (sf_rhigh) to
+9.97 dB (fs_rlow). From low to high passives it falls by 0.70 dB (fs) to
+1.23 dB (sf). The reference still falls with the resistance (197 to 146 uA
+at tt), and Yin and c(7) with it, but Zt, which holds RB, now takes back
+most of that loss. Over process at nominal passives the gain spreads
+1.01 dB, from sf to fs, carried by Yin and c(7), so by the PMOS mirror and
+the input stage rather than by the reference.
 
-The ladder cannot reach the target at ff_rhigh and sf_rhigh, where code 15
-gives 8.83 dB and 8.74 dB, 0.50 dB and 0.59 dB short. At tt_rhigh code 15
-is only 0.13 dB above the target. At the other end no point needs a code
-below 0, since the highest gain at code 0 is 8.68 dB (fs_rlow), 0.65 dB
-under the target. The span grows with the resistance, from 2.59 dB
-(fs_rlow) to 4.83 dB (sf_rhigh), but the gain at code 15 still falls by
-1.25 dB (fs) to 1.93 dB (sf) from low to high passives. The range therefore
-falls short on the high-resistance side and has margin to spare on the
-low-resistance side.
+Every point reaches the target. The least room is at fs_rlow, where code 1
+lies 0.36 dB under the target, and at sf_rhigh, where code 14 lies 0.40 dB
+above it. No step exceeds 0.279 dB (sf_rhigh), and the steps at one point
+differ by under 10 percent, so the ladder is close to even in dB. The
+untrimmed gain's spread over mismatch (the trim over 30 fixed-seed samples,
+below) is 0.21 to 0.44 dB per sigma, so three sigma is not covered at the
+two end points; the sign-off corners with mismatch used codes 4 to 14.
+
+Before the bias change (``make reach`` on commit 04841f2, the same views)
+the gain at code 8 spread 3.59 dB, from 6.53 dB (sf_rhigh) to 10.12 dB
+(fs_rlow), the passives moved it by 1.87 to 2.72 dB with the reference
+falling from about 200 to 130 uA, and the ladder fell 0.50 dB (ff_rhigh) and
+0.59 dB (sf_rhigh) short of the target of that design, 9.33 dB.
+
+Trimmed gain over mismatch
+--------------------------
+
+The trim was run on 30 fixed-seed mismatch samples at five corners
+(``signoff sim signoff/bukas.toml trim --samples 30`` at ff_hot_lv,
+ss_cold_hv, ff_cold_rhigh, ff_hot_lv_rhigh and ff_zero_hv, mirror_array
+extracted). Each sample is trimmed on its own at 27 C and 1.8 V and then
+read at the corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 10 18 18 12
+
+   * - Corner
+     - Trimmed gain
+     - Outside
+     - Untrimmed sigma (27 C, code 8)
+     - Drift sigma and range
+     - Codes
+   * - ff_hot_lv
+     - 8.39 to 8.59 dB
+     - 23 of 30
+     - 0.21 dB
+     - 0.040 dB, -1.00 to -0.82 dB
+     - 4 to 10
+   * - ss_cold_hv
+     - 9.02 to 9.33 dB
+     - 0
+     - 0.44 dB
+     - 0.155 dB, -0.31 to +0.18 dB
+     - 8 to 14
+   * - ff_cold_rhigh
+     - 8.83 to 9.25 dB
+     - 0
+     - 0.34 dB
+     - 0.124 dB, -0.54 to -0.07 dB
+     - 9 to 14
+   * - ff_hot_lv_rhigh
+     - 8.39 to 8.64 dB
+     - 13 of 30
+     - 0.34 dB
+     - 0.037 dB, -0.83 to -0.67 dB
+     - 9 to 14
+   * - ff_zero_hv
+     - 9.38 to 9.67 dB
+     - 20 of 30
+     - 0.34 dB
+     - 0.031 dB, +0.27 to +0.39 dB
+     - 9 to 14
+
+The drift is the largest of the frozen code's and of codes 0, 8 and 15.
+Every sample finds its code inside the ladder, so the misses come from the
+drift, which spans about 1 dB between the same die at ff, 1.9 V, 0 C and
+at ff, 1.7 V, 105 C. That is the whole window, before half a trim step and
+the mismatch are added. The core's own share of the
+mismatch is small: the reference over 30 samples of bias_gm alone (tt,
+27 C, code 8) spreads 1.32 % per sigma, against 1.49 % for the old core.
 
 Mismatch
 --------

@@ -401,15 +401,18 @@ is then frozen. The procedure is bukas/trim.py:
 1. Measure the top-step \|S21\| at 2.44 GHz at each of the 16 trim codes.
 2. Check that the gain rises with every code. A measurement that is
    missing or does not rise fails the die.
-3. Choose the code whose gain is nearest 9.33 dB, the lower code on a tie.
+3. Choose the code whose gain is nearest 9.20 dB, the lower code on a tie.
 
-The target lies above 9 dB because the frozen code's gain falls more
-between 27 C, 1.8 V and the corners than it rises, and 9.33 dB centres
-that span in the 8.5 to 9.5 dB window. At tt the trim raises the
-reference current from 129 uA at code 0 through 157 uA at code 8 to
-192 uA at code 15 (``reference``). Each code adds at least 2.28 % at tt
-and 2.11 % at worst (ff_cold_rhigh), from the sign-off run named above
-(reference_rise).
+The frozen code's gain falls by up to 0.8 dB between 27 C, 1.8 V and the
+hot corners at 1.7 V and rises by up to 0.3 dB at ff, 0 C, 1.9 V, and
+9.20 dB sits near the middle of that span in the 8.5 to 9.5 dB window. At
+tt the trim raises the reference current from 140 uA at code 0 through
+167 uA at code 8 to 202 uA at code 15 (``reference``), and no code
+raises the top-step gain by more than 0.27 dB at any corner (trim_step). Each code adds at least 2.11 % of reference at tt and 1.99 %
+at worst (ff_hot_rhigh), from the sign-off run named above
+(reference_rise). Every process of the kit with low, nominal and high
+passives reaches the target at 27 C and 1.8 V (``make reach``,
+doc/corners.rst).
 
 The same search runs on the behavioural model, and the two codes agree to
 within one code at every corner (model_trim_code).
@@ -441,7 +444,7 @@ code at trim codes 0, 4, 8, 12, 15 and the chosen codes, and within
 the same code on both at twelve of the fourteen corners, and one code
 higher on the model at tt and tt_hv (model_trim_code). At 1.8 V over -40
 to 105 C at every process of the kit with nominal passives, the errors
-are 0.081 to 0.116 dB (``signoff sim doc/datasheet.toml model``, run by
+are 0.063 to 0.090 dB (``signoff sim doc/datasheet.toml model``, run by
 ``make datasheet``). The model bench takes about 30 s a corner on one
 core.
 
@@ -485,7 +488,7 @@ schematics, and the point is tt at 27 C and 1.8 V.
    is the model with its terms taken by the block benches at that
    temperature, at the code that the trim search froze on the model at
    27 C. The crosses are the transistors at the code that the same search
-   froze on them, one code lower at tt (``signoff sim doc/datasheet.toml
+   froze on them, the same code at every process (``signoff sim doc/datasheet.toml
    model`` at tt, ss_nominal, ff_nominal, sf_nominal and fs_nominal, run by
    ``make datasheet``). The lines are the model's view. Its terms and the
    crosses come from the mirror array extracted and the other cells

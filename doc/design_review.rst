@@ -782,8 +782,9 @@ extracted (RS1 to RS5). The plan's revision for them, "Revision for the
 model, the trim reach and the datasheet", was read by one more reviewer who
 saw only the specification and the plan (RW1 to RW5). The model, its bench,
 the circuit faults and the railed-state bench are built. The trim reach
-(RS1 to RS3, RW3, RW4) is not built yet, and its rows stand in
-signoff/pending.
+(RS1 to RS3, RW3, RW4) is built as given under "Changes for the trim
+reach" below; the drift of the frozen code is not closed, and its rows stand
+in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -800,17 +801,23 @@ signoff/pending.
        code 15, 0.58 dB under its target. At fs with low-resistance
        passives code 0 already gives 8.69 dB.
      - serious
-     - Open. The trim reach of the revision (bias core at the signal
-       devices' length, a re-weighted ladder) is not built.
-     - gain_top_trimmed at every corner (missed at ff_hot_lv_rhigh, in
-       signoff/pending).
+     - The bias core at the signal devices' length and a recentred,
+       re-weighted ladder. Every one of the fifteen production points
+       reaches the 9.20 dB target, with at least 0.36 dB between the target
+       and codes 1 and 14 (fs_rlow, sf_rhigh).
+     - ``make reach`` (doc/corners.rst, "Trim reach at the production
+       points"); gain_top_trimmed, met at thirteen corners and 0.02 dB
+       over at ff_zero_hv, in signoff/pending with the drift.
    * - RS2
      - The resistor corner alone moves the top-step gain at tt by about
        2.0 dB, as R to the power -0.85, where R to the power -0.2 was
        expected.
      - serious
-     - Open, with RS1. The model's terms (Yin, c, Zt, I) at each
-       production point are the means of the decomposition by block.
+     - The decomposition by block (``make reach``) showed the passive
+       spread carried by Yin and c(7) through the reference and taken back
+       in part by Zt. With the core at L = 0.15 um the passives move the
+       gain by 0.70 to 1.23 dB (was 1.87 to 2.72 dB), about R to the power
+       -0.35 at tt.
      - ``model`` prints the trim codes chosen at the production point of
        each corner.
    * - RS3
@@ -839,8 +846,11 @@ signoff/pending.
      - gain_drift was listed as out of reach with the plan's remedy for the
        slope (a bias core at the signal devices' length) untried.
      - minor
-     - The row stands in signoff/pending as a plain miss with its best
-       figure, -0.88 dB at ff_hot_lv.
+     - The core at the signal devices' length was built and run (design
+       failures log, "Frozen-code drift after the bias change", with three
+       further attempts). The drift stays -0.90 dB at ff_hot_lv, where the
+       signal path loses gain with the supply at 105 C, so the row stays a
+       plain miss with its best figure.
      - signoff/pending.
    * - RW1
      - A model with c(k) fixed over trim reads about 0.9 dB low at trim
@@ -873,14 +883,23 @@ signoff/pending.
        so fifteen steps of at most 0.30 dB cover about 3.3 dB after one at
        each end, under the 3.6 dB spread.
      - serious
-     - Open, with RS1.
-     - gain_top_trimmed and gain_top_trimmed_mismatch in signoff/pending.
+     - The ladder was re-weighted from the measured steps: sections of 600,
+       300, 150 and 75 ohm on a 2.6 kohm fixed part, with the untrimmed
+       spread down to 1.98 dB. The largest step is 0.279 dB at the fifteen
+       points and 0.266 dB at the sign-off corners, and the steps at one
+       point differ by under 10 percent.
+     - trim_step (0.30 dB max) at every corner; ``make reach``.
    * - RW4
      - A bias core at M1's density adds about 0.47 dB of top-step gain per
        sigma of its own offset.
      - serious
-     - Open, with RS1. The core is not changed yet.
-     - gain_top_trimmed_mismatch.
+     - M3 and M4 run at a fifth of M1's density (80 and 380 um at
+       L = 0.15 um). Over 30 samples of bias_gm alone the reference
+       spreads 1.32 % per sigma, against 1.49 % for the old core, and the
+       drift spreads 0.03 to 0.16 dB per sigma at the five mismatch
+       corners, as before the change.
+     - gain_top_trimmed_mismatch at five corners (doc/corners.rst,
+       "Trimmed gain over mismatch").
    * - RW5
      - The model bench could not compare the chosen codes from the runs it
        listed, because the transistors' choice needs the top step at all
@@ -891,3 +910,158 @@ signoff/pending.
        own choose_code, as it does for the model.
      - ``model``: the two codes are equal at twelve corners and one apart
        at tt and tt_hv (row model_trim_code).
+
+Review of the bias change
+-------------------------
+
+The bias change of the trim reach (the core at the signal devices'
+length with cascodes, at lower density for matching) was written up as a
+proposal and read, before it was built, by one more reviewer who saw only
+the specification and that proposal. The reviewer's figures are hand
+estimates (EKV, 3.4 mV um of threshold mismatch per device for nfet_01v8);
+the runs that answer each finding are named below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - BC1
+     - With the core cascodes biased from vcas and the start-up sensing
+       nb, a core whose nb is high while vcas is low looks started. A
+       transient from that state stayed under 10 nA of reference at tt and
+       at ss, -40 C, 1.7 V (hand decks on bias_gm).
+     - fatal
+     - MS2 senses vcas, which is low whenever the mirrors are off. From the
+       same state the core reaches its reference at every corner.
+     - ``restart`` and bias_restart (40 uA min) at every corner, 114 uA
+       lowest (ss_cold); the fault startup_senses_diode leaves the core off
+       at ten of the fourteen corners and is caught by that row.
+   * - BC2
+     - Current left in MS3, which now sinks from pbo, reaches the reference
+       about six times over.
+     - serious
+     - MS2 is 4 um wide at L = 0.5 um and senses vcas, about 0.4 V above
+       nb. MS3 passes under 0.02 nA at ff, 105 C, 1.9 V (operating points
+       of bias_gm at 1.7, 1.8 and 1.9 V at tt, ss and ff, -40 and 105 C).
+     - startup_current (0.1 % max) at every corner: 1.1e-5 % largest.
+   * - BC3
+     - The cascode of M3 on vcas leaves saturation at fast, hot corners.
+     - serious
+     - Confirmed: 37 mV short at ff_hot, code 15. M3's cascode has its own
+       line vcc (a 24 um copy into a diode at the cascode's density over
+       27 kohm), which puts M3's drain near 0.25 V at tt. M4's cascode stays
+       on vcas.
+     - ``headroom`` now takes M3, M4 and both cascodes at codes 0, 8 and
+       15: at least 71 mV beyond the 50 mV margin at every corner.
+   * - BC4
+     - The core's offset adds 0.12 to 0.27 dB of gain per sigma to the
+       reach and returns with temperature into the drift.
+     - serious
+     - The reference spread over 30 fixed-seed mismatch samples (bias_gm
+       alone, tt, 27 C, code 8) is 1.32 % per sigma, against 1.49 % for the
+       old core, about 0.12 dB of top-step gain. M3 and M4 were not
+       doubled.
+     - gain_top_trimmed_mismatch over 30 samples at five corners, with the
+       untrimmed and drift spreads recorded in doc/corners.rst.
+   * - BC5
+     - A core at a fifth of M1's density behaves close to a PTAT-over-R
+       source and does not track M1 over temperature.
+     - serious
+     - Partly confirmed. The density was swept (M3 at 8, 16, 32, 48, 64
+       and 80 um): denser cores drift less at cold and more at hot, and no
+       density closes the drift at ff. 80 um was kept for its smaller
+       untrimmed spread and its area.
+     - The design failures log, "Frozen-code drift after the bias change".
+   * - BC6
+     - One resistor-ratio coefficient cannot close the frozen-code drift,
+       because the drift at ff is curved and depends on process.
+     - serious
+     - Confirmed. No resistor of the kit has a lower temperature
+       coefficient than res_high_po, and the drift that remains is set by
+       the supply at hot corners, so no coefficient was added. gain_drift
+       stays in signoff/pending.
+     - gain_drift at every corner.
+   * - BC7
+     - The ladder's steps grow towards code 15, and the switches' share of
+       the resistance grows.
+     - serious
+     - The ladder was re-weighted from measured steps (sections of 600,
+       300, 150 and 75 ohm on a 2.6 kohm fixed part), so that the steps at
+       one point differ by under 10 percent.
+     - trim_step (0.30 dB max) at every corner and the reach record.
+   * - BC8
+     - The stability of the cascoded core's loops is not shown.
+     - minor
+     - The loop gain of the core is taken by the existing bench at codes 0
+       and 15.
+     - bias_loop (3 dB min) at every corner: 10.4 dB lowest.
+   * - BC9
+     - The supply sensitivity is improved only in part.
+     - minor
+     - The reference now moves about 1 % per 0.1 V. The gain's supply
+       sensitivity at ff, 105 C lies in the signal path, not the reference.
+     - The design failures log, "Frozen-code drift after the bias change".
+   * - BC10
+     - Re-centring the ladder moves the supply current at the mid code.
+     - minor
+     - The supply current at tt, top code, code 8 is 14.82 mA (was
+       13.99 mA), and the noise figure at the top step 6.9 dB at tt.
+     - supply_current (18 mA max) and nf_top.
+
+Changes for the trim reach
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Change and the case it answers
+     - Severity
+     - Risk that it brings
+     - Covered by
+   * - TR1
+     - The core pair M3 and M4 at L = 0.15 um (80 and 380 um, 5 um fingers
+       as M1), cascoded, with the fixed degeneration shortened to 2.6 kohm
+       so that the reference is 167 uA at tt, code 8 (RS1, RS2).
+     - serious
+     - The short devices make the reference follow the supply and the
+       drain voltages (BC3, BC9), and the start-up had to change (TR3).
+     - ``make reach``; bias_loop, bias_startup and headroom at every
+       corner.
+   * - TR2
+     - Ladder sections of 600, 300, 150 and 75 ohm, weighted from the
+       measured steps, and the production target at 9.20 dB, the middle of
+       the frozen code's drift at the corners (RW3).
+     - serious
+     - The recentred ladder raises the reference at code 0 at high
+       resistance, which leaves the mirror diode's budget at ff_cold_rhigh
+       2.6 mV (was 14.6 mV).
+     - trim_step, mirror_budget_cold.
+   * - TR3
+     - MS3 sinks from pbo to ground, and MS2 (4 um, L = 0.5 um) senses
+       vcas (BC1, BC2).
+     - fatal
+     - A sense on a line that the reference makes must see it low whenever
+       the core is off.
+     - ``restart`` (bias_restart) and the fault startup_senses_diode.
+   * - TR4
+     - M3's cascode on a line of its own, vcc, with M3's drain near 0.25 V
+       at tt (BC3).
+     - serious
+     - A higher vcc narrows the drift but takes the cascode out of
+       saturation at ff_hot; 27 kohm is the balance.
+     - headroom with the core devices at every corner.
+   * - TR5
+     - Node b and vrb at 0.66 of the supply in place of 0.72, for M6's room
+       at 1.7 V, 105 C.
+     - minor
+     - Less room for M5 and the follower's sink M8: at least 0.31 V and
+       45 mV beyond the 50 mV saturation margin at the fourteen corners
+       (M8 had 106 mV).
+     - headroom; servo_recovery.

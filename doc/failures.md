@@ -552,3 +552,100 @@ trim code 11 where the transistors chose 10, both about 0.1 dB from the
 target. The error stays within 0.14 dB at the fourteen corners, under the
 0.3 dB of model_agreement, and the chosen codes within one code (``signoff
 sim`` of ``model`` at every corner), so the law of the plan was kept.
+
+## Core cascodes on a supply-referenced line
+
+The first bias core at the signal devices' length had its NMOS cascodes on
+vcg, the resistor line from the supply that biases M5. The core's current
+then moved 2.4 percent for 0.1 V of supply at ff, 105 C (operating points
+of bias_gm alone), against 1.2 percent for the old core at L = 2 um. With
+the cascode gates following the supply, the drains of M3 and M4 followed it
+too, and at L = 0.15 um their thresholds moved with the drain voltage. The
+cascodes were moved to vcas, which the reference itself makes, and later to
+a line of their own (below). With vcas the coefficient was 0.9 percent per
+0.1 V.
+
+## Core that would not start on a fast ramp
+
+With the core cascodes on vcas, the core stayed off after the 1 us supply
+ramp of the bias block bench at tt (reference 66 pA) and started only on
+the 1 ms ramp. The start-up device MS3 pushed its current from pbo into nb,
+but nb has no path to ground while the cascodes are off, and vcas comes
+from the reference. MS3 now sinks its current from pbo to ground, which
+turns on the PMOS mirrors and with them vcas.
+
+## Start-up device left on at fast, cold corners
+
+After that change, the reference at ff, -40 C, 1.9 V with nominal passives
+was 183 uA against 135 uA at 1.7 V, and the top-step gain jumped by 2 dB.
+The sense device MS2 (W = 1 um, L = 1 um, gate on nb) did not pull su under
+the threshold of MS3 (su at 0.81 V), so MS3 kept drawing current from pbo,
+which the core multiplies. MS2 was made 4 um wide at L = 0.5 um, which
+holds su near 10 mV there.
+
+## Core stuck with its diode node high
+
+The review of the bias change (case BC1 in the design review) found that a
+core whose diode node nb is high while vcas is low looks started to a sense
+device on nb. A transient from nb at the supply and vcas and the mirrors
+off stayed at a reference under 10 nA at tt and at ss, -40 C, 1.7 V (hand
+decks on bias_gm). MS2 now senses vcas, which is low whenever the mirrors
+are off, and the restart bench (row bias_restart) starts the amplifier in
+that state at every corner. The fault startup_senses_diode puts the sense
+back on nb and leaves the core off at ten of the fourteen corners.
+
+## Core cascode out of saturation at fast, hot corners
+
+With both core cascodes on vcas, the cascode of M3 was 37 mV short of its
+saturation margin at ff_hot, trim code 15 (headroom bench with the core
+devices added). vcas is set for the input stage's cascode and sits high
+against nb at fast, hot corners. A 10 um cascode in place of the 80 um one
+left it 5 mV short and raised the reference by 7 percent. M3's cascode now
+has a line of its own, vcc, made by a 24 um PMOS copy into a diode at the
+cascode's density over RCC. At 22 kohm M3's drain sat low and the frozen
+code's gain at ff_zero_hv rose to 9.67 dB; at 36 kohm the cascode was
+24 mV short again at ff_hot. At 27 kohm every core device has at least
+71 mV beyond its saturation margin at the fourteen corners.
+
+## Frozen-code drift after the bias change
+
+The trim-reach revision expected the drift of the frozen code's gain to
+follow from the reference's law. With the core at the signal devices'
+length, the drift over the fourteen corners at trim code 8 (hand decks on
+the amplifier, mirror array schematic) was -0.82 to +0.39 dB at 32 um of
+M3, -0.77 to +0.36 dB at 48 um and -0.73 to +0.33 dB at 80 um, against
+-0.66 to +0.38 dB for the old core. The spread of the untrimmed gain fell
+from 3.6 to 2.3 dB, so the core was kept for the reach, but it does not
+close the drift. These further attempts were run:
+
+- A stronger supply feed-forward (MFT at twice and three times 72 um)
+  raised the supply current at tt by 1.1 and 2.2 mA and left the gain's
+  supply slope at tt within 0.03 dB of before. Not kept.
+- A reference with a negative supply coefficient (134 kohm from the supply
+  into the degeneration node, R1 shortened to hold the current) moved the
+  reference by -1.55 percent per 0.1 V, but the gain at ff, 105 C still lost
+  0.40 dB from 1.9 to 1.7 V, and the drift range grew to -1.61 to +0.57 dB
+  because the temperature law steepened. Not kept.
+- Node b at 0.66 of the supply in place of 0.72 gives M6 more room and
+  narrowed the range to -0.64 to +0.23 dB. Kept.
+- vrb and vrs made as the supply less a copy of the reference through a
+  resistor, so that M6's source-drain voltage no longer follows the supply,
+  put node b 0.78 V under the supply at ff, 105 C against 0.56 V at tt,
+  which the follower's sink cannot take. Not kept.
+
+The cause that remains is in the signal path. At ff, 105 C the gain falls
+0.4 to 0.5 dB from 1.9 to 1.7 V, against 0.17 dB at tt, 27 C. M6's current
+falls 5 percent with its source-drain voltage, M5's gm follows it, and the
+model's terms c(7) and Zt fall 0.17 and 0.24 dB (model bench, ff_hot_lv
+against ff_hot). The frozen code's gain at ff is also lower at both ends of
+the temperature range than at 27 C, which no linear coefficient removes.
+gain_drift stands in signoff/pending with its best figure.
+
+## Mirror diode budget after the recentred ladder
+
+The recentred ladder raises the reference at trim code 0, which the
+mirror_budget_cold row takes at ff_cold_rhigh: 111 uA against 91 uA before,
+with the reference at 171 uA at tt, code 8. The budget there fell from
++14.6 mV to -0.8 mV. The fixed part of the degeneration was lengthened so
+that the reference at tt, code 8 is 167 uA (106 uA at ff_cold_rhigh, code
+0), which leaves +2.6 mV.
