@@ -450,7 +450,7 @@ and 15. The tables are printed by ``make reach`` into
 build/reach/tables.rst and are copied here unchanged, so a new run replaces
 them whole. The figures below come from ``make reach`` on the design with
 the bias core at the signal devices' length and the re-weighted ladder
-(commit named in the README's run list), with mirror_array extracted
+(commit f435d7c), with mirror_array extracted
 (capacitance only) and the other cells schematic, nominal devices without
 mismatch.
 
@@ -840,7 +840,7 @@ Trimmed gain over mismatch
 --------------------------
 
 The trim was run on 30 fixed-seed mismatch samples at five corners
-(``signoff sim signoff/bukas.toml trim --samples 30`` at ff_hot_lv,
+(``signoff sim signoff/bukas.toml trim --samples 30`` on commit f435d7c at ff_hot_lv,
 ss_cold_hv, ff_cold_rhigh, ff_hot_lv_rhigh and ff_zero_hv, mirror_array
 extracted). Each sample is trimmed on its own at 27 C and 1.8 V and then
 read at the corner.
