@@ -17,6 +17,8 @@ set select_p_w 1.0
 set select_tn_w 0.84
 set select_l 0.15
 set steering_coverage 20
+set finger_nets {vdd x0}
+set steering_clear 0.3
 
 # rows of each matched array
 set pmos_rows 4
@@ -33,8 +35,10 @@ set strap_w 0.34
 set strap_pitch 0.7
 set link_w 0.4
 set full_nets {in vdd a vss vcasp sg}
-set supply_nets {vdd}
-set supply_strap_w 4.0
+set supply_track_w 1.6
+array set edge_strap_w {vdd 4.0 in 1.2}
+array set link_w_of {in 2.0}
+set bar_w 8.0
 
 proc grid {value} {
     return [expr {int(round($value * 200.0))}]
@@ -88,21 +92,71 @@ proc device {key type w l {bare 0} {coverage 100}} {
     set device($key) [dict create name $name w $w \
         left [expr {$dx1 / 200.0}] right [expr {$dx2 / 200.0}] \
         bottom [expr {$dy1 / 200.0}] top [expr {$dy2 / 200.0}] \
-        pad [expr {$py1 / 200.0 - 0.03}] bare $bare coverage $coverage \
-        contact [expr {($cy1 + $cy2) / 400.0}]]
+        pad [expr {$py1 / 200.0 - 0.03}] bare $bare coverage $coverage short {} \
+        contact [expr {($cy1 + $cy2) / 400.0}] \
+        contact_bottom [expr {$cy1 / 200.0}] contact_top [expr {$cy2 / 200.0}]]
+    set range [list [dict get $device($key) contact_bottom] [dict get $device($key) contact_top]]
+    dict set device($key) ranges [list left $range right $range]
 }
 
-# The unit's contacts carry no metal along the finger. An x node couples
-# into a through any metal that runs beside it, and a branch that is steered
-# away would leak its signal into a that way, so a leaves a cascode finger
-# downwards and x upwards. Full-length contacts on both sides of a steering
-# cascode face each other across the gate with 0.2 fF, so its contacts cover
-# a fifth of the finger at its middle, which leaves 0.05 fF. Three fifths
-# took about 0.24 kohm off each terminal but nearly doubled the step error.
-# The diode's cascode steers nothing and has full contacts, because its
-# source drop comes off the diode unit's margin.
+# A copy of a bare full-contact device whose contact on one side (left or
+# right) is cut to the length of another device's at a lower coverage, kept
+# at the lower end of the finger; the contact on the other side starts clear
+# above it.
+proc short_side {key full partial side clear} {
+    global device
+    set cell "mirror_array_$key"
+    load [dict get $device($full) name]
+    flatten $cell
+    load $cell
+    set p $device($partial)
+    set half_x [expr {([dict get $p right] - [dict get $p left]) / 2.0 - 0.145}]
+    set bottom [dict get $device($full) contact_bottom]
+    set top [dict get $device($full) contact_top]
+    set high [expr {$bottom + [dict get $p contact_top] - [dict get $p contact_bottom]}]
+    set low [expr {$high + $clear}]
+    set ranges {}
+    foreach cx [list -$half_x $half_x] this {left right} {
+        set x1 [grid [expr {$cx - 0.085}]]
+        set x2 [grid [expr {$cx + 0.085}]]
+        if {$this eq $side} {
+            box values $x1 [grid $high] $x2 [grid [expr {$top + 0.08}]]
+            erase locali
+            box values $x1 [grid $high] $x2 [grid $top]
+            erase pdc
+            paint pdiff
+            box values $x1 [grid $high] $x2 [grid [expr {$high + 0.08}]]
+            paint locali
+            dict set ranges $this [list $bottom $high]
+        } else {
+            box values $x1 [grid [expr {$bottom - 0.08}]] $x2 [grid $low]
+            erase locali
+            box values $x1 [grid $bottom] $x2 [grid $low]
+            erase pdc
+            paint pdiff
+            box values $x1 [grid [expr {$low - 0.08}]] $x2 [grid $low]
+            paint locali
+            dict set ranges $this [list $low $top]
+        }
+    }
+    set device($key) [dict replace $device($full) name $cell short $side ranges $ranges \
+        contact [expr {($bottom + $high) / 2.0}]]
+}
+
+# An x node couples into a through any metal that runs beside it, and a
+# branch that is steered away would leak its signal into a that way, so a
+# leaves a cascode finger downwards and x upwards. Full-length contacts on
+# both sides of a steering cascode face each other across the gate with
+# 0.2 fF. The a side therefore has a contact over a fifth of the finger at
+# its lower end, and the x side one from steering_clear above that to the
+# top, so that the two face each other nowhere. A drop on the x side comes
+# off the unit's drain-source margin, while one on the a side only comes off
+# the cascode's own, which is large. The diode's cascode and the dump
+# cascodes face no a and have full contacts.
 device punit pfet_01v8 $unit_w $unit_l 1
 device pcasc pfet_01v8 $unit_w $unit_l 1 $steering_coverage
+short_side psteer_l punit pcasc left $steering_clear
+short_side psteer_r punit pcasc right $steering_clear
 device pdiode pfet_01v8 $unit_w $unit_l 1
 device sink nfet_01v8 $sink_w $sink_l
 device switch nfet_01v8 $switch_w $switch_l
@@ -326,9 +380,9 @@ proc half {units side} {
 proc cascode_unit {k} {
     set x "x[expr {$k + 1}]"
     if {$k == 0} {
-        return [list [list punit vdd in $x] [list pcasc $x vcasp a] [list pcasc $x vdd vss]]
+        return [list [list punit vdd in $x] [list psteer $x vcasp a] [list punit $x vdd vss]]
     }
-    return [list [list punit vdd in $x] [list pcasc $x "sa$k" a] [list pcasc $x "sd$k" vss]]
+    return [list [list punit vdd in $x] [list psteer $x "sa$k" a] [list punit $x "sd$k" vss]]
 }
 proc cascode_nets {k} {
     set x "x[expr {$k + 1}]"
@@ -438,13 +492,14 @@ set nmos_row_count [expr {2 * $nmos_rows + 2}]
 
 # edge channels for the nets that run the full width. The supply straps
 # are wide, because every unit's current runs along them to the port, and a
-# drop there comes off the units' drain-source margin. The vdd strap stays
-# between in and a, which it shields from each other.
+# drop there comes off the units' drain-source margin; so is in, which
+# carries the diode's current to its port. The vdd strap stays between in
+# and a, which it shields from each other.
 set half_width [expr {max($pmos_columns * $pitch_p, $nmos_columns * $pitch_n) / 2.0}]
 array set strap_width {}
 set reach [expr {$half_width + 0.6}]
 foreach net $full_nets {
-    set width [expr {$net in $supply_nets ? $supply_strap_w : $strap_w}]
+    set width [expr {[info exists edge_strap_w($net)] ? $edge_strap_w($net) : $strap_w}]
     # metal3 wider than 3 um needs 0.4 um of space
     set gap [expr {$width > 3.0 ? 0.1 : 0.0}]
     set x [expr {$reach + $gap + ($width - $strap_w) / 2.0}]
@@ -456,6 +511,11 @@ foreach net $full_nets {
 }
 
 # rows, bottom to top: each is {kind tapnet slots}, a slot {x group cell s g d}
+# a steering cascode's short contact is the one on a
+proc facing {cell snet} {
+    if {$cell ne "psteer"} {return $cell}
+    return [expr {$snet eq "a" ? "psteer_l" : "psteer_r"}]
+}
 proc array_rows {section count columns x0 pitch cell dummy_net} {
     global slot
     set result {}
@@ -474,12 +534,11 @@ proc array_rows {section count columns x0 pitch cell dummy_net} {
                 # face each other with the same net
                 lassign $slot($section,$row,$col) sx group cell snet gnet dnet
                 if {$col % 2} {
-                    lappend slots [list $sx $group $cell $dnet $gnet $snet]
-                } else {
-                    lappend slots [list $sx $group $cell $snet $gnet $dnet]
+                    lassign [list $dnet $snet] snet dnet
                 }
+                lappend slots [list $sx $group [facing $cell $snet] $snet $gnet $dnet]
             } else {
-                lappend slots [list $x dummy $dummy_cell $dummy_net $dummy_net $dummy_net]
+                lappend slots [list $x dummy [facing $dummy_cell {}] $dummy_net $dummy_net $dummy_net]
             }
         }
         lappend result $slots
@@ -628,14 +687,27 @@ proc note_strap {net x y} {
     widen_span strap_span [list $net $x] $y
 }
 
-proc draw_tracks {tracks base} {
-    global track_w track_pitch
+# a net of widths is drawn that wide, upwards from its track, with an array
+# of vias where it meets a wide strap
+proc draw_tracks {tracks base {widths {}}} {
+    global track_w track_pitch strap_width
     foreach t $tracks {
         lassign $t index net left right joined
         set y [expr {$base + $index * $track_pitch}]
-        rect metal2 $left [expr {$y - $track_w / 2}] $right [expr {$y + $track_w / 2}]
+        set width $track_w
+        if {[dict exists $widths $net]} {set width [dict get $widths $net]}
+        set y1 [expr {$y - $track_w / 2}]
+        set y2 [expr {$y1 + $width}]
+        rect metal2 $left $y1 $right $y2
         foreach sx $joined {
-            via2_at $sx $y
+            if {[info exists strap_width($net,$sx)] && $width > $track_w} {
+                set half [expr {$strap_width($net,$sx) / 2.0 - 0.1}]
+                rect via2 [expr {max($sx - $half, $left + 0.05)}] [expr {$y1 + 0.05}] \
+                    [expr {min($sx + $half, $right - 0.05)}] [expr {$y2 - 0.05}]
+                note_strap $net $sx $y2
+            } else {
+                via2_at $sx $y
+            }
             note_strap $net $sx $y
         }
     }
@@ -658,6 +730,20 @@ proc track_count {tracks} {
         set count [expr {max($count, [lindex $t 0] + 1)}]
     }
     return $count
+}
+
+# The full contacts of the nets in finger_nets get cuts to metal1 along
+# their length, so that the current does not run the finger in local
+# interconnect: the units' sources and the diode's x0. Other x nodes keep
+# local interconnect only, because metal along their fingers adds
+# capacitance that the small steps feel. Returns the bottom of the metal.
+proc finger_metal {cx low high} {
+    set count [expr {int(floor(($high - $low - 0.17) / 0.36 + 1e-6)) + 1}]
+    set first [expr {($low + $high) / 2.0 - ($count - 1) * 0.18}]
+    for {set i 0} {$i < $count} {incr i} {
+        square mcon $cx [expr {$first + $i * 0.36}] 0.17
+    }
+    return [expr {$first - 0.145}]
 }
 
 # draw the rows
@@ -695,19 +781,33 @@ foreach row $layout_rows {
 
     set gate_base [expr {$y + 0.42}]
     set bottom [expr {$gate_base + ($gate_count - 1) * $track_pitch + 0.1 - $lowest_pad}]
-    # a well tap in every third row and at the ends of each well keeps
-    # every diffusion within the latch-up distance; only one of the rows that
-    # steer to a has one, since a tap lengthens the stubs that run beside a
+    # a well tap in every third row, in the last unit row and at the ends of
+    # each well keeps every diffusion within the latch-up distance; only one
+    # of the rows that steer to a has one, since a tap lengthens the stubs
+    # that run beside a
     set last_row [expr {[llength $layout_rows] - 1}]
     set cascode_row [expr {$row_number > $pmos_rows && $row_number <= 2 * $pmos_rows}]
-    set tapped [expr {($row_number % 3 == 0 && !$cascode_row) || $row_number in [list [expr {2 * $pmos_rows - 1}] [expr {$nwell_rows - 1}] $nwell_rows $last_row]}]
+    set tapped [expr {($row_number % 3 == 0 && !$cascode_row) || $row_number in [list $pmos_rows [expr {2 * $pmos_rows - 1}] [expr {$nwell_rows - 1}] $nwell_rows $last_row]}]
     set tap_bottom [expr {$bottom + $height + 0.4}]
     set tap_top [expr {$tap_bottom + 0.41}]
     set drain_base [expr {$tapped ? $tap_top + 0.35 : $bottom + $height + 0.6}]
     if {$pmos_bottom eq ""} {set pmos_bottom [expr {$bottom - 0.5}]}
 
+    # the unit rows' sources run along their vdd track to both edges
+    set widths {}
+    set extra 0.0
+    if {$row_number >= 1 && $row_number <= $pmos_rows} {
+        set widths [list vdd $supply_track_w]
+        foreach t $drain_tracks {
+            if {[lindex $t 1] eq "vdd" && [lindex $t 0] != [track_count $drain_tracks] - 1} {
+                error "the vdd track of row $row_number is not its last"
+            }
+        }
+        set extra [expr {$supply_track_w - $track_w}]
+        if {$row_number == 1} {set bar_top [expr {$drain_base - 0.8}]}
+    }
     draw_tracks $gate_tracks $gate_base
-    draw_tracks $drain_tracks $drain_base
+    draw_tracks $drain_tracks $drain_base $widths
 
     set first [lindex $slots 0 0]
     set last [lindex $slots end 0]
@@ -733,8 +833,8 @@ foreach row $layout_rows {
         set half [expr {([dict get $d right] - [dict get $d left]) / 2.0 - 0.145}]
         set top [expr {$oy + [dict get $d top]}]
         set low [expr {$oy + [dict get $d bottom]}]
-        foreach net [list $snet $dnet] cx [list [expr {$x - $half}] [expr {$x + $half}]] {
-            set partial [expr {[dict get $d coverage] < 100}]
+        foreach net [list $snet $dnet] cx [list [expr {$x - $half}] [expr {$x + $half}]] side {left right} {
+            set partial [expr {[dict get $d coverage] < 100 || [dict get $d short] eq $side}]
             set contact [expr {$oy + [dict get $d contact]}]
             if {[dict get $d bare] && $net eq "a"} {
                 set ty [track_y $gate_tracks $net $cx $gate_base]
@@ -748,7 +848,10 @@ foreach row $layout_rows {
             }
             set ty [track_y $drain_tracks $net $cx $drain_base]
             set from [expr {$top - 0.1}]
-            if {[dict get $d bare]} {
+            if {[dict get $d bare] && !$partial && $net in $finger_nets} {
+                lassign [dict get $d ranges $side] clow chigh
+                set from [finger_metal $cx [expr {$oy + $clow}] [expr {$oy + $chigh}]]
+            } elseif {[dict get $d bare]} {
                 set from_li [expr {$partial ? $contact : $top - 0.1}]
                 rect locali [expr {$cx - 0.085}] $from_li [expr {$cx + 0.085}] [expr {$top + 0.25}]
                 square mcon $cx [expr {$top + 0.15}] 0.17
@@ -781,7 +884,7 @@ foreach row $layout_rows {
     rect locali [expr {$tx1 + 0.04}] [expr {$tap_bottom + 0.12}] [expr {$tx2 - 0.04}] [expr {$tap_top - 0.12}]
     }
 
-    set y [expr {$drain_base + ($drain_count - 1) * $track_pitch + 0.14}]
+    set y [expr {$drain_base + ($drain_count - 1) * $track_pitch + 0.14 + $extra}]
     incr row_number
     if {$row_number == $nwell_rows} {
         set well_top [expr {$tap_top + 0.3}]
@@ -819,23 +922,39 @@ foreach net [lsort [array names straps]] {
         set low [expr {max($low, $a)}]
         set high [expr {min($high, $b)}]
     }
+    set width [expr {[info exists link_w_of($net)] ? $link_w_of($net) : $link_w}]
     set link {}
-    for {set candidate [expr {$low + 0.2}]} {$candidate < $high - 0.2} {set candidate [expr {$candidate + 0.1}]} {
+    for {set candidate [expr {$low + $width / 2}]} {$candidate < $high - $width / 2} {set candidate [expr {$candidate + 0.1}]} {
         set free 1
         foreach u $used_links {
-            if {abs($u - $candidate) < 0.7} {set free 0; break}
+            lassign $u other other_width
+            if {abs($other - $candidate) < ($width + $other_width) / 2 + 0.3} {set free 0; break}
         }
         if {$free} {set link $candidate; break}
     }
     if {$link eq ""} {error "no room for the metal4 link of $net"}
-    lappend used_links $link
+    lappend used_links [list $link $width]
+    set reach [expr {max(0.3, $width / 2 + 0.1)}]
     foreach x $xs {
         lassign $strap_span([list $net $x]) a b
-        set strap_span([list $net $x]) [list [expr {min($a, $link - 0.3)}] [expr {max($b, $link + 0.3)}]]
+        set strap_span([list $net $x]) [list [expr {min($a, $link - $reach)}] [expr {max($b, $link + $reach)}]]
     }
-    rect metal4 [expr {[lindex $xs 0] - 0.2}] [expr {$link - $link_w / 2}] [expr {[lindex $xs end] + 0.2}] [expr {$link + $link_w / 2}]
+    set ends {}
+    foreach x [list [lindex $xs 0] [lindex $xs end]] {
+        set half 0.2
+        if {[info exists strap_width($net,$x)]} {set half [expr {max($half, $strap_width($net,$x) / 2.0)}]}
+        lappend ends $half
+    }
+    rect metal4 [expr {[lindex $xs 0] - [lindex $ends 0]}] [expr {$link - $width / 2}] \
+        [expr {[lindex $xs end] + [lindex $ends 1]}] [expr {$link + $width / 2}]
     foreach x $xs {
-        via3_at $x $link
+        if {[info exists strap_width($net,$x)] && $width > $link_w} {
+            # an array of cuts where the link meets a wide strap
+            set half [expr {$strap_width($net,$x) / 2.0 - 0.1}]
+            rect via3 [expr {$x - $half}] [expr {$link - $width / 2 + 0.1}] [expr {$x + $half}] [expr {$link + $width / 2 - 0.1}]
+        } else {
+            via3_at $x $link
+        }
     }
 }
 foreach key [array names strap_span] {
@@ -846,14 +965,35 @@ foreach key [array names strap_span] {
     rect metal3 [expr {$x - $width / 2}] $a [expr {$x + $width / 2}] $b
 }
 
-# port labels on the straps
+# The vdd edge straps are joined across the foot of the array, under the
+# x straps, by a bar on metal5 that holds the vdd port at its middle, so
+# that each strap feeds its own half of the unit rows.
+set vdd_edges [lsort -real [lmap s $straps(vdd) {if {[lindex $s 1] eq "full"} {lindex $s 0} else continue}]]
+set bar_bottom [expr {$bar_top - $bar_w}]
+set outer [expr {[lindex $vdd_edges end] + $edge_strap_w(vdd) / 2.0}]
+rect metal5 -$outer $bar_bottom $outer $bar_top
+foreach x $vdd_edges {
+    set half [expr {$edge_strap_w(vdd) / 2.0}]
+    rect metal3 [expr {$x - $half}] $bar_bottom [expr {$x + $half}] $bar_top
+    rect metal4 [expr {$x - $half}] $bar_bottom [expr {$x + $half}] $bar_top
+    rect via3 [expr {$x - $half + 0.1}] [expr {$bar_bottom + 0.1}] [expr {$x + $half - 0.1}] [expr {$bar_top - 0.1}]
+    rect via4 [expr {$x - $half + 0.35}] [expr {$bar_bottom + 0.35}] [expr {$x + $half - 0.35}] [expr {$bar_top - 0.35}]
+}
+
+# port labels on the straps, but vdd's on its bar
 set index 1
 foreach net $ports {
     set x [lindex [lsort -real [lmap s $straps($net) {lindex $s 0}]] 0]
     set span $strap_span([list $net $x])
     set ly [expr {[lindex $span 1] - 0.3}]
+    set layer metal3
+    if {$net eq "vdd"} {
+        set x 0.0
+        set ly [expr {($bar_bottom + $bar_top) / 2.0}]
+        set layer metal5
+    }
     box values [grid [expr {$x - 0.1}]] [grid [expr {$ly - 0.1}]] [grid [expr {$x + 0.1}]] [grid [expr {$ly + 0.1}]]
-    label $net c metal3
+    label $net c $layer
     port make $index
     incr index
 }
