@@ -525,5 +525,6 @@ signoff/pending, which CI prints. The top-step gain cannot be trimmed
 into the window at every corner and die (gain_top_trimmed at the
 crossing ff_hot_lv_rhigh and gain_top_trimmed_mismatch), the frozen
 code's gain drifts by more than 0.3 dB at some corners (gain_drift), and
-on the extraction with wire resistance the step error and the headroom
-of the mirror array miss their limits (cascode_contact_resistance).
+on the extraction with wire resistance the headroom of the mirror array
+and its diode's budget miss their limits at the slow, hot, low-supply
+corner with low-resistance passives (cascode_contact_resistance).

@@ -782,7 +782,7 @@ extracted (RS1 to RS5). The plan's revision for them, "Revision for the
 model, the trim reach and the datasheet", was read by one more reviewer who
 saw only the specification and the plan (RW1 to RW5). The model, its bench,
 the circuit faults and the railed-state bench are built. The trim reach
-(RS1 to RS3, RW3, RW4) is not built yet, and its rows stand in
+(RS1, RS2, RW3, RW4) is not built yet, and its rows stand in
 signoff/pending.
 
 .. list-table::
@@ -817,9 +817,29 @@ signoff/pending.
      - On Magic's extraction with wire resistance the step error is
        0.47 dB at ss_hot and the headroom margin -0.074 V at ss_hot_rlow.
      - serious
-     - Open. The rows run on the capacitance-only extraction, and the
-       miss stands in signoff/pending (cascode_contact_resistance).
-     - ``make wires``.
+     - Mended in part. A steering cascode's a contact covers a fifth of
+       the finger at its lower end and its x contact the rest but 0.3 um,
+       so the two no longer face each other (the contacts of CH11 sat at
+       the middle); the dump cascodes have full contacts; the units' vdd
+       and the diode's x0 contacts have metal1 along them; the unit rows'
+       vdd tracks are 1.6 um wide, a metal5 bar joins the vdd edge straps
+       and holds the vdd port, and the in link is 2 um wide. With
+       resistance (``make wires`` on commit "Mirror array wiring for wire
+       resistance: steering contacts apart, full dump contacts, wide
+       unit-row vdd tracks, vdd bar on metal5, wide in link") the step
+       error is 0.24 to 0.32 dB and the array's own 0.27 and 0.31 dB, all
+       met, and the headroom margin is +0.009 V or more at tt, ss_hot and
+       ff_hot_lv but -0.031 V at ss_hot_rlow, with a mirror budget of
+       -0.018 V there. Magic's own terminal resistance at the units'
+       38 uA exceeds the 3.6 mV that the capacitance-only extraction
+       leaves, and a wider cascode or unit takes the margin from the diode
+       cascode at ff_hot_lv, so the rest needs a vcasp that falls about
+       30 mV at ss_hot_rlow and not at ff_hot_lv (see Design failures,
+       "Wire resistance in the drawn array, second attempt"). The rows run
+       on the capacitance-only extraction, and the miss stands in
+       signoff/pending (cascode_contact_resistance).
+     - ``make wires``; ``steps`` and ``headroom`` on the
+       capacitance-only extraction at the same corners.
    * - RS4
      - The servo bench at tt_hv, started without a value for node b,
        showed node b at 1.70 V against 1.35 V of vrs with the sink line at

@@ -15,6 +15,7 @@ LAYERS = [
     (69, 20, "#ff7f0e"),  # metal2
     (70, 20, "#17becf"),  # metal3
     (71, 20, "#8c564b"),  # metal4
+    (72, 20, "#bcbd22"),  # metal5
 ]
 
 

@@ -108,9 +108,10 @@ its area is 19,052 um2.
 
 Wire resistance is not yet in the view that the rows run on. Magic's
 extraction with resistance, joined the same way, gives a step error of
-0.36 dB at tt and 0.47 dB at ss_hot and a headroom margin of -0.074 V at
-ss_hot_rlow (`make wires`), so those rows miss on it. The miss is listed
-in signoff/pending and described in doc/failures.md.
+0.27 dB at tt and 0.32 dB at worst (ss_hot), within the limit, but a
+headroom margin of -0.031 V and a mirror budget of -0.018 V at ss_hot_rlow
+(`make wires`), so those rows miss on it there. The miss is listed in
+signoff/pending and described in doc/failures.md.
 
 ![mirror array layout](doc/mirror_array_layout.png)
 

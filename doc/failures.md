@@ -552,3 +552,93 @@ trim code 11 where the transistors chose 10, both about 0.1 dB from the
 target. The error stays within 0.14 dB at the fourteen corners, under the
 0.3 dB of model_agreement, and the chosen codes within one code (``signoff
 sim`` of ``model`` at every corner), so the law of the plan was kept.
+
+## Wire resistance in the drawn array, second attempt
+
+On Magic's extraction with resistance (`make wires` on commit "Datasheet of
+the macro, README figures from the sign-off run with the model, and the
+datasheet and circuit-fault items closed") the step error was 0.37 dB at
+tt, 0.48 dB at ss_hot, 0.37 dB at ss_hot_rlow and 0.36 dB at ff_hot_lv, the
+array's own 0.37 and 0.47 dB at tt and ss_hot, and the headroom margin
+-0.009 V at ss_hot and -0.081 V at ss_hot_rlow, with a mirror budget of
+-0.071 V there. An operating point of that netlist at ss_hot_rlow, trim code
+15 and 38 uA a unit, showed the units' sources 38 to 48 mV under the vdd
+port, about 20 mV of it in the edge strap between the port at its top and
+the unit rows at its foot and in each unit row's 0.32 um vdd track, and a
+further 29 to 37 mV between a unit's drain and its cascode's source. The
+in net lost 47 mV between the diode's cascodes and its port, through a
+0.4 um metal4 link with a single cut at the edge strap. Magic gives a finger
+terminal about 0.3 kohm where its current runs the finger in local
+interconnect and about 0.49 kohm for a steering cascode's short contact.
+
+The x wiring ran from 2.1 fF a unit (branch 7) to 4.6 fF (branch 3).
+Editing the joined netlist so that every x node carried the smallest wiring
+per unit took the array's step error at ss_hot from 0.47 to 0.34 dB, and
+removing the x-to-a capacitors took it to 0.35 dB (``array`` at ss_hot on
+edited copies). In the layout, extra x
+straps on the three largest branches, which move their wiring per unit
+towards that of the small ones, raised it from 0.34 to 0.36 dB, because each
+strap crosses the a tracks of the steering rows, and were dropped. Metal1
+along the x contacts of every unit and cascode took 13 mV off the headroom
+miss but added about 1 fF of x wiring a unit and raised the step error from
+0.43 to 0.48 dB at ss_hot, and was dropped too. With that metal, a full x
+contact beside an a contact at the middle of the finger, whose local
+interconnect runs down to the a stub, doubled the x-to-a coupling (0.24
+against 0.12 fF a unit) and gave 0.68 dB.
+
+The steering cascode's a contact now covers a fifth of the finger at its
+lower end, where a leaves, and its x contact runs from 0.3 um above that to
+the top, so that the two contacts face each other nowhere (x to a 0.07 to
+0.12 fF a unit, against 0.12 to 0.16 fF before). The a side's current now
+runs up to four fifths of the finger in the diffusion before its contact,
+about 0.5 kohm that Magic does not extract; it sits in series with the
+cascode's drain, whose margin is about 0.3 V. The dump cascodes face
+vss, not a, and have full contacts. The units' vdd contacts and the diode's
+x0 contacts have cuts to metal1 along their whole length. Each unit row's
+vdd track is 1.6 um wide with arrays of cuts at the edge straps, and the
+two vdd edge straps are joined at the foot of the array, under the x
+straps, by an 8 um metal5 bar that holds the vdd port at its middle. The in
+edge straps are 1.2 um wide and the in link 2 um, with an array of cuts at
+each edge strap. The last unit row has a well tap, because the taller rows
+put the first steering row beyond the latch-up distance.
+
+With resistance (`make wires` on commit "Mirror array wiring for wire
+resistance: steering contacts apart, full dump contacts, wide unit-row vdd
+tracks, vdd bar on metal5, wide in link") the step error is 0.27 dB at tt,
+0.32 dB at ss_hot, 0.24 dB at ss_hot_rlow and 0.29 dB at ff_hot_lv, the
+array's own 0.27 dB at tt and 0.31 dB at ss_hot, and the headroom margin
++0.068 V at tt, +0.016 V at ss_hot, -0.031 V at ss_hot_rlow and +0.009 V
+at ff_hot_lv, with a mirror budget of -0.018 V at ss_hot_rlow. On the
+capacitance-only extraction of the same layout the step error is 0.14,
+0.19, 0.10 and 0.13 dB at those corners (0.16, 0.24, 0.13 and 0.12 dB
+before), the headroom is unchanged (+3.6 mV at ss_hot_rlow), and the
+untrimmed top-step gain moves by -0.05 to +0.01 dB (``steps``). The x
+wiring still runs from 2.3 fF a unit (branch 7) to 5.1 fF (branch 3); the
+step error meets its limit with that spread.
+
+The headroom at ss_hot_rlow cannot be closed by wiring. Magic puts about
+0.2 kohm in each full finger terminal even with metal along it, 7.6 mV at
+38 uA, and a unit's current crosses three such terminals, while the
+capacitance-only extraction leaves 3.6 mV. The diode unit and its cascode
+set the margin, and every change inside the array that lowers x0 trades the
+diode unit's margin at ss_hot_rlow for the cascode's at ff_hot_lv, which is
++7.1 mV on the capacitance-only extraction. The devices' own margins at the
+headroom bench's operating points (trim code 15, the extraction with
+resistance of this layout, joined; these read a few millivolts above the
+bench's replicas) were:
+
+| Change | Diode unit, ss_hot_rlow | Diode cascode, ff_hot_lv | Node d - 0.75 V, ss_hot_rlow |
+|---|---|---|---|
+| none | -0.026 V | +0.016 V | -0.018 V |
+| cascodes 1.5 times wider | +0.018 V | +0.001 V | -0.011 V |
+| units 1.33 times wider | +0.008 V | -0.022 V | +0.026 V |
+| vcasp 30 mV lower | -0.002 V | -0.010 V | -0.014 V |
+
+On the capacitance-only extraction the 1.5 times wider cascodes take the
+diode cascode's own margin at ff_hot_lv from +0.015 to 0.000 V and 1.2 times
+wider ones to +0.005 V, a loss larger than the bench's +7.1 mV there.
+What closes the row is a vcasp from the bias cell that is about 30 mV
+lower at ss_hot_rlow, trim code 15, without falling at ff_hot_lv, and the
+mirror budget at ss_hot_rlow also needs a smaller diode Vsg (wider units)
+with it. The rows still run on the capacitance-only extraction, and the
+miss stands in signoff/pending.
