@@ -886,7 +886,10 @@ read at the corner.
      - 0.031 dB, +0.27 to +0.39 dB
      - 9 to 14
 
-The drift is the largest of the frozen code's and of codes 0, 8 and 15.
+The sign-off run on commit f97c566, with the array's new wiring, gives 60
+of 150 outside (25, 0, 0, 17 and 18 at the five corners in the order of the
+table). The drift is the largest of the frozen code's and of codes 0, 8 and
+15.
 Every sample finds its code inside the ladder, so the misses come from the
 drift, which spans about 1 dB between the same die at ff, 1.9 V, 0 C and
 at ff, 1.7 V, 105 C. That is the whole window, before half a trim step and
@@ -943,3 +946,63 @@ commit and view). The gain 100 ns after each code change stayed within
 gain_settling row. The ladder error of the function row, which is held at
 the nominal of each corner, ranged from 0.64 to 1.09 dB over the samples,
 and two of the 16 samples exceeded 1.0 dB.
+
+Wire resistance
+---------------
+
+``make wires`` runs the steps and headroom benches at tt, ss_hot,
+ss_hot_rlow and ff_hot_lv, and the array's own bench at tt and ss_hot, on
+Magic's extraction of mirror_array with wire resistance, joined as for the
+rows. The same GDS (commit f97c566) was extracted four times in a row in a
+clean clone, and the four netlists differ. The third holds 2560 wire
+resistors and the others 2556, and the first, second and fourth hold the
+same resistor and capacitor values but connect some of them at other
+nodes. The bias and the other cells were the same in every run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Extraction
+     - Step error, tt
+     - ss_hot
+     - ss_hot_rlow
+     - ff_hot_lv
+     - Array's own, ss_hot
+     - Headroom, ss_hot_rlow
+   * - 1
+     - 0.260 dB
+     - 0.302 dB
+     - 0.247 dB
+     - 0.287 dB
+     - 0.293 dB
+     - -0.016 V
+   * - 2
+     - 0.369 dB
+     - 0.452 dB
+     - 0.385 dB
+     - 0.352 dB
+     - 0.444 dB
+     - -0.016 V
+   * - 3
+     - 0.274 dB
+     - 0.311 dB
+     - 0.277 dB
+     - 0.278 dB
+     - 0.302 dB
+     - -0.016 V
+   * - 4
+     - 0.260 dB
+     - 0.302 dB
+     - 0.247 dB
+     - 0.287 dB
+     - not run
+     - -0.016 V
+
+The headroom and the mirror budget (+0.011 V at ss_hot_rlow, trim code 15)
+do not move between extractions, while the step error does, so the spread
+sits in the couplings of node a. The headroom margin at ss_hot_rlow misses
+on every extraction, limited by the mirror diode unit at trim code 15. The
+capacitance-only extraction, on which the rows run, gave the same netlist
+in CI and in two more extractions in a clean clone.
+

@@ -147,8 +147,8 @@ wire loads. The gain figures are taken at the trim code that the
 production trim froze at 27 C and 1.8 V.
 
 The figures come from one sign-off run, ``make check`` on a clean clone
-(commit "Datasheet plots: the model's trimmed gain against temperature at
-every process, and make datasheet"), and the table was printed from that
+(commit f97c566, "Merge the mirror array wiring for wire resistance"),
+and the table was printed from that
 run's spec/values.csv by ``python3 -m bukas.datasheet table``. The Figure
 column names the bench and the figure that it prints. Rows outside the
 specification's own list are the project's rows, and the three trim rows
@@ -168,65 +168,65 @@ drift) are open items.
      - Figure
      - Corners
    * - top-step gain after trim
-     - 8.15 (ff_hot_lv_rhigh)
-     - 9.25
-     - 9.35 (tt_hv)
+     - 8.47 (ff_hot_lv_rhigh)
+     - 9.11
+     - 9.50 (ff_zero_hv)
      - dB
      - 8.5 min, 9.5 max
      - trim.gain_after_db
      - 14
    * - 3 dB step error, untrimmed
-     - 0.123 (ff_hot_lv)
-     - 0.16
-     - 0.239 (ss_hot)
+     - 0.111 (ss_cold_rlow)
+     - 0.132
+     - 0.178 (ff_hot_rhigh)
      - dB
      - 0.4 max
      - steps.step_error_max_db
      - 14
    * - 3-sigma step error, 30 mismatch samples
      -
-     - 0.288
+     - 0.221
      -
      - dB
      - 0.7 max
      - steps.step_error_max_db
      - tt, 3sigma of 30 samples
    * - S11, 2.40 to 2.4835 GHz, all codes
-     - -19.46 (ss_cold)
-     - -16.35
-     - -12.82 (ss_hot_rlow)
+     - -19.39 (ss_cold)
+     - -16.28
+     - -12.85 (ss_hot_rlow)
      - dB
      - -10 max
      - trim.s11_max_db
      - 14
    * - S22, 2.40 to 2.4835 GHz, all codes
-     - -17.78 (ss_hot)
-     - -14.83
-     - -11.49 (ff_cold)
+     - -17.92 (ss_hot)
+     - -15.08
+     - -11.58 (ff_cold)
      - dB
      - -10 max
      - trim.s22_max_db
      - 14
    * - noise figure, top step
-     - 5.84 (ss_cold_rlow)
-     - 6.91
-     - 8.93 (ff_hot_lv_rhigh)
+     - 5.71 (ss_cold_rlow)
+     - 6.98
+     - 8.80 (ff_hot_lv_rhigh)
      - dB
      - 9 max
      - trim.nf_top_db
      - 14
    * - supply current, top code, trim code 8
      -
-     - 13.99
+     - 14.82
      -
      - mA
      - 18 max
      - supply.idd_ma
      - tt
    * - Rollett K, 0.1 to 10 GHz
-     - 283 (ff_hot_lv)
-     - 422
-     - 622 (ss_cold_hv)
+     - 243 (ff_hot)
+     - 340
+     - 482 (ss_cold_hv)
      -
      - 1 min
      - trim.k_min
@@ -234,54 +234,54 @@ drift) are open items.
    * - \|delta\|, 0.1 to 10 GHz
      - 0.939 (ss_hot)
      - 0.953
-     - 0.965 (ff_hot)
+     - 0.965 (ff_cold)
      -
      - 1 max
      - trim.delta_max
      - 14
    * - reference current after power-up
-     - 86.21 (ss_cold)
-     - 129
-     - 201 (ff_hot)
+     - 94.93 (ss_cold)
+     - 140
+     - 212 (ff_hot)
      - uA
      - 40 min
      - startup.iref_ua
      - 14
    * - sink servo phase margin
-     - 71.65 (ff_cold_rhigh)
-     - 78.03
-     - 85.49 (ss_hot_rlow)
+     - 71.96 (ff_cold_rhigh)
+     - 77.57
+     - 83.62 (ss_hot_rlow)
      - deg
      - 45 min
      - servo.phase_margin_deg
      - 14
    * - gain ladder error from power-up, untrimmed
      -
-     - 0.363
+     - 0.834
      -
      - dB
      - 1.5 max
      - tran.gain_error_max_db
      - tt
    * - step ladder error from power-up
-     - 0.55 (ss_cold_rlow)
-     - 0.714
-     - 0.919 (ff_hot_rhigh)
+     - 0.533 (ss_cold_rlow)
+     - 0.646
+     - 0.793 (ff_hot_rhigh)
      - dB
      - 1 max
      - tran.ladder_error_max_db
      - 14
    * - model against transistors, every gain code
-     - 0.0697 (ff_cold)
-     - 0.0988
-     - 0.133 (ss_hot_rlow)
+     - 0.0555 (ff_cold)
+     - 0.0832
+     - 0.105 (ss_hot)
      - dB
      - 0.3 max
      - model.gain_error_max_db
      - 14
    * - S11 spread across gain codes
      -
-     - 0.00604
+     - 0.00507
      -
      - dB
      - 0.5 max
@@ -289,54 +289,62 @@ drift) are open items.
      - tt
    * - output 1 dB compression, top step
      -
-     - -14.23
+     - -12.65
      -
      - dBm
      - -15 min
      - p1db.op1db_dbm
      - tt
    * - gain drift at the frozen trim code
-     - -0.885 (ff_hot_lv)
+     - -0.914 (ff_hot_lv)
      - 0.00
-     - 0.397 (ff_zero_hv)
+     - 0.333 (ff_zero_hv)
      - dB
      - -0.3 min, 0.3 max
      - trim.gain_drift_db
      - 14
    * - the same, 30 mismatch dies at each of three corners, each trimmed
-     - 7.98 (ff_cold_rhigh sample 27)
+     - 8.36 (ff_hot_lv sample 19)
      -
-     - 9.47 (ff_cold_rhigh sample 18)
+     - 9.67 (ff_zero_hv sample 18)
      - dB
      - 8.5 min, 9.5 max
      - trim.gain_after_db
-     - 90 samples
+     - 150 samples
    * - smallest gain rise per trim code
-     - 0.0642 (ss_hot_rlow)
-     - 0.229
-     - 0.276 (ff_zero_hv)
+     - 0.118 (ss_hot_rlow)
+     - 0.199
+     - 0.241 (ss_cold_hv)
      - dB
      - 0 min
      - trim.gain_rise_min_db
      - 14
+   * - trim step
+     - 0.167 (ff_hot)
+     - 0.22
+     - 0.272 (ss_cold_hv)
+     - dB
+     - 0.3 max
+     - trim.trim_step_max_db
+     - 14
    * - mirror headroom margin, trim codes 0, 8, 15
-     - 0.00359 (ss_hot_rlow)
-     - 0.0678
-     - 0.0678 (tt)
+     - 0.00732 (ff_hot_lv)
+     - 0.0805
+     - 0.0805 (tt)
      - V
      - 0 min
      - headroom.headroom_margin_min_v
      - 14
    * - mirror diode budget, hot crossings
-     - 0.00854 (ss_hot_rlow)
+     - 0.0332 (ss_hot_rlow)
      -
-     - 0.17 (ff_hot_lv)
+     - 0.177 (ff_hot_lv)
      - V
      - 0 min
      - headroom.mirror_budget_code15_v
      - 2
    * - mirror diode budget, fast cold crossing
-     - 0.0146 (ff_cold_rhigh)
+     - 0.00258 (ff_cold_rhigh)
      -
      -
      - V
@@ -344,25 +352,33 @@ drift) are open items.
      - headroom.mirror_budget_code0_v
      - ff_cold_rhigh
    * - bias loop gain margin
-     - 5.02 (ss_hot_rlow)
-     - 6.04
-     - 6.96 (ff_cold_rhigh)
+     - 10.39 (ss_cold_rlow)
+     - 10.93
+     - 12.61 (ff_zero_hv)
      - dB
      - 3 min
      - bias_loop.gain_margin_db
      - 14
    * - start-up current once running
-     - 6.95e-07 (ss_cold_rlow)
-     - 9.16e-07
-     - 3.3e-06 (ff_hot_rhigh)
+     - 6.97e-07 (ss_cold_rlow)
+     - 9.21e-07
+     - 1.1e-05 (ff_hot_rhigh)
      - %
      - 0.1 max
      - startup.startup_current_max_pct
      - 14
+   * - bias restart
+     - 114 (ss_cold)
+     - 167
+     - 252 (ff_hot)
+     - uA
+     - 40 min
+     - restart.restart_iref_ua
+     - 14
    * - gain error 100 ns after a code change
-     - 0.0153 (ff_hot_rhigh)
-     - 0.0201
-     - 0.0525 (ff_hot_lv)
+     - 0.0185 (ff_hot_rhigh)
+     - 0.0217
+     - 0.0538 (ss_hot)
      - dB
      - 0.1 max
      - tran.settle_error_max_db
@@ -376,17 +392,17 @@ drift) are open items.
      - model.trim_code_delta
      - 14
    * - smallest reference rise per trim code
-     - 2.11 (ff_cold_rhigh)
-     - 2.28
-     - 2.52 (ss_hot_rlow)
+     - 1.99 (ff_hot_rhigh)
+     - 2.11
+     - 2.16 (ss_cold_rlow)
      - %
      - 0 min
      - reference.iref_rise_min_pct
      - 14
    * - servo offset after a railed start
-     - 0.176 (ss_cold_rlow)
-     - 2.04
-     - 5.31 (ss_hot_rlow)
+     - 0.0847 (tt)
+     - 0.0847
+     - 6.00 (ss_hot_rlow)
      - mV
      - 10 max
      - recovery.offset_end_mv
@@ -404,15 +420,15 @@ is then frozen. The procedure is bukas/trim.py:
 3. Choose the code whose gain is nearest 9.20 dB, the lower code on a tie.
 
 The frozen code's gain falls by up to 0.8 dB between 27 C, 1.8 V and the
-hot corners at 1.7 V and rises by up to 0.3 dB at ff, 0 C, 1.9 V, and
-9.20 dB sits near the middle of that span in the 8.5 to 9.5 dB window. At
-tt the trim raises the reference current from 140 uA at code 0 through
-167 uA at code 8 to 202 uA at code 15 (``reference``), and no code
-raises the top-step gain by more than 0.27 dB at any corner (trim_step). Each code adds at least 2.11 % of reference at tt and 1.99 %
-at worst (ff_hot_rhigh), from the sign-off run named above
-(reference_rise). Every process of the kit with low, nominal and high
-passives reaches the target at 27 C and 1.8 V (``make reach``,
-doc/corners.rst).
+hot corners at 1.7 V and rises by up to 0.3 dB at ff, 0 C, 1.9 V, and 9.20
+dB sits near the middle of that span in the 8.5 to 9.5 dB window. At tt
+the trim raises the reference current from 140 uA at code 0 through 167 uA
+at code 8 to 202 uA at code 15 (``reference``), and no code raises the
+top-step gain by more than 0.27 dB at any corner (trim_step). Each code
+adds at least 2.11 % of reference at tt and 1.99 % at worst
+(ff_hot_rhigh), from the sign-off run named above (reference_rise). Every
+process of the kit with low, nominal and high passives reaches the target
+at 27 C and 1.8 V (``make reach``, doc/corners.rst).
 
 The same search runs on the behavioural model, and the two codes agree to
 within one code at every corner (model_trim_code).
@@ -437,10 +453,10 @@ benches of the model bench at each corner, so a set of parameters holds
 for one corner only. ``make model`` compiles the model with OpenVAF into
 build/model/bukas.osdi, and ngspice loads it with ``pre_osdi``.
 
-In the sign-off run named above, the model's gain is within 0.070 dB
-(ff_cold) to 0.133 dB (ss_hot_rlow) of the transistors' at every gain
-code at trim codes 0, 4, 8, 12, 15 and the chosen codes, and within
-0.099 dB at tt, against 0.3 dB (model_agreement). The trim search chooses
+In the sign-off run named above, the model's gain is within 0.056 dB
+(ff_cold) to 0.105 dB (ss_hot) of the transistors' at every gain code at
+trim codes 0, 4, 8, 12, 15 and the chosen codes, and within 0.083 dB at
+tt, against 0.3 dB (model_agreement). The trim search chooses
 the same code on both at twelve of the fourteen corners, and one code
 higher on the model at tt and tt_hv (model_trim_code). At 1.8 V over -40
 to 105 C at every process of the kit with nominal passives, the errors

@@ -806,8 +806,9 @@ in signoff/pending.
        reaches the 9.20 dB target, with at least 0.36 dB between the target
        and codes 1 and 14 (fs_rlow, sf_rhigh).
      - ``make reach`` (doc/corners.rst, "Trim reach at the production
-       points"); gain_top_trimmed, met at thirteen corners and 0.02 dB
-       over at ff_zero_hv, in signoff/pending with the drift.
+       points"); gain_top_trimmed, met at thirteen corners and 0.03 dB
+       under at ff_hot_lv_rhigh in the sign-off run on commit f97c566, in
+       signoff/pending with the drift.
    * - RS2
      - The resistor corner alone moves the top-step gain at tt by about
        2.0 dB, as R to the power -0.85, where R to the power -0.2 was
@@ -842,9 +843,14 @@ in signoff/pending.
        leaves, and a wider cascode or unit takes the margin from the diode
        cascode at ff_hot_lv, so the rest needs a vcasp that falls about
        30 mV at ss_hot_rlow and not at ff_hot_lv (see Design failures,
-       "Wire resistance in the drawn array, second attempt"). The rows run
-       on the capacitance-only extraction, and the miss stands in
-       signoff/pending (cascode_contact_resistance).
+       "Wire resistance in the drawn array, second attempt"). On the final
+       bias the headroom margin at ss_hot_rlow is -0.016 V and the mirror
+       budget there +0.011 V, and Magic's extraction with resistance
+       proved not repeatable: four extractions of one GDS gave a step
+       error at ss_hot of 0.30, 0.45, 0.31 and 0.30 dB (doc/corners.rst,
+       "Wire resistance"). The rows run on the capacitance-only
+       extraction, which gave the same netlist on each of three runs, and the miss
+       stands in signoff/pending (cascode_contact_resistance).
      - ``make wires``; ``steps`` and ``headroom`` on the
        capacitance-only extraction at the same corners.
    * - RS4
@@ -868,7 +874,7 @@ in signoff/pending.
      - minor
      - The core at the signal devices' length was built and run (design
        failures log, "Frozen-code drift after the bias change", with three
-       further attempts). The drift stays -0.90 dB at ff_hot_lv, where the
+       further attempts). The drift stays -0.91 dB at ff_hot_lv, where the
        signal path loses gain with the supply at 105 C, so the row stays a
        plain miss with its best figure.
      - signoff/pending.

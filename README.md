@@ -5,8 +5,8 @@ industrial wireless sensor chip, built as a hard macro on SKY130 (sky130A).
 Its gain runs from +9 dB down to -12 dB in eight steps of 3 dB, set by the
 static thermometer pins gain[6:0], and its input and output match stay put
 at every code. A 4-bit production trim, trim[3:0], is set once at 27 C and 1.8 V
-(target 9.33 dB, which centres the frozen code's drift in the 8.5 to 9.5 dB
-window), and the trim procedure is Python code in this repository. The
+(target 9.20 dB, near the middle of the frozen code's drift in the 8.5 to
+9.5 dB window), and the trim procedure is Python code in this repository. The
 macro's reference manual is the datasheet, doc/datasheet.rst, and
 model/bukas.va is its behavioural model in Verilog-A.
 
@@ -20,7 +20,11 @@ slow servo (sink_servo) trims that line so that node b sits on its
 reference, and a code change needs no servo action beyond the sinks'
 mismatch. A supply feed-forward in bias_gm lowers the input stage's bias and
 lifts the mirror's cascode bias as the supply rises, which halves the rise
-of the trimmed gain with the supply.
+of the trimmed gain with the supply. The bias core is a constant-gm cell
+whose pair runs at the input device's length (L = 0.15 um), cascoded, so
+that its gm follows the devices that set the gain and the passive corner
+moves the untrimmed gain by about 1 dB rather than 2.2 dB; its 4-bit ladder
+is weighted for even steps of under 0.3 dB of top-step gain.
 
 ```
 rfin -Cin-Lg-+                         gain[6:0]
@@ -52,77 +56,82 @@ single-finger devices joined into instances of the same units and all of its
 parasitic capacitance, in place of the schematic. The other cells are
 simulated from their xschem schematics with junction areas and estimated
 wire loads. All figures below come from one `make check` on a clean clone
-with an empty HOME (`.ci/run`, commit "Datasheet plots: the model's trimmed
-gain against temperature at every process, and make datasheet"), in that
-view, at tt (1.8 V, 27 C) unless a corner is named. Its fourteen corners
-are the five of the specification, seven crossings of its ranges and two
-points inside them at 1.9 V (doc/corners.rst). The model's figures come
-from the Verilog-A model against the same transistors. The run took
-26 minutes on 8 cores, and the datasheet (doc/datasheet.rst) gives the
-same figures with their least and greatest values.
+with an empty HOME (`.ci/run`, commit f97c566, "Merge the mirror array
+wiring for wire resistance"), in that view, at tt (1.8 V, 27 C) unless a
+corner is named. Its fourteen corners are the five of the specification,
+seven crossings of its ranges and two points inside them at 1.9 V
+(doc/corners.rst). The model's figures come from the Verilog-A model against
+the same transistors. The run took 28 minutes on 8 cores, and the datasheet
+(doc/datasheet.rst) gives the same figures with their least and greatest
+values.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| top-step gain after trim | 8.5 to 9.5 dB | 9.25 dB at tt; 8.56 (ff_hot_rhigh) to 9.35 dB (tt_hv) over thirteen corners; missed at ff_hot_lv_rhigh (8.15 dB), where the trim runs out at code 15 | trim, fourteen corners |
-| the same, each of 30 mismatch dies trimmed on its own (a row of this project) | 8.5 to 9.5 dB | 7.98 to 9.47 dB; 9 of 30 dies low at ff_cold_rhigh, where the trim runs out of range, and 2 at ff_hot_lv | trim, 30 samples at three corners |
-| gain drift at the frozen code (a row of this project) | -0.3 to +0.3 dB | -0.88 dB (ff_hot_lv) to +0.40 dB (ff_zero_hv); missed at seven corners | trim, fourteen corners |
-| gain rises with the trim code (a row of this project) | above 0 dB | 0.064 dB a code at worst (ss_hot_rlow) | trim, fourteen corners |
-| 3 dB step error, untrimmed | 0.4 dB | 0.16 dB at tt, 0.24 dB worst (ss_hot) | steps, fourteen corners |
-| 3-sigma step error, 30 mismatch samples | 0.7 dB | 0.29 dB | steps, tt mismatch |
+| top-step gain after trim | 8.5 to 9.5 dB | 9.11 dB at tt; 8.51 (ff_hot_lv) to 9.50 dB (ff_zero_hv) over thirteen corners; missed at ff_hot_lv_rhigh (8.47 dB), where the frozen code's gain falls 0.72 dB | trim, fourteen corners |
+| the same, each of 30 mismatch dies trimmed on its own (a row of this project) | 8.5 to 9.5 dB | 8.36 to 9.67 dB; 60 of 150 dies outside, at ff_hot_lv, ff_hot_lv_rhigh and ff_zero_hv, none at ss_cold_hv and ff_cold_rhigh | trim, 30 samples at five corners |
+| gain drift at the frozen code (a row of this project) | -0.3 to +0.3 dB | -0.91 dB (ff_hot_lv) to +0.33 dB (ff_zero_hv); missed at seven corners | trim, fourteen corners |
+| gain rises with the trim code (a row of this project) | above 0 dB | 0.118 dB a code at worst (ss_hot_rlow) | trim, fourteen corners |
+| largest trim step (a row of this project) | 0.30 dB | 0.22 dB at tt, 0.27 dB worst (ss_cold_hv) | trim, fourteen corners |
+| 3 dB step error, untrimmed | 0.4 dB | 0.13 dB at tt, 0.18 dB worst (ff_hot_rhigh) | steps, fourteen corners |
+| 3-sigma step error, 30 mismatch samples | 0.7 dB | 0.22 dB | steps, tt mismatch |
 | S11, 2.40 to 2.4835 GHz, all codes | -10 dB | -16.3 dB at tt, -12.8 dB worst (ss_hot_rlow) | trim, fourteen corners |
-| S22, same conditions | -10 dB | -14.8 dB at tt, -11.5 dB worst (ff_cold) | trim, fourteen corners |
-| noise figure, top step | 9 dB | 6.9 dB at tt, 8.9 dB worst (ff_hot_lv_rhigh) | trim, fourteen corners |
-| supply current, top code, mid trim | 18 mA | 14.0 mA | supply, tt |
-| Rollett K, 0.1 to 10 GHz | above 1 | 283 worst (ff_hot_lv) | trim, fourteen corners |
-| delta, 0.1 to 10 GHz | below 1 | 0.965 worst (ff_hot) | trim, fourteen corners |
-| bias start-up, trim codes 0, 8, 15 | 40 uA | 129 uA at tt, 86 uA worst (ss_cold) | startup, 1 us and 1 ms ramps |
-| start-up current once running (a row of this project) | 0.1 % of the reference | 3.3e-6 % worst (ff_hot_rhigh) | startup, fourteen corners |
-| reference rises with every trim code (a row of this project) | above 0 % | 2.28 % a code at tt, 2.11 % worst (ff_cold_rhigh) | reference, fourteen corners |
-| bias loop gain margin (a row of this project) | 3 dB | 6.0 dB at tt, 5.0 dB worst (ss_hot_rlow) | bias_loop, fourteen corners |
+| S22, same conditions | -10 dB | -15.1 dB at tt, -11.6 dB worst (ff_cold) | trim, fourteen corners |
+| noise figure, top step | 9 dB | 7.0 dB at tt, 8.8 dB worst (ff_hot_lv_rhigh) | trim, fourteen corners |
+| supply current, top code, mid trim | 18 mA | 14.8 mA | supply, tt |
+| Rollett K, 0.1 to 10 GHz | above 1 | 243 worst (ff_hot) | trim, fourteen corners |
+| delta, 0.1 to 10 GHz | below 1 | 0.965 worst (ff_cold) | trim, fourteen corners |
+| bias start-up, trim codes 0, 8, 15 | 40 uA | 140 uA at tt, 95 uA worst (ss_cold) | startup, 1 us and 1 ms ramps |
+| start-up current once running (a row of this project) | 0.1 % of the reference | 1.1e-5 % worst (ff_hot_rhigh) | startup, fourteen corners |
+| bias restart from a high diode node with the cascodes off (a row of this project) | 40 uA | 167 uA at tt, 114 uA worst (ss_cold) | restart, fourteen corners |
+| reference rises with every trim code (a row of this project) | above 0 % | 2.11 % a code at tt, 1.99 % worst (ff_hot_rhigh) | reference, fourteen corners |
+| bias loop gain margin (a row of this project) | 3 dB | 10.9 dB at tt, 10.4 dB worst (ss_cold_rlow) | bias_loop, fourteen corners |
 | sink servo phase margin, codes 0 and 7 | 45 degrees | 78 degrees at tt, 72 worst (ff_cold_rhigh) | servo, fourteen corners |
-| servo offset after a railed start, a supply step and a code change (a row of this project) | 10 mV | 2.0 mV at tt, 5.3 mV worst (ss_hot_rlow) | recovery, fourteen corners |
-| headroom margin, trim codes 0, 8, 15 (a row of this project) | 0 V or more | +0.068 V at tt, +0.004 V worst (ss_hot_rlow) | headroom, fourteen corners |
-| mirror diode budget (rows of this project) | 0 V or more | +0.009 V (ss_hot_rlow, code 15), +0.015 V (ff_cold_rhigh, code 0) | headroom |
-| gain settled 100 ns after a code change (a row of this project) | 0.1 dB | 0.020 dB at tt, 0.052 dB worst (ff_hot_lv) | tran, fourteen corners |
-| function at typical, from power-up | 1.5 dB | 0.36 dB | tran, tt |
-| function at every corner | 1.0 dB | 0.71 dB at tt, 0.92 dB worst (ff_hot_rhigh) | tran, fourteen corners |
-| model agreement, every gain code at trim codes 0, 4, 8, 12, 15 and the chosen codes | 0.3 dB | 0.099 dB at tt, 0.133 dB worst (ss_hot_rlow), model against transistors | model, fourteen corners |
+| servo offset after a railed start, a supply step and a code change (a row of this project) | 10 mV | 0.08 mV at tt, 6.0 mV worst (ss_hot_rlow) | recovery, fourteen corners |
+| headroom margin, trim codes 0, 8, 15 (a row of this project) | 0 V or more | +0.081 V at tt, +0.007 V worst (ff_hot_lv) | headroom, fourteen corners |
+| mirror diode budget (rows of this project) | 0 V or more | +0.033 V (ss_hot_rlow, code 15), +0.003 V (ff_cold_rhigh, code 0) | headroom |
+| gain settled 100 ns after a code change (a row of this project) | 0.1 dB | 0.022 dB at tt, 0.054 dB worst (ss_hot) | tran, fourteen corners |
+| function at typical, from power-up | 1.5 dB | 0.83 dB | tran, tt |
+| function at every corner | 1.0 dB | 0.65 dB at tt, 0.79 dB worst (ff_hot_rhigh) | tran, fourteen corners |
+| model agreement, every gain code at trim codes 0, 4, 8, 12, 15 and the chosen codes | 0.3 dB | 0.083 dB at tt, 0.105 dB worst (ss_hot), model against transistors | model, fourteen corners |
 | model's trim code against the transistors' (a row of this project) | 1 code | equal at twelve corners, one code apart at tt and tt_hv | model, fourteen corners |
-| S11 spread across codes (stretch) | 0.5 dB | 0.006 dB | sparam, tt |
-| output 1 dB compression (stretch) | -15 dBm | -14.2 dBm | p1db, tt |
+| S11 spread across codes (stretch) | 0.5 dB | 0.005 dB | sparam, tt |
+| output 1 dB compression (stretch) | -15 dBm | -12.6 dBm | p1db, tt |
 
-Two planted circuit faults are caught in that run, each by a row of a
+Three planted circuit faults are caught in that run, each by a row of a
 short bench at every corner: the trim switches of sections 1 and 2
 exchanged in bias_gm, which makes the reference fall between two trim
-codes (reference_rise, and the model's I(t) with it), and the sink servo's
-two inputs exchanged in the top level, which turns its feedback positive
-(servo_recovery). Their patches are in tests/faults.
+codes (reference_rise, and the model's I(t) with it), the sink servo's two
+inputs exchanged in the top level, which turns its feedback positive
+(servo_recovery), and the start-up's sense device on the core's diode node
+instead of its cascode line, which leaves a core with its cascodes off
+stuck (bias_restart). Their patches are in tests/faults.
 
 The array alone, in its own configuration (signoff/mirror_array.toml, the
 extracted layout driven by the input stage and loaded by the common-gate
 stage and the sink servo), passes DRC and LVS, and both of its planted
 layout faults are caught (`signoff run signoff/mirror_array.toml`, SIGNOFF
-PASS in the same `make check`). Its step error is 0.15 dB at tt and 0.23 dB
-at worst (ss_hot) against 0.4 dB on the capacitance-only extraction, and
-its area is 19,052 um2.
+PASS in the same `make check`). Its area is 20,024 um2.
 
-Wire resistance is not yet in the view that the rows run on. Magic's
-extraction with resistance, joined the same way, gives a step error of
-0.27 dB at tt and 0.32 dB at worst (ss_hot), within the limit, but a
-headroom margin of -0.031 V and a mirror budget of -0.018 V at ss_hot_rlow
-(`make wires`), so those rows miss on it there. The miss is listed in
-signoff/pending and described in doc/failures.md.
+Wire resistance is not in the view that the rows run on. Magic's extraction
+with resistance, joined the same way (`make wires`), is not repeatable: the
+same GDS extracted again gives a different netlist, and the step error at
+ss_hot read 0.30 to 0.45 dB over four extractions. The headroom margin at
+ss_hot_rlow reads -0.016 V on every one of them. doc/corners.rst records
+the spread, and the miss stands in signoff/pending
+(cascode_contact_resistance).
 
 ![mirror array layout](doc/mirror_array_layout.png)
 
-The rows still open, with their figures, and the parts not built yet are
-listed in signoff/pending, which CI prints. A supply feed-forward in the
-bias (bias_gm) trims the input stage's current and the mirror's cascode
-bias as the supply moves, so the frozen code's gain now moves 1.0 to
-2.4 dB/V with the supply, down from 3.0 to 4.3 dB/V (probe decks at tt, ss
-and ff, 27 C, mirror_array extracted). It still falls at the cold end and,
-at ff, at the hot end, so the drift row stays open, and the drift spreads
-with mismatch, which moves some trimmed dies out of the window.
+The reach of the trim is recorded at the fifteen production points (every
+process of the kit with low, nominal and high passives at 27 C and 1.8 V,
+`make reach`, doc/corners.rst): every point reaches the target, with an
+untrimmed spread of 1.98 dB where it was 3.59 dB. The rows still open,
+with their figures, and the parts not built yet are listed in
+signoff/pending, which CI prints. What keeps the trimmed gain out of the
+window at some corners is the frozen code's drift: at ff and 105 C the gain
+falls 0.4 to 0.5 dB from 1.9 to 1.7 V in the signal path, and at ff it is
+lower at both ends of the temperature range than at 27 C
+(doc/failures.md).
 
 ## Building and checking
 
@@ -172,6 +181,6 @@ minutes on 2 cores.
 | benches/ | ngspice testbenches, one per row group, and block testbenches |
 | bukas/ | the trim procedure, the model bench, the measurements that the benches print and the datasheet's plot script |
 | model/ | the Verilog-A model of the amplifier |
-| tests/ | unit tests of the measurements, the trim procedure, the model and the datasheet script; tests/faults holds the planted faults, two in the layout and two in the circuits |
+| tests/ | unit tests of the measurements, the trim procedure, the model and the datasheet script; tests/faults holds the planted faults, two in the layout and three in the circuits |
 | signoff/ | the sign-off configuration, the specification's limits and the open items |
 | doc/ | the datasheet with its plots, the design review, the corner and mismatch record, the log of design failures and the layout plot |

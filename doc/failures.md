@@ -739,3 +739,16 @@ lower at ss_hot_rlow, trim code 15, without falling at ff_hot_lv, and the
 mirror budget at ss_hot_rlow also needs a smaller diode Vsg (wider units)
 with it. The rows still run on the capacitance-only extraction, and the
 miss stands in signoff/pending.
+
+## Extraction with wire resistance not repeatable
+
+``make wires`` on the merged design read a step error of 0.45 dB at
+ss_hot, where the same layout had read 0.32 dB on another extraction.
+The GDS files were the same in every shape and label, and the netlists
+differed: Magic's extraction with resistance gives a different netlist from
+one run to the next (four runs of one GDS gave 0.30, 0.45, 0.31 and
+0.30 dB at ss_hot). No fix was found in the project. The spread is recorded
+in doc/corners.rst, the figures of ``make wires`` are given as a range, and
+the rows stay on the capacitance-only extraction, which gave the same
+netlist on each of three runs.
+
