@@ -10,9 +10,9 @@ Cpadout rfout 0 100f
 Xdut rfin rfout gain0 gain1 gain2 gain3 gain4 gain5 gain6
 + trim0 trim1 trim2 trim3 vdd 0 bukas
 
-* start the core, supply up, with its diode node at the supply and its cascode line and
-* mirrors off, the state that a supply glitch can leave, where a start-up that
-* senses the diode node sees a running core
+* start with the supply up, the core's diode node at the supply and its
+* cascode line and mirrors off, a state that a supply glitch can leave and
+* that a start-up sensing the diode node takes for a running core
 .ic v(xdut.xcore.xbias.nb)={vdd} v(xdut.xcore.vcas)=0 v(xdut.pb)={vdd}
 
 .control

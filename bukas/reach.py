@@ -50,15 +50,12 @@ def step_figures(gains):
     """Figures of the top-step gain over the trim codes; gains maps every
     trim code to dB. The reach leaves out one step at each end, where a
     die can land half a step from the target."""
-    missing = [code for code in trim.TRIM_CODES if code not in gains]
-    if missing:
-        raise MeasurementError(f"no top-step gain for trim codes {missing}")
-    values = {code: rf.finite(gains[code], f"gain at trim code {code}") for code in trim.TRIM_CODES}
-    steps = [values[code] - values[code - 1] for code in list(trim.TRIM_CODES)[1:]]
+    steps = trim.step_figures(gains)
+    values = {code: gains[code] for code in trim.TRIM_CODES}
     first, last = min(trim.TRIM_CODES), max(trim.TRIM_CODES)
     figures = {f"top_gain_code{code}_db": values[code] for code in trim.TRIM_CODES}
-    figures["step_max_db"] = max(steps)
-    figures["step_min_db"] = min(steps)
+    figures["step_max_db"] = steps["trim_step_max_db"]
+    figures["step_min_db"] = steps["trim_step_min_db"]
     figures["span_db"] = values[last] - values[first]
     figures["reach_db"] = values[last - 1] - values[first + 1]
     return figures

@@ -129,7 +129,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 480 180 0 0 {name=M3 L=0.15 W=80 nf=16 mult=1 mod
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {167 ua at tt, a fifth of m1's density for matching} 540 216 0 0 0.2 0.2 {}
+T {167 ua at tt, about a sixth of m1's density for matching} 540 216 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 500 180 0 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 500 -30 0 0 {name=l36 lab=vdd}
 C {devices/lab_pin.sym} 500 210 0 0 {name=l37 lab=vss}

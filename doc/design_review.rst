@@ -919,8 +919,8 @@ in signoff/pending.
      - A bias core at M1's density adds about 0.47 dB of top-step gain per
        sigma of its own offset.
      - serious
-     - M3 and M4 run at a fifth of M1's density (80 and 380 um at
-       L = 0.15 um). Over 30 samples of bias_gm alone the reference
+     - M3 and M4 are 80 and 380 um at L = 0.15 um, with M3 at about a
+       sixth of M1's density (2.1 against 12.8 uA/um at tt). Over 30 samples of bias_gm alone the reference
        spreads 1.32 % per sigma, against 1.49 % for the old core, and the
        drift spreads 0.03 to 0.16 dB per sigma at the five mismatch
        corners, as before the change.
@@ -995,8 +995,9 @@ the runs that answer each finding are named below.
      - gain_top_trimmed_mismatch over 30 samples at five corners, with the
        untrimmed and drift spreads recorded in doc/corners.rst.
    * - BC5
-     - A core at a fifth of M1's density behaves close to a PTAT-over-R
-       source and does not track M1 over temperature.
+     - A core well under M1's density (M3 at a third of it in the
+       proposal) behaves close to a PTAT-over-R source and does not track
+       M1 over temperature.
      - serious
      - Partly confirmed. The density was swept (M3 at 8, 16, 32, 48, 64
        and 80 um): denser cores drift less at cold and more at hot, and no
