@@ -360,11 +360,11 @@ N 3160 1900 3140 1900 {}
 N 3140 1900 3140 1990 {}
 N 3140 1990 3200 1990 {}
 C {devices/lab_pin.sym} 3160 2080 0 0 {name=l103 lab=nl}
-C {sky130_fd_pr/pfet_01v8.sym} 3680 1900 0 0 {name=MRvcasp L=1.5 W=30 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 3680 1900 0 0 {name=MRvcasp L=1 W=26.2 nf=2 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {long and wide, so its vsg follows |vtp| with little of the current} 3740 1936 0 0 0.2 0.2 {}
+T {high vt at L 1: its vsg moves with process like the short units' and cascodes', and with temperature and current like a long device's} 3740 1936 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3700 1900 0 0 {name=l104 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3680 2080 0 0 {name=MCvcasp L=1 W=15.3 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -740,6 +740,54 @@ mirror budget at ss_hot_rlow also needs a smaller diode Vsg (wider units)
 with it. The rows still run on the capacitance-only extraction, and the
 miss stands in signoff/pending.
 
+## Mirror cascode bias that did not follow the units over process
+
+With wire resistance (`make wires`, the bias of the trim reach) the
+headroom margin at ss_hot_rlow was -0.016 V, set by the mirror diode unit
+at trim code 15, while the capacitance-only extraction left +0.018 V there
+and +0.007 V to the diode's cascode at ff_hot_lv. The wiring takes 31 mV of
+the unit's drain-source voltage at that corner: 13 mV more vdd drop to the
+unit's source and 18 mV more drop between the unit's drain and its
+cascode's source than on the capacitance-only extraction.
+vcasp came from MRvcasp, a pfet_01v8 diode of L = 1.5 um: from ff_hot_lv to
+ss_hot_rlow at code 15 its vsg rose 8 mV, while the units' rose 143 mV, so
+the unit's margin fell at slow, hot corners and the cascode's at fast, hot
+ones. What the two margins leave for the unit's source voltage less vcasp at
+each corner and code (headroom runs, this design) is a window of 1.218 to 1.292 V at ff_hot_lv,
+code 15, and at least 1.307 V at ss_hot_rlow, code 15, with resistance; the
+old diode gave 1.283 and 1.291 V.
+
+Other diodes were run in the headroom bench (hand runs of its deck with
+MRvcasp edited, all fourteen corners on the capacitance-only extraction and
+the four corners of `make wires` with resistance). The least headroom
+margin on each extraction and the mirror_budget_cold row were:
+
+| MRvcasp | Capacitance only | With resistance | mirror_budget_cold |
+|---|---|---|---|
+| pfet_01v8, L 1.5 um, W 30 um (before) | +7.3 mV (ff_hot_lv) | -15.6 mV (ss_hot_rlow) | +2.6 mV |
+| pfet_01v8, L 0.15 um, W 2 um | -114 mV (ss_hot) | -149 mV (ss_hot_rlow) | -50 mV |
+| pfet_01v8, L 0.25 um, W 2.5 um | +12.5 mV (ff_hot_lv) | +14.0 mV (ff_hot_lv) | -8.5 mV |
+| pfet_01v8, L 0.3 um, W 3 um | -18.4 mV (ff_hot_lv) | -17.0 mV (ff_hot_lv) | -2.7 mV |
+| pfet_01v8, L 0.4 um, W 4.8 um | -6.2 mV (ff_hot_lv) | -4.8 mV (ff_hot_lv) | +0.5 mV |
+| pfet_01v8_hvt, L 1 um, W 26.2 um | +3.4 mV (ff_hot_lv_rhigh) | +2.9 mV (ss_hot_rlow) | +4.0 mV |
+
+A short diode follows the units over process, but its vsg also rises
+faster with the current, which is 3.2 times higher at ff_hot_lv, code 15
+than at ff_cold_rhigh, code 0: vcasp then sits high at fast, cold corners,
+where the units' smaller drain-source voltage raises the diode's vsg past
+the 0.95 V of the mirror budget. On a deck that sets candidate diodes on the currents that MRvcasp carries
+in the headroom runs (not kept in the project), a diode whose gate is tied
+through a resistor divider multiplied its slope over temperature too and
+left no room for vcasp's sink at ss_cold, and a resistor or a pfet in
+triode in series with the long diode, or a short diode beside it, did no
+better than the long diode alone. The high-Vt
+pfet at L = 1 um moves 50 mV from ff to ss at 105 C where the pfet_01v8 of
+L = 1.5 um moves 27 mV (a deck of single diodes at 20 uA and W = 10 um, not kept), with
+the slope over temperature and current of a long device. MRvcasp is now
+that device. The margins are small at every corner where they bind, and
+the figures of `make wires` on it are in doc/corners.rst, "Wire
+resistance".
+
 ## Extraction with wire resistance not repeatable
 
 ``make wires`` on the merged design read a step error of 0.45 dB at
