@@ -448,9 +448,9 @@ step from the target. A point reaches the production target (TARGET_DB in
 bukas/trim.py, 9.20 dB) when the target lies between its gains at codes 0
 and 15. The tables are printed by ``make reach`` into
 build/reach/tables.rst and are copied here unchanged, so a new run replaces
-them whole. The figures below come from ``make reach`` on the design with
-the bias core at the signal devices' length and the re-weighted ladder
-(commit f435d7c), with mirror_array extracted
+them whole. The figures below come from ``make reach`` on the final design of the
+trim reach, with vcasp from the high-Vt diode (commit 7085e05), with
+mirror_array extracted
 (capacitance only) and the other cells schematic, nominal devices without
 mismatch.
 
@@ -468,139 +468,139 @@ mismatch.
      - Smallest step
      - Reaches 9.2 dB
    * - tt_rlow
-     - 9.65 dB
+     - 9.67 dB
      - 8.26 dB
-     - 10.83 dB
-     - 2.57 dB
-     - 2.23 dB
-     - 0.181 dB
-     - 0.155 dB
+     - 10.86 dB
+     - 2.60 dB
+     - 2.25 dB
+     - 0.184 dB
+     - 0.157 dB
      - yes
    * - tt
-     - 9.31 dB
-     - 7.63 dB
-     - 10.75 dB
-     - 3.13 dB
-     - 2.71 dB
-     - 0.216 dB
-     - 0.196 dB
+     - 9.32 dB
+     - 7.61 dB
+     - 10.78 dB
+     - 3.17 dB
+     - 2.75 dB
+     - 0.220 dB
+     - 0.199 dB
      - yes
    * - tt_rhigh
-     - 8.71 dB
-     - 6.74 dB
-     - 10.40 dB
-     - 3.65 dB
-     - 3.17 dB
-     - 0.250 dB
-     - 0.233 dB
+     - 8.70 dB
+     - 6.69 dB
+     - 10.41 dB
+     - 3.72 dB
+     - 3.22 dB
+     - 0.255 dB
+     - 0.237 dB
      - yes
    * - ss_rlow
-     - 9.41 dB
-     - 7.99 dB
-     - 10.60 dB
-     - 2.61 dB
-     - 2.26 dB
-     - 0.186 dB
-     - 0.158 dB
+     - 9.48 dB
+     - 8.03 dB
+     - 10.67 dB
+     - 2.64 dB
+     - 2.28 dB
+     - 0.189 dB
+     - 0.159 dB
      - yes
    * - ss_nominal
-     - 9.11 dB
-     - 7.37 dB
-     - 10.56 dB
-     - 3.19 dB
-     - 2.76 dB
-     - 0.223 dB
-     - 0.200 dB
+     - 9.16 dB
+     - 7.39 dB
+     - 10.63 dB
+     - 3.24 dB
+     - 2.80 dB
+     - 0.227 dB
+     - 0.203 dB
      - yes
    * - ss_rhigh
-     - 8.51 dB
-     - 6.49 dB
-     - 10.23 dB
-     - 3.75 dB
-     - 3.25 dB
-     - 0.259 dB
-     - 0.239 dB
+     - 8.55 dB
+     - 6.48 dB
+     - 10.29 dB
+     - 3.81 dB
+     - 3.30 dB
+     - 0.265 dB
+     - 0.243 dB
      - yes
    * - ff_rlow
-     - 9.41 dB
-     - 8.12 dB
+     - 9.40 dB
+     - 8.10 dB
      - 10.52 dB
-     - 2.39 dB
-     - 2.07 dB
-     - 0.165 dB
-     - 0.144 dB
+     - 2.42 dB
+     - 2.09 dB
+     - 0.167 dB
+     - 0.146 dB
      - yes
    * - ff_nominal
-     - 9.10 dB
-     - 7.55 dB
+     - 9.08 dB
+     - 7.51 dB
      - 10.44 dB
-     - 2.89 dB
-     - 2.51 dB
-     - 0.196 dB
-     - 0.181 dB
+     - 2.93 dB
+     - 2.54 dB
+     - 0.200 dB
+     - 0.184 dB
      - yes
    * - ff_rhigh
-     - 8.53 dB
-     - 6.74 dB
-     - 10.11 dB
-     - 3.37 dB
-     - 2.92 dB
-     - 0.226 dB
-     - 0.215 dB
+     - 8.50 dB
+     - 6.67 dB
+     - 10.10 dB
+     - 3.43 dB
+     - 2.97 dB
+     - 0.231 dB
+     - 0.218 dB
      - yes
    * - sf_rlow
-     - 9.22 dB
-     - 7.67 dB
-     - 10.51 dB
-     - 2.84 dB
-     - 2.46 dB
-     - 0.201 dB
-     - 0.171 dB
+     - 9.23 dB
+     - 7.66 dB
+     - 10.54 dB
+     - 2.88 dB
+     - 2.49 dB
+     - 0.204 dB
+     - 0.174 dB
      - yes
    * - sf_nominal
-     - 8.74 dB
-     - 6.86 dB
-     - 10.33 dB
-     - 3.47 dB
-     - 3.00 dB
-     - 0.241 dB
-     - 0.217 dB
+     - 8.73 dB
+     - 6.82 dB
+     - 10.35 dB
+     - 3.53 dB
+     - 3.05 dB
+     - 0.246 dB
+     - 0.221 dB
      - yes
    * - sf_rhigh
-     - 7.99 dB
-     - 5.80 dB
-     - 9.86 dB
-     - 4.06 dB
-     - 3.52 dB
-     - 0.279 dB
-     - 0.259 dB
+     - 7.96 dB
+     - 5.72 dB
+     - 9.87 dB
+     - 4.15 dB
+     - 3.59 dB
+     - 0.286 dB
+     - 0.265 dB
      - yes
    * - fs_rlow
-     - 9.97 dB
+     - 9.99 dB
      - 8.70 dB
-     - 11.04 dB
-     - 2.35 dB
-     - 2.03 dB
-     - 0.165 dB
-     - 0.142 dB
+     - 11.07 dB
+     - 2.37 dB
+     - 2.05 dB
+     - 0.167 dB
+     - 0.143 dB
      - yes
    * - fs_nominal
-     - 9.75 dB
-     - 8.22 dB
-     - 11.06 dB
-     - 2.84 dB
-     - 2.46 dB
-     - 0.196 dB
-     - 0.178 dB
+     - 9.76 dB
+     - 8.21 dB
+     - 11.09 dB
+     - 2.88 dB
+     - 2.49 dB
+     - 0.199 dB
+     - 0.180 dB
      - yes
    * - fs_rhigh
      - 9.26 dB
-     - 7.49 dB
-     - 10.80 dB
-     - 3.31 dB
-     - 2.87 dB
-     - 0.225 dB
-     - 0.211 dB
+     - 7.46 dB
+     - 10.82 dB
+     - 3.36 dB
+     - 2.91 dB
+     - 0.229 dB
+     - 0.214 dB
      - yes
 
 The terms at trim code 8 follow, Yin in dB of 1 S and Zt in dB of 1 ohm,
@@ -622,17 +622,17 @@ to within 0.0001 dB at every point.
      - Zt shift
      - Gain shift
    * - tt_rlow
-     - -27.67
-     - -2.24
+     - -27.68
+     - -2.20
      - 33.54
      - 197.1 uA
      - +0.80
-     - +0.35
+     - +0.36
      - -0.81
-     - +0.34
+     - +0.35
    * - tt
-     - -28.47
-     - -2.59
+     - -28.49
+     - -2.56
      - 34.35
      - 167.1 uA
      - +0.00
@@ -640,107 +640,107 @@ to within 0.0001 dB at every point.
      - +0.00
      - +0.00
    * - tt_rhigh
-     - -29.27
-     - -2.96
+     - -29.29
+     - -2.95
      - 34.91
      - 146.0 uA
      - -0.80
-     - -0.37
+     - -0.39
      - +0.56
-     - -0.61
+     - -0.62
    * - ss_rlow
      - -27.72
-     - -2.24
+     - -2.16
      - 33.35
      - 187.8 uA
-     - +0.75
-     - +0.35
+     - +0.76
+     - +0.40
      - -1.00
-     - +0.10
+     - +0.16
    * - ss_nominal
-     - -28.47
-     - -2.59
+     - -28.48
+     - -2.53
      - 34.14
      - 159.5 uA
-     - +0.00
-     - -0.00
+     - +0.01
+     - +0.04
      - -0.21
-     - -0.21
+     - -0.16
    * - ss_rhigh
-     - -29.22
-     - -2.97
+     - -29.24
+     - -2.92
      - 34.69
      - 139.6 uA
      - -0.75
-     - -0.38
+     - -0.36
      - +0.34
-     - -0.80
+     - -0.78
    * - ff_rlow
-     - -27.94
-     - -2.39
+     - -27.95
+     - -2.38
      - 33.71
      - 208.0 uA
      - +0.53
-     - +0.20
+     - +0.18
      - -0.64
-     - +0.09
+     - +0.08
    * - ff_nominal
-     - -28.75
-     - -2.72
+     - -28.76
+     - -2.73
      - 34.55
      - 175.9 uA
      - -0.28
-     - -0.14
+     - -0.17
      - +0.20
-     - -0.22
+     - -0.24
    * - ff_rhigh
-     - -29.54
-     - -3.07
+     - -29.56
+     - -3.09
      - 35.13
      - 153.6 uA
      - -1.07
-     - -0.49
+     - -0.53
      - +0.78
-     - -0.78
+     - -0.82
    * - sf_rlow
-     - -27.90
-     - -2.44
+     - -27.92
+     - -2.41
      - 33.54
      - 195.8 uA
      - +0.57
-     - +0.14
+     - +0.15
      - -0.81
-     - -0.10
+     - -0.09
    * - sf_nominal
-     - -28.77
-     - -2.86
+     - -28.78
+     - -2.85
      - 34.34
      - 165.9 uA
      - -0.30
-     - -0.27
+     - -0.29
      - -0.00
-     - -0.58
+     - -0.59
    * - sf_rhigh
-     - -29.62
-     - -3.31
+     - -29.64
+     - -3.32
      - 34.90
      - 145.0 uA
      - -1.15
-     - -0.73
+     - -0.76
      - +0.55
-     - -1.33
+     - -1.36
    * - fs_rlow
-     - -27.48
-     - -2.10
+     - -27.49
+     - -2.06
      - 33.53
      - 198.6 uA
      - +0.99
-     - +0.49
+     - +0.50
      - -0.82
-     - +0.66
+     - +0.67
    * - fs_nominal
-     - -28.22
-     - -2.40
+     - -28.24
+     - -2.37
      - 34.35
      - 168.4 uA
      - +0.25
@@ -748,14 +748,14 @@ to within 0.0001 dB at every point.
      - +0.00
      - +0.44
    * - fs_rhigh
-     - -28.97
-     - -2.71
+     - -28.98
+     - -2.70
      - 34.92
      - 147.2 uA
      - -0.50
      - -0.13
      - +0.57
-     - -0.05
+     - -0.06
 
 The last table splits the spread by block: between the highest and lowest
 point, between the highest and lowest process at nominal passives, and from
@@ -773,59 +773,59 @@ low to high passives at each process.
      - Zt
    * - all points
      - fs_rlow less sf_rhigh
-     - +1.98
+     - +2.03
      - +2.14
-     - +1.21
+     - +1.26
      - -1.38
    * - process, nominal passives
      - fs_nominal less sf_nominal
-     - +1.01
-     - +0.55
-     - +0.46
+     - +1.03
+     - +0.54
+     - +0.48
      - +0.00
    * - passives at tt
      - tt_rhigh less tt_rlow
-     - -0.94
-     - -1.60
-     - -0.72
+     - -0.98
+     - -1.61
+     - -0.75
      - +1.38
    * - passives at ss
      - ss_rhigh less ss_rlow
-     - -0.90
+     - -0.94
      - -1.51
-     - -0.73
+     - -0.76
      - +1.34
    * - passives at ff
      - ff_rhigh less ff_rlow
-     - -0.87
+     - -0.90
      - -1.61
-     - -0.69
+     - -0.72
      - +1.42
    * - passives at sf
      - sf_rhigh less sf_rlow
-     - -1.23
+     - -1.27
      - -1.72
-     - -0.87
+     - -0.91
      - +1.36
    * - passives at fs
      - fs_rhigh less fs_rlow
-     - -0.70
+     - -0.73
      - -1.49
-     - -0.62
+     - -0.63
      - +1.40
 
-The untrimmed gain at code 8 spreads 1.98 dB, from 7.99 dB (sf_rhigh) to
-9.97 dB (fs_rlow). From low to high passives it falls by 0.70 dB (fs) to
-1.23 dB (sf). The reference still falls with the resistance (197 to 146 uA
+The untrimmed gain at code 8 spreads 2.03 dB, from 7.96 dB (sf_rhigh) to
+9.99 dB (fs_rlow). From low to high passives it falls by 0.73 dB (fs) to
+1.27 dB (sf). The reference still falls with the resistance (197 to 146 uA
 at tt), and Yin and c(7) with it, but Zt, which holds RB, now takes back
 most of that loss. Over process at nominal passives the gain spreads
-1.01 dB, from sf to fs, carried by Yin and c(7), so by the PMOS mirror and
+1.03 dB, from sf to fs, carried by Yin and c(7), so by the PMOS mirror and
 the input stage rather than by the reference.
 
 Every point reaches the target. The least room is at fs_rlow, where code 1
-lies 0.36 dB under the target, and at sf_rhigh, where code 14 lies 0.40 dB
-above it. No step exceeds 0.279 dB (sf_rhigh), and the steps at one point
-differ by under 10 percent, so the ladder is close to even in dB. The
+lies 0.33 dB under the target, and at sf_rhigh, where code 14 lies 0.40 dB
+above it. No step exceeds 0.286 dB (sf_rhigh), and the steps at one point
+lie within 15 percent of the largest, so the ladder is close to even in dB. The
 untrimmed gain's spread over mismatch (the trim over 30 fixed-seed samples,
 below) is 0.21 to 0.44 dB per sigma, so three sigma is not covered at the
 two end points; the sign-off corners with mismatch used codes 4 to 14.
@@ -1005,4 +1005,61 @@ sits in the couplings of node a. The headroom margin at ss_hot_rlow misses
 on every extraction, limited by the mirror diode unit at trim code 15. The
 capacitance-only extraction, on which the rows run, gave the same netlist
 in CI and in two more extractions in a clean clone.
+
+With vcasp from the high-Vt diode (commit 7085e05, "Mirror cascode bias
+from a high-Vt diode at L = 1 um, which follows the mirror units over
+process"; the layout script unchanged since commit 9289323), ``make wires``
+gave the figures below. The GDS was then extracted with resistance six more
+times in the same working tree. These six netlists are of two kinds, three
+alike in each (2560 and 2556 wire resistors), and the netlist of ``make
+wires`` (2556) differs from both. Steps and headroom were run at ss_hot and
+ss_hot_rlow on one netlist of each of the other two kinds
+(``signoff sim signoff/bukas.toml steps headroom --corner
+ss_hot,ss_hot_rlow --samples 0 -D own=...``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Extraction
+     - Step error, tt
+     - ss_hot
+     - ss_hot_rlow
+     - ff_hot_lv
+     - Array's own, ss_hot
+     - Headroom, ss_hot_rlow
+   * - ``make wires``
+     - 0.259 dB
+     - 0.295 dB
+     - 0.243 dB
+     - 0.288 dB
+     - 0.286 dB
+     - +0.0029 V
+   * - second kind
+     - not run
+     - 0.304 dB
+     - 0.274 dB
+     - not run
+     - not run
+     - +0.0029 V
+   * - third kind
+     - not run
+     - 0.296 dB
+     - 0.244 dB
+     - not run
+     - not run
+     - +0.0029 V
+
+The headroom margin in ``make wires`` is +0.080 V at tt, +0.034 V at
+ss_hot, +0.0029 V at ss_hot_rlow (the mirror diode unit at trim code 15)
+and +0.0086 V at ff_hot_lv (the diode's cascode at code 0), the mirror
+budget +0.014 V at ss_hot_rlow and +0.151 V at ff_hot_lv, and the array's
+own step error 0.260 dB at tt. The step error and the headroom meet their
+limits on every netlist of these runs. One of the four earlier extractions
+gave 0.45 dB at ss_hot on the earlier bias; those netlists were not kept,
+so whether that kind is among the three is not known, and Magic's
+extraction with resistance stays unrepeatable. ``make wires`` exits 1,
+because ``signoff sim`` also prints mirror_budget_hot at tt, a corner that
+the row does not take, where it reads -0.0003 V (+0.0047 V on the
+capacitance-only extraction).
 

@@ -460,8 +460,8 @@ tt, against 0.3 dB (model_agreement). The trim search chooses
 the same code on both at twelve of the fourteen corners, and one code
 higher on the model at tt and tt_hv (model_trim_code). At 1.8 V over -40
 to 105 C at every process of the kit with nominal passives, the errors
-are 0.063 to 0.090 dB (``signoff sim doc/datasheet.toml model``, run by
-``make datasheet``). The model bench takes about 30 s a corner on one
+are 0.067 to 0.095 dB (``signoff sim doc/datasheet.toml model``, run by
+``make datasheet`` on commit 7085e05). The model bench takes about 30 s a corner on one
 core.
 
 Typical performance
@@ -478,7 +478,7 @@ schematics, and the point is tt at 27 C and 1.8 V.
 
    \|S21\| of every gain code from 1 to 4 GHz at trim code 8 (decks of
    ``make datasheet`` at tt, mirror array extracted, other cells
-   schematic). The top step reads 8.77 dB at 2.44 GHz before
+   schematic). The top step reads 9.32 dB at 2.44 GHz before
    the trim.
 
 .. figure:: datasheet_match.png
@@ -514,7 +514,7 @@ schematics, and the point is tt at 27 C and 1.8 V.
 
    Noise figure of the top step at 2.44 GHz against the trim code, from
    .noise (decks of ``make datasheet`` at tt, mirror array extracted,
-   other cells schematic). The trimmed code at tt is 10.
+   other cells schematic). The trimmed code at tt is 7.
 
 .. figure:: datasheet_compression.png
 
@@ -522,7 +522,8 @@ schematics, and the point is tt at 27 C and 1.8 V.
    and trim code 8, from a transient tone stepped by 2 dB every 12 ns
    (``signoff sim signoff/bukas.toml p1db`` at tt, run by ``make
    datasheet``, mirror array extracted, other cells schematic).
-   The output compresses by 1 dB at -14.2 dBm. Past about -16 dBm of
+   The output compresses by 1 dB at -12.6 dBm of output power, about
+   -21 dBm of available input power. Past about -16 dBm of
    input the output falls instead of saturating. In the same deck with
    the inner nodes saved, the mean of the common-gate node a rises with
    the drive (0.66 V at -30 dBm, 0.94 V at -10 dBm of input), and node b

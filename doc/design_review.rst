@@ -803,8 +803,9 @@ in signoff/pending.
      - serious
      - The bias core at the signal devices' length and a recentred,
        re-weighted ladder. Every one of the fifteen production points
-       reaches the 9.20 dB target, with at least 0.36 dB between the target
-       and codes 1 and 14 (fs_rlow, sf_rhigh).
+       reaches the 9.20 dB target, with at least 0.33 dB between the target
+       and codes 1 and 14 (fs_rlow, sf_rhigh; ``make reach`` on commit
+       7085e05).
      - ``make reach`` (doc/corners.rst, "Trim reach at the production
        points"); gain_top_trimmed, met at thirteen corners and 0.03 dB
        under at ff_hot_lv_rhigh in the sign-off run on commit f97c566, in
@@ -817,7 +818,7 @@ in signoff/pending.
      - The decomposition by block (``make reach``) showed the passive
        spread carried by Yin and c(7) through the reference and taken back
        in part by Zt. With the core at L = 0.15 um the passives move the
-       gain by 0.70 to 1.23 dB (was 1.87 to 2.72 dB), about R to the power
+       gain by 0.73 to 1.27 dB (was 1.87 to 2.72 dB), about R to the power
        -0.35 at tt.
      - ``model`` prints the trim codes chosen at the production point of
        each corner.
@@ -825,7 +826,7 @@ in signoff/pending.
      - On Magic's extraction with wire resistance the step error is
        0.47 dB at ss_hot and the headroom margin -0.074 V at ss_hot_rlow.
      - serious
-     - Mended in part. A steering cascode's a contact covers a fifth of
+     - Mended. A steering cascode's a contact covers a fifth of
        the finger at its lower end and its x contact the rest but 0.3 um,
        so the two no longer face each other (the contacts of CH11 sat at
        the middle); the dump cascodes have full contacts; the units' vdd
@@ -848,9 +849,16 @@ in signoff/pending.
        budget there +0.011 V, and Magic's extraction with resistance
        proved not repeatable: four extractions of one GDS gave a step
        error at ss_hot of 0.30, 0.45, 0.31 and 0.30 dB (doc/corners.rst,
-       "Wire resistance"). The rows run on the capacitance-only
-       extraction, which gave the same netlist on each of three runs, and the miss
-       stands in signoff/pending (cascode_contact_resistance).
+       "Wire resistance"). vcasp now comes from a high-Vt diode whose vsg
+       follows the units from ff to ss (TR6): ``make wires`` gives a step
+       error of 0.24 to 0.30 dB, the array's own 0.26 and 0.29 dB, and a
+       headroom margin of +0.0029 V or more at its four corners, and two
+       more kinds of netlist from further extractions of the same GDS gave
+       0.30 and 0.27 dB at ss_hot and ss_hot_rlow and the same headroom.
+       The rows run on the capacitance-only extraction, which gave the
+       same netlist on each of three runs; the extraction with resistance
+       is not repeatable, which stands in signoff/pending with a tool:
+       reason (cascode_contact_resistance).
      - ``make wires``; ``steps`` and ``headroom`` on the
        capacitance-only extraction at the same corners.
    * - RS4
@@ -911,9 +919,9 @@ in signoff/pending.
      - serious
      - The ladder was re-weighted from the measured steps: sections of 600,
        300, 150 and 75 ohm on a 2.6 kohm fixed part, with the untrimmed
-       spread down to 1.98 dB. The largest step is 0.279 dB at the fifteen
-       points and 0.266 dB at the sign-off corners, and the steps at one
-       point differ by under 10 percent.
+       spread down to 2.03 dB. The largest step is 0.286 dB at the fifteen
+       points (``make reach`` on commit 7085e05), and the smallest step at
+       a point lies within 15 percent of its largest.
      - trim_step (0.30 dB max) at every corner; ``make reach``.
    * - RW4
      - A bias core at M1's density adds about 0.47 dB of top-step gain per
@@ -1092,3 +1100,14 @@ Changes for the trim reach
        45 mV beyond the 50 mV saturation margin at the fourteen corners
        (M8 had 106 mV).
      - headroom; servo_recovery.
+   * - TR6
+     - MRvcasp, the diode that sets vcasp, a high-Vt pfet of L = 1 um and
+       W = 26.2 um in place of a pfet_01v8 of L = 1.5 um and W = 30 um:
+       its vsg rises from ff to ss as the short units' does, with a long
+       device's slope over temperature and current (RS3).
+     - serious
+     - The least headroom margin on the capacitance-only extraction falls
+       from +7.3 mV (ff_hot_lv) to +3.4 mV (ff_hot_lv_rhigh, the diode's
+       cascode at code 0); mirror_budget_cold rises from +2.6 to +4.0 mV.
+       A third transistor flavour enters the bias cell.
+     - headroom at every corner; ``make wires``.

@@ -125,7 +125,7 @@ the spread, and the miss stands in signoff/pending
 The reach of the trim is recorded at the fifteen production points (every
 process of the kit with low, nominal and high passives at 27 C and 1.8 V,
 `make reach`, doc/corners.rst): every point reaches the target, with an
-untrimmed spread of 1.98 dB where it was 3.59 dB. The rows still open,
+untrimmed spread of 2.03 dB where it was 3.59 dB. The rows still open,
 with their figures, and the parts not built yet are listed in
 signoff/pending, which CI prints. What keeps the trimmed gain out of the
 window at some corners is the frozen code's drift: at ff and 105 C the gain
