@@ -888,8 +888,9 @@ read at the corner.
 
 The sign-off run on commit f97c566, with the array's new wiring, gives 60
 of 150 outside (25, 0, 0, 17 and 18 at the five corners in the order of the
-table). The drift is the largest of the frozen code's and of codes 0, 8 and
-15.
+table). The sign-off run on commit 0f857b3, with vcasp from the high-Vt
+diode, gives 60 of 150 as well (22, 0, 0, 23 and 15). The drift is the
+largest of the frozen code's and of codes 0, 8 and 15.
 Every sample finds its code inside the ladder, so the misses come from the
 drift, which spans about 1 dB between the same die at ff, 1.9 V, 0 C and
 at ff, 1.7 V, 105 C. That is the whole window, before half a trim step and

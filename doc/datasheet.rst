@@ -147,12 +147,14 @@ wire loads. The gain figures are taken at the trim code that the
 production trim froze at 27 C and 1.8 V.
 
 The figures come from one sign-off run, ``make check`` on a clean clone
-(commit f97c566, "Merge the mirror array wiring for wire resistance"),
+(commit 0f857b3, "Records of the high-Vt vcasp diode: make wires on seven
+extractions, the reach record and datasheet plots on the final design, the
+wire-resistance item as a tool: row"),
 and the table was printed from that
 run's spec/values.csv by ``python3 -m bukas.datasheet table``. The Figure
 column names the bench and the figure that it prints. Rows outside the
 specification's own list are the project's rows, and the three trim rows
-that miss (gain after trim at ff_hot_lv_rhigh, the mismatch dies and the
+that miss (gain after trim at ff_hot_lv_rhigh and ff_zero_hv, the mismatch dies and the
 drift) are open items.
 
 .. list-table::
@@ -168,15 +170,15 @@ drift) are open items.
      - Figure
      - Corners
    * - top-step gain after trim
-     - 8.47 (ff_hot_lv_rhigh)
-     - 9.11
+     - 8.46 (ff_hot_lv_rhigh)
+     - 9.12
      - 9.50 (ff_zero_hv)
      - dB
      - 8.5 min, 9.5 max
      - trim.gain_after_db
      - 14
    * - 3 dB step error, untrimmed
-     - 0.111 (ss_cold_rlow)
+     - 0.108 (ss_cold_rlow)
      - 0.132
      - 0.178 (ff_hot_rhigh)
      - dB
@@ -185,16 +187,16 @@ drift) are open items.
      - 14
    * - 3-sigma step error, 30 mismatch samples
      -
-     - 0.221
+     - 0.223
      -
      - dB
      - 0.7 max
      - steps.step_error_max_db
      - tt, 3sigma of 30 samples
    * - S11, 2.40 to 2.4835 GHz, all codes
-     - -19.39 (ss_cold)
+     - -19.38 (ss_cold)
      - -16.28
-     - -12.85 (ss_hot_rlow)
+     - -12.92 (ss_hot_rlow)
      - dB
      - -10 max
      - trim.s11_max_db
@@ -208,25 +210,25 @@ drift) are open items.
      - trim.s22_max_db
      - 14
    * - noise figure, top step
-     - 5.71 (ss_cold_rlow)
-     - 6.98
-     - 8.80 (ff_hot_lv_rhigh)
+     - 5.76 (ss_cold_rlow)
+     - 6.97
+     - 8.81 (ff_hot_lv_rhigh)
      - dB
      - 9 max
      - trim.nf_top_db
      - 14
    * - supply current, top code, trim code 8
      -
-     - 14.82
+     - 14.83
      -
      - mA
      - 18 max
      - supply.idd_ma
      - tt
    * - Rollett K, 0.1 to 10 GHz
-     - 243 (ff_hot)
+     - 242 (ff_hot)
      - 340
-     - 482 (ss_cold_hv)
+     - 483 (ss_cold_hv)
      -
      - 1 min
      - trim.k_min
@@ -249,31 +251,31 @@ drift) are open items.
      - 14
    * - sink servo phase margin
      - 71.96 (ff_cold_rhigh)
-     - 77.57
-     - 83.62 (ss_hot_rlow)
+     - 77.56
+     - 83.61 (ss_hot_rlow)
      - deg
      - 45 min
      - servo.phase_margin_deg
      - 14
    * - gain ladder error from power-up, untrimmed
      -
-     - 0.834
+     - 0.843
      -
      - dB
      - 1.5 max
      - tran.gain_error_max_db
      - tt
    * - step ladder error from power-up
-     - 0.533 (ss_cold_rlow)
-     - 0.646
-     - 0.793 (ff_hot_rhigh)
+     - 0.516 (ss_cold_rlow)
+     - 0.642
+     - 0.792 (ff_hot_rhigh)
      - dB
      - 1 max
      - tran.ladder_error_max_db
      - 14
    * - model against transistors, every gain code
      - 0.0555 (ff_cold)
-     - 0.0832
+     - 0.083
      - 0.105 (ss_hot)
      - dB
      - 0.3 max
@@ -281,7 +283,7 @@ drift) are open items.
      - 14
    * - S11 spread across gain codes
      -
-     - 0.00507
+     - 0.00533
      -
      - dB
      - 0.5 max
@@ -289,24 +291,24 @@ drift) are open items.
      - tt
    * - output 1 dB compression, top step
      -
-     - -12.65
+     - -12.62
      -
      - dBm
      - -15 min
      - p1db.op1db_dbm
      - tt
    * - gain drift at the frozen trim code
-     - -0.914 (ff_hot_lv)
+     - -0.907 (ff_hot_lv)
      - 0.00
-     - 0.333 (ff_zero_hv)
+     - 0.334 (ff_zero_hv)
      - dB
      - -0.3 min, 0.3 max
      - trim.gain_drift_db
      - 14
    * - the same, 30 mismatch dies at each of three corners, each trimmed
-     - 8.36 (ff_hot_lv sample 19)
+     - 8.35 (ff_hot_lv sample 19)
      -
-     - 9.67 (ff_zero_hv sample 18)
+     - 9.66 (ff_zero_hv sample 18)
      - dB
      - 8.5 min, 9.5 max
      - trim.gain_after_db
@@ -320,7 +322,7 @@ drift) are open items.
      - trim.gain_rise_min_db
      - 14
    * - trim step
-     - 0.167 (ff_hot)
+     - 0.167 (ff_hot_lv)
      - 0.22
      - 0.272 (ss_cold_hv)
      - dB
@@ -328,7 +330,7 @@ drift) are open items.
      - trim.trim_step_max_db
      - 14
    * - mirror headroom margin, trim codes 0, 8, 15
-     - 0.00732 (ff_hot_lv)
+     - 0.00343 (ff_hot_lv_rhigh)
      - 0.0805
      - 0.0805 (tt)
      - V
@@ -336,15 +338,15 @@ drift) are open items.
      - headroom.headroom_margin_min_v
      - 14
    * - mirror diode budget, hot crossings
-     - 0.0332 (ss_hot_rlow)
+     - 0.0359 (ss_hot_rlow)
      -
-     - 0.177 (ff_hot_lv)
+     - 0.176 (ff_hot_lv)
      - V
      - 0 min
      - headroom.mirror_budget_code15_v
      - 2
    * - mirror diode budget, fast cold crossing
-     - 0.00258 (ff_cold_rhigh)
+     - 0.00404 (ff_cold_rhigh)
      -
      -
      - V
@@ -376,17 +378,17 @@ drift) are open items.
      - restart.restart_iref_ua
      - 14
    * - gain error 100 ns after a code change
-     - 0.0185 (ff_hot_rhigh)
-     - 0.0217
-     - 0.0538 (ss_hot)
+     - 0.0155 (ff_cold)
+     - 0.0213
+     - 0.0542 (ss_hot)
      - dB
      - 0.1 max
      - tran.settle_error_max_db
      - 14
    * - model's trim code against the transistors'
-     - 0.00 (ss_cold)
-     - 1.00
-     - 1.00 (tt)
+     - 0.00 (tt)
+     - 0.00
+     - 0.00 (tt)
      -
      - 1 max
      - model.trim_code_delta
@@ -400,8 +402,8 @@ drift) are open items.
      - reference.iref_rise_min_pct
      - 14
    * - servo offset after a railed start
-     - 0.0847 (tt)
-     - 0.0847
+     - 0.085 (tt)
+     - 0.085
      - 6.00 (ss_hot_rlow)
      - mV
      - 10 max
@@ -419,7 +421,7 @@ is then frozen. The procedure is bukas/trim.py:
    missing or does not rise fails the die.
 3. Choose the code whose gain is nearest 9.20 dB, the lower code on a tie.
 
-The frozen code's gain falls by up to 0.8 dB between 27 C, 1.8 V and the
+The frozen code's gain falls by up to 0.9 dB between 27 C, 1.8 V and the
 hot corners at 1.7 V and rises by up to 0.3 dB at ff, 0 C, 1.9 V, and 9.20
 dB sits near the middle of that span in the 8.5 to 9.5 dB window. At tt
 the trim raises the reference current from 140 uA at code 0 through 167 uA
@@ -457,8 +459,7 @@ In the sign-off run named above, the model's gain is within 0.056 dB
 (ff_cold) to 0.105 dB (ss_hot) of the transistors' at every gain code at
 trim codes 0, 4, 8, 12, 15 and the chosen codes, and within 0.083 dB at
 tt, against 0.3 dB (model_agreement). The trim search chooses
-the same code on both at twelve of the fourteen corners, and one code
-higher on the model at tt and tt_hv (model_trim_code). At 1.8 V over -40
+the same code on both at all fourteen corners (model_trim_code). At 1.8 V over -40
 to 105 C at every process of the kit with nominal passives, the errors
 are 0.067 to 0.095 dB (``signoff sim doc/datasheet.toml model``, run by
 ``make datasheet`` on commit 7085e05). The model bench takes about 30 s a corner on one

@@ -807,8 +807,9 @@ in signoff/pending.
        and codes 1 and 14 (fs_rlow, sf_rhigh; ``make reach`` on commit
        7085e05).
      - ``make reach`` (doc/corners.rst, "Trim reach at the production
-       points"); gain_top_trimmed, met at thirteen corners and 0.03 dB
-       under at ff_hot_lv_rhigh in the sign-off run on commit f97c566, in
+       points"); gain_top_trimmed, met at twelve corners, 0.04 dB under at
+       ff_hot_lv_rhigh and 0.001 dB over at ff_zero_hv in the sign-off run
+       on commit 0f857b3 (met at thirteen on commit f97c566), in
        signoff/pending with the drift.
    * - RS2
      - The resistor corner alone moves the top-step gain at tt by about
@@ -844,8 +845,8 @@ in signoff/pending.
        leaves, and a wider cascode or unit takes the margin from the diode
        cascode at ff_hot_lv, so the rest needs a vcasp that falls about
        30 mV at ss_hot_rlow and not at ff_hot_lv (see Design failures,
-       "Wire resistance in the drawn array, second attempt"). On the final
-       bias the headroom margin at ss_hot_rlow is -0.016 V and the mirror
+       "Wire resistance in the drawn array, second attempt"). On the bias
+       of the trim reach before TR6 the headroom margin at ss_hot_rlow is -0.016 V and the mirror
        budget there +0.011 V, and Magic's extraction with resistance
        proved not repeatable: four extractions of one GDS gave a step
        error at ss_hot of 0.30, 0.45, 0.31 and 0.30 dB (doc/corners.rst,
@@ -1109,5 +1110,7 @@ Changes for the trim reach
      - The least headroom margin on the capacitance-only extraction falls
        from +7.3 mV (ff_hot_lv) to +3.4 mV (ff_hot_lv_rhigh, the diode's
        cascode at code 0); mirror_budget_cold rises from +2.6 to +4.0 mV.
-       A third transistor flavour enters the bias cell.
+       A third transistor flavour enters the bias cell. The trimmed gain
+       at ff_zero_hv moves from 9.500 to 9.501 dB, just over the window
+       (sign-off run on commit 0f857b3).
      - headroom at every corner; ``make wires``.

@@ -56,29 +56,31 @@ single-finger devices joined into instances of the same units and all of its
 parasitic capacitance, in place of the schematic. The other cells are
 simulated from their xschem schematics with junction areas and estimated
 wire loads. All figures below come from one `make check` on a clean clone
-with an empty HOME (`.ci/run`, commit f97c566, "Merge the mirror array
-wiring for wire resistance"), in that view, at tt (1.8 V, 27 C) unless a
+with an empty HOME (`.ci/run`, commit 0f857b3, "Records of the high-Vt
+vcasp diode: make wires on seven extractions, the reach record and
+datasheet plots on the final design, the wire-resistance item as a tool:
+row"), in that view, at tt (1.8 V, 27 C) unless a
 corner is named. Its fourteen corners are the five of the specification,
 seven crossings of its ranges and two points inside them at 1.9 V
 (doc/corners.rst). The model's figures come from the Verilog-A model against
-the same transistors. The run took 28 minutes on 8 cores, and the datasheet
+the same transistors. The run took 31 minutes on 8 cores, and the datasheet
 (doc/datasheet.rst) gives the same figures with their least and greatest
 values.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| top-step gain after trim | 8.5 to 9.5 dB | 9.11 dB at tt; 8.51 (ff_hot_lv) to 9.50 dB (ff_zero_hv) over thirteen corners; missed at ff_hot_lv_rhigh (8.47 dB), where the frozen code's gain falls 0.72 dB | trim, fourteen corners |
-| the same, each of 30 mismatch dies trimmed on its own (a row of this project) | 8.5 to 9.5 dB | 8.36 to 9.67 dB; 60 of 150 dies outside, at ff_hot_lv, ff_hot_lv_rhigh and ff_zero_hv, none at ss_cold_hv and ff_cold_rhigh | trim, 30 samples at five corners |
+| top-step gain after trim | 8.5 to 9.5 dB | 9.12 dB at tt; 8.51 (ff_hot_lv) to 9.35 dB (ss_cold_hv) over twelve corners; missed at ff_hot_lv_rhigh (8.46 dB) and ff_zero_hv (9.501 dB), where the same frozen code's gain falls 0.77 dB and rises 0.33 dB | trim, fourteen corners |
+| the same, each of 30 mismatch dies trimmed on its own (a row of this project) | 8.5 to 9.5 dB | 8.35 to 9.66 dB; 60 of 150 dies outside, at ff_hot_lv, ff_hot_lv_rhigh and ff_zero_hv, none at ss_cold_hv and ff_cold_rhigh | trim, 30 samples at five corners |
 | gain drift at the frozen code (a row of this project) | -0.3 to +0.3 dB | -0.91 dB (ff_hot_lv) to +0.33 dB (ff_zero_hv); missed at seven corners | trim, fourteen corners |
 | gain rises with the trim code (a row of this project) | above 0 dB | 0.118 dB a code at worst (ss_hot_rlow) | trim, fourteen corners |
 | largest trim step (a row of this project) | 0.30 dB | 0.22 dB at tt, 0.27 dB worst (ss_cold_hv) | trim, fourteen corners |
 | 3 dB step error, untrimmed | 0.4 dB | 0.13 dB at tt, 0.18 dB worst (ff_hot_rhigh) | steps, fourteen corners |
 | 3-sigma step error, 30 mismatch samples | 0.7 dB | 0.22 dB | steps, tt mismatch |
-| S11, 2.40 to 2.4835 GHz, all codes | -10 dB | -16.3 dB at tt, -12.8 dB worst (ss_hot_rlow) | trim, fourteen corners |
+| S11, 2.40 to 2.4835 GHz, all codes | -10 dB | -16.3 dB at tt, -12.9 dB worst (ss_hot_rlow) | trim, fourteen corners |
 | S22, same conditions | -10 dB | -15.1 dB at tt, -11.6 dB worst (ff_cold) | trim, fourteen corners |
 | noise figure, top step | 9 dB | 7.0 dB at tt, 8.8 dB worst (ff_hot_lv_rhigh) | trim, fourteen corners |
 | supply current, top code, mid trim | 18 mA | 14.8 mA | supply, tt |
-| Rollett K, 0.1 to 10 GHz | above 1 | 243 worst (ff_hot) | trim, fourteen corners |
+| Rollett K, 0.1 to 10 GHz | above 1 | 242 worst (ff_hot) | trim, fourteen corners |
 | delta, 0.1 to 10 GHz | below 1 | 0.965 worst (ff_cold) | trim, fourteen corners |
 | bias start-up, trim codes 0, 8, 15 | 40 uA | 140 uA at tt, 95 uA worst (ss_cold) | startup, 1 us and 1 ms ramps |
 | start-up current once running (a row of this project) | 0.1 % of the reference | 1.1e-5 % worst (ff_hot_rhigh) | startup, fourteen corners |
@@ -86,14 +88,14 @@ values.
 | reference rises with every trim code (a row of this project) | above 0 % | 2.11 % a code at tt, 1.99 % worst (ff_hot_rhigh) | reference, fourteen corners |
 | bias loop gain margin (a row of this project) | 3 dB | 10.9 dB at tt, 10.4 dB worst (ss_cold_rlow) | bias_loop, fourteen corners |
 | sink servo phase margin, codes 0 and 7 | 45 degrees | 78 degrees at tt, 72 worst (ff_cold_rhigh) | servo, fourteen corners |
-| servo offset after a railed start, a supply step and a code change (a row of this project) | 10 mV | 0.08 mV at tt, 6.0 mV worst (ss_hot_rlow) | recovery, fourteen corners |
-| headroom margin, trim codes 0, 8, 15 (a row of this project) | 0 V or more | +0.081 V at tt, +0.007 V worst (ff_hot_lv) | headroom, fourteen corners |
-| mirror diode budget (rows of this project) | 0 V or more | +0.033 V (ss_hot_rlow, code 15), +0.003 V (ff_cold_rhigh, code 0) | headroom |
-| gain settled 100 ns after a code change (a row of this project) | 0.1 dB | 0.022 dB at tt, 0.054 dB worst (ss_hot) | tran, fourteen corners |
-| function at typical, from power-up | 1.5 dB | 0.83 dB | tran, tt |
-| function at every corner | 1.0 dB | 0.65 dB at tt, 0.79 dB worst (ff_hot_rhigh) | tran, fourteen corners |
+| servo offset after a railed start, a supply step and a code change (a row of this project) | 10 mV | 0.09 mV at tt, 6.0 mV worst (ss_hot_rlow) | recovery, fourteen corners |
+| headroom margin, trim codes 0, 8, 15 (a row of this project) | 0 V or more | +0.081 V at tt, +0.003 V worst (ff_hot_lv_rhigh) | headroom, fourteen corners |
+| mirror diode budget (rows of this project) | 0 V or more | +0.036 V (ss_hot_rlow, code 15), +0.004 V (ff_cold_rhigh, code 0) | headroom |
+| gain settled 100 ns after a code change (a row of this project) | 0.1 dB | 0.021 dB at tt, 0.054 dB worst (ss_hot) | tran, fourteen corners |
+| function at typical, from power-up | 1.5 dB | 0.84 dB | tran, tt |
+| function at every corner | 1.0 dB | 0.64 dB at tt, 0.79 dB worst (ff_hot_rhigh) | tran, fourteen corners |
 | model agreement, every gain code at trim codes 0, 4, 8, 12, 15 and the chosen codes | 0.3 dB | 0.083 dB at tt, 0.105 dB worst (ss_hot), model against transistors | model, fourteen corners |
-| model's trim code against the transistors' (a row of this project) | 1 code | equal at twelve corners, one code apart at tt and tt_hv | model, fourteen corners |
+| model's trim code against the transistors' (a row of this project) | 1 code | equal at all fourteen corners | model, fourteen corners |
 | S11 spread across codes (stretch) | 0.5 dB | 0.005 dB | sparam, tt |
 | output 1 dB compression (stretch) | -15 dBm | -12.6 dBm | p1db, tt |
 
@@ -112,13 +114,17 @@ stage and the sink servo), passes DRC and LVS, and both of its planted
 layout faults are caught (`signoff run signoff/mirror_array.toml`, SIGNOFF
 PASS in the same `make check`). Its area is 20,024 um2.
 
-Wire resistance is not in the view that the rows run on. Magic's extraction
-with resistance, joined the same way (`make wires`), is not repeatable: the
-same GDS extracted again gives a different netlist, and the step error at
-ss_hot read 0.30 to 0.45 dB over four extractions. The headroom margin at
-ss_hot_rlow reads -0.016 V on every one of them. doc/corners.rst records
-the spread, and the miss stands in signoff/pending
-(cascode_contact_resistance).
+Wire resistance is not in the view that the rows run on. On Magic's
+extraction with resistance, joined the same way (`make wires` on commit
+7085e05), the step error is 0.24 to 0.30 dB at tt, ss_hot, ss_hot_rlow and
+ff_hot_lv, the array's own 0.26 and 0.29 dB, and the headroom margin
++0.003 V at ss_hot_rlow and more at the other three. That extraction is not
+repeatable: the same GDS extracted again gives a different netlist, and
+on the earlier bias one of four extractions read 0.45 dB at ss_hot; seven
+extractions of the final design gave three kinds of netlist, and one of
+each kind, run at the corners named in doc/corners.rst, meets both limits.
+doc/corners.rst records the spread, and the item stands in signoff/pending
+with a tool: reason (cascode_contact_resistance).
 
 ![mirror array layout](doc/mirror_array_layout.png)
 

@@ -786,7 +786,10 @@ L = 1.5 um moves 27 mV (a deck of single diodes at 20 uA and W = 10 um, not kept
 the slope over temperature and current of a long device. MRvcasp is now
 that device. The margins are small at every corner where they bind, and
 the figures of `make wires` on it are in doc/corners.rst, "Wire
-resistance".
+resistance". In the sign-off run on it (commit 0f857b3) the trimmed gain at
+ff_zero_hv reads 9.501 dB against 9.500 dB before, so gain_top_trimmed now
+misses there too, by 0.001 dB, beside ff_hot_lv_rhigh (8.46 dB); the drift
+that sets both is unchanged.
 
 ## Extraction with wire resistance not repeatable
 
