@@ -855,7 +855,8 @@ in signoff/pending.
        error of 0.24 to 0.30 dB, the array's own 0.26 and 0.29 dB, and a
        headroom margin of +0.0029 V or more at its four corners, and two
        more kinds of netlist from further extractions of the same GDS gave
-       0.30 and 0.27 dB at ss_hot and ss_hot_rlow and the same headroom.
+       0.30 dB at ss_hot, 0.24 and 0.27 dB at ss_hot_rlow and the same
+       headroom.
        The rows run on the capacitance-only extraction, which gave the
        same netlist on each of three runs; the extraction with resistance
        is not repeatable, which stands in signoff/pending with a tool:
@@ -1111,6 +1112,6 @@ Changes for the trim reach
        from +7.3 mV (ff_hot_lv) to +3.4 mV (ff_hot_lv_rhigh, the diode's
        cascode at code 0); mirror_budget_cold rises from +2.6 to +4.0 mV.
        A third transistor flavour enters the bias cell. The trimmed gain
-       at ff_zero_hv moves from 9.500 to 9.501 dB, just over the window
-       (sign-off run on commit 0f857b3).
+       at ff_zero_hv, 9.50 dB and met before, reads 9.501 dB, just over
+       the window (sign-off run on commit 0f857b3).
      - headroom at every corner; ``make wires``.

@@ -787,7 +787,7 @@ the slope over temperature and current of a long device. MRvcasp is now
 that device. The margins are small at every corner where they bind, and
 the figures of `make wires` on it are in doc/corners.rst, "Wire
 resistance". In the sign-off run on it (commit 0f857b3) the trimmed gain at
-ff_zero_hv reads 9.501 dB against 9.500 dB before, so gain_top_trimmed now
+ff_zero_hv reads 9.501 dB, where it read 9.50 dB and met before, so gain_top_trimmed now
 misses there too, by 0.001 dB, beside ff_hot_lv_rhigh (8.46 dB); the drift
 that sets both is unchanged.
 
