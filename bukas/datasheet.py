@@ -323,7 +323,7 @@ LABELS = {
     "mirror_budget_hot": "mirror diode budget, hot crossings",
     "mirror_budget_cold": "mirror diode budget, fast cold crossing",
     "bias_loop": "bias loop gain margin",
-    "gain_settling": "gain error 100 ns after a code change",
+    "gain_settling": "gain error 100 ns after a one-step code change",
     "reference_rise": "smallest reference rise per trim code",
     "servo_recovery": "servo offset after a railed start",
 }

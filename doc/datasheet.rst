@@ -71,8 +71,13 @@ Pins
      -
 
 The gain and trim pins are CMOS levels referred to vdd and vss and must
-be held static between code changes. After a change of the gain code the
-gain settles to within 0.1 dB in 100 ns.
+be held static between code changes. After a change of one step (one gain
+pin) the gain settles to within 0.1 dB of its final value in 100 ns; the
+transient bench runs the seven one-step changes from code 7 down to code 0.
+A change from code 7 (all seven pins high) to code 0 (all low) in one edge
+at ss_hot (ss, 1.7 V, 105 C, high-resistance passives) fails this: from
+100 ns after the edge on, the gain is not within 0.1 dB of its final
+value. Changes of more than one step are not characterised.
 
 .. list-table:: Gain codes
    :header-rows: 1
@@ -377,7 +382,7 @@ drift) are open items.
      - 40 min
      - restart.restart_iref_ua
      - 14
-   * - gain error 100 ns after a code change
+   * - gain error 100 ns after a one-step code change
      - 0.0155 (ff_cold)
      - 0.0213
      - 0.0542 (ss_hot)

@@ -91,7 +91,7 @@ values.
 | servo offset after a railed start, a supply step and a code change (a row of this project) | 10 mV | 0.09 mV at tt, 6.0 mV worst (ss_hot_rlow) | recovery, fourteen corners |
 | headroom margin, trim codes 0, 8, 15 (a row of this project) | 0 V or more | +0.081 V at tt, +0.003 V worst (ff_hot_lv_rhigh) | headroom, fourteen corners |
 | mirror diode budget (rows of this project) | 0 V or more | +0.036 V (ss_hot_rlow, code 15), +0.004 V (ff_cold_rhigh, code 0) | headroom |
-| gain settled 100 ns after a code change (a row of this project) | 0.1 dB | 0.021 dB at tt, 0.054 dB worst (ss_hot) | tran, fourteen corners |
+| gain settled 100 ns after a one-step code change (a row of this project) | 0.1 dB | 0.021 dB at tt, 0.054 dB worst (ss_hot) | tran, fourteen corners |
 | function at typical, from power-up | 1.5 dB | 0.84 dB | tran, tt |
 | function at every corner | 1.0 dB | 0.64 dB at tt, 0.79 dB worst (ff_hot_rhigh) | tran, fourteen corners |
 | model agreement, every gain code at trim codes 0, 4, 8, 12, 15 and the chosen codes | 0.3 dB | 0.083 dB at tt, 0.105 dB worst (ss_hot), model against transistors | model, fourteen corners |
